@@ -1,0 +1,41 @@
+* lna: TULVAG, a 2.45 GHz two-range LNA for a SKY130 low-IF Bluetooth receiver.
+* Inductively source-degenerated cascode; a split cascode gives two gain ranges
+* 12 dB apart without touching the input device or the match.
+* Ports: rfin (from the 50 ohm antenna side), rfout (to the mixer's transconductor),
+*        vdd (1.62 to 1.98 V), vss, ibias (sinks I_REF = 100 uA from the radio's bias
+*        generator), en (1 = on), range (1 = high gain).
+* Lg, Ls and Ltank are lumped ind_q10 models (Q = 10 at 2.45 GHz) outside the drawn
+* core; Cdc, Cex and Ctank are the kit's cap_mim_m3_1. Values from tools/size.py's
+* first cut, then tuned at tt on the ac and sp benches (docs/notes/match-tuning.md).
+.include lumped.spice
+.include lna_core.spice
+.include lna_casbias.spice
+.subckt lna rfin rfout vdd vss ibias en range
+* Input DC block: 10 pF (6.5 ohm at 2.45 GHz, absorbed by Lg). 8 units of 25x25 um.
+* Top plate (c0) toward Lg; the bottom plate faces the pad side, rfin.
+XCdc n1 rfin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=8
+* Gate inductor: resonates Cgs + Cex with Ls at 2.45 GHz; <= 9.7 nH keeps its loss
+* within the 0.30 noise-factor line (R10).
+XLg n1 g ind_q10 l=8n
+* Cex: gate-source capacitor; adds to Cgs so that Lg stays <= 9.7 nH, and after
+* layout it restores the real part of Zin (retuned then). 5.5 x 5.5 um = 60 fF.
+XCex g s sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+* Source degeneration: Re(Zin) = gm*Ls/Cgs_total = 50 ohm.
+XLs s vss ind_q10 l=0.4n
+Xcore g s x rfout vdd ibias icas cg_on cg_hi cg_lo enb vss lna_core
+Xcb vdd vss en range icas cg_on cg_hi cg_lo enb lna_casbias
+* Drain tank: Ltank from vdd, Ctank from rfout to vdd (rfout follows vdd ripple).
+* Rp = Q*w0*L = 154 ohm for 1.0 nH sets the high-range gain near 24 dB.
+XLt vdd rfout ind_q10 l=1.0n
+XCt rfout vdd sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5 m=2
+* Estimated wire loads (schematic only; they leave the core's nets once it is drawn).
+Cw_g  g     vss 25f
+Cw_s  s     vss 15f
+Cw_x  x     vss 20f
+Cw_o  rfout vss 30f
+Cw_n1 n1    vss 10f
+* Estimated MIM bottom plates, 3 % of each capacitor (the kit's model has none).
+Cbp_dc rfin vss 300f
+Cbp_ex s    vss 2f
+Cbp_t  vdd  vss 108f
+.ends lna

@@ -1,0 +1,402 @@
+"""Known-answer tests of the measurement code (tools/rfmeas.py and tools/post_*.py).
+
+Inputs: small ngspice decks and Touchstone files in tests/cases/, and transient records
+written into each test's temporary folder by tests/cases/make_cases.py. Each answer is in
+closed form in the case's text. A case that fails stays in, marked xfail with its reason.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import make_cases as mc
+import post_func
+import post_iip3
+import post_noise
+import post_ripple
+import post_sp
+import rfmeas as rm
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+TOOLS = os.path.join(ROOT, "tools")
+K_LOSS = 10 ** (6 / 10)  # power ratio of the 6 dB pad, 3.981
+
+
+def run_post(mod, argv, capsys):
+    """Run a post-script's main in-process: (exit code, {figure: value}, stderr)."""
+    rc = mod.main(argv)
+    out, err = capsys.readouterr()
+    figs = {}
+    for line in out.splitlines():
+        m = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line.strip())
+        assert m, f"unparsed output line {line!r}"
+        figs[m.group(1)] = float(m.group(2))
+    return rc, figs, err
+
+
+def ok(mod, argv, capsys):
+    rc, figs, err = run_post(mod, argv, capsys)
+    assert rc == 0, err
+    return figs
+
+
+def refused(mod, argv, capsys, why):
+    rc, figs, err = run_post(mod, argv, capsys)
+    assert rc != 0, f"exit 0 with {figs}"
+    assert figs == {}, f"printed {figs} on a failure"
+    assert re.search(why, err, re.I), err
+    return err
+
+
+def ngspice_run(exe, deck_text, folder, name="deck.cir"):
+    path = os.path.join(folder, name)
+    with open(path, "w") as fh:
+        fh.write(deck_text)
+    res = subprocess.run([exe, "-b", name], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert res.returncode == 0, res.stdout + res.stderr
+    return res.stdout + res.stderr
+
+
+def deck(name, **subs):
+    with open(os.path.join(CASES, name)) as fh:
+        text = fh.read()
+    for k, v in subs.items():
+        text = text.replace(f"@{k}@", str(v))
+    assert "@" not in text.split(".end")[0].replace("@TEMP@", ""), "unfilled placeholder"
+    return text
+
+
+# ================================================================ noise figure
+
+def nf_pad_db(temp_c):
+    """F = 1 + (K^2 - 1) T / 290 K for the matched pad with noiseless source and load."""
+    return 10 * math.log10(1 + (K_LOSS - 1) * (temp_c + 273.15) / 290.0)
+
+
+@pytest.mark.parametrize("temp_c,expect_db", [(-40, 5.31), (27, 6.11), (85, 6.70)])
+def test_nf_pad_through_ngspice(ngspice, tmp_path, capsys, temp_c, expect_db):
+    assert abs(nf_pad_db(temp_c) - expect_db) < 0.005  # the brief's rounded figures
+    ngspice_run(ngspice, deck("pad6db_noise.cir", TEMP=temp_c, NOISY=0), str(tmp_path))
+    figs = ok(post_noise, ["--dir", str(tmp_path)], capsys)
+    assert abs(figs["nf_db"] - nf_pad_db(temp_c)) < 0.05
+    # the shares are the pad's three resistors and add up to F - 1
+    shares = {k: v for k, v in figs.items() if k.startswith("share_")}
+    assert set(shares) == {"share_r1", "share_r2", "share_r3"}
+    assert abs(sum(shares.values()) - (figs["noise_factor"] - 1)) < 1e-4 * figs["noise_factor"]
+
+
+def test_nf_noisy_zero_is_honoured(ngspice, tmp_path, capsys):
+    """With the source resistor noisy, F reads 1 + 3.981 T/290 K; with noisy=0, 1 + 2.981 T/290 K;
+    and with noisy=0 the source resistor has no vector of its own."""
+    t = 300.15
+    got = {}
+    for noisy in (0, 1):
+        d = tmp_path / f"n{noisy}"
+        d.mkdir()
+        ngspice_run(ngspice, deck("pad6db_noise.cir", TEMP=27, NOISY=noisy), str(d))
+        got[noisy] = ok(post_noise, ["--dir", str(d)], capsys)
+        header = open(d / "noise.txt").readline().split()
+        assert any("rsrc" in h for h in header) == bool(noisy)
+    assert abs(got[0]["noise_factor"] - (1 + (K_LOSS - 1) * t / 290)) < 1e-3 * got[0]["noise_factor"]
+    assert abs(got[1]["noise_factor"] - (1 + K_LOSS * t / 290)) < 1e-3 * got[1]["noise_factor"]
+
+
+def test_nf_element_names_of_kit_like_vectors(tmp_path, capsys):
+    """Vector names as ngspice 45 writes them for the kit's devices in subcircuits (seen in a
+    probe run of nfet_01v8, res_high_po_0p35 and a plain resistor inside a subcircuit)."""
+    names = ["inoise_spectrum", "onoise_spectrum",
+             "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8", "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.id",
+             "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.rg", "onoise_r.xa.rg_est",
+             "onoise_r.xa.rg_est_thermal", "onoise_r.xa.rg_est_1overf",
+             "onoise_r.xa.xr1.x0.rbody", "onoise_r.xa.xr1.x0.rbody_thermal",
+             "onoise_r.xa.xr1.x0.rhead", "onoise_r.xa.xr1.x0.rhead_thermal", "onoise_rb", "onoise_rb_thermal"]
+    el = rm.noise_elements(names)
+    assert sorted(set(el.values())) == ["rb", "xa.rg_est", "xa.xm1", "xa.xr1"]
+    # a record with these columns: each element's share, the rg element printed although small
+    contrib = {"onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8": 3e-9, "onoise_r.xa.rg_est": 1e-11,
+               "onoise_r.xa.xr1.x0.rbody": 1e-9, "onoise_r.xa.xr1.x0.rhead": 2e-10, "onoise_rb": 2e-9}
+    onoise = math.sqrt(sum(v * v for v in contrib.values()))
+    gain = 4.0
+    cols = {"inoise_spectrum": onoise / gain, "onoise_spectrum": onoise}
+    for n in names[2:]:
+        cols.setdefault(n, contrib.get(n, 0.0))
+    hdr = ["frequency", "frequency"] + list(cols)
+    mc.write_wrdata(str(tmp_path / "noise.txt"), hdr, [np.array([2.45e9])] * 2 + [np.array([v]) for v in cols.values()])
+    figs = ok(post_noise, ["--dir", str(tmp_path), "--top", "2"], capsys)
+    den = gain ** 2 * 4 * rm.K_BOLTZMANN * 290 * 50
+    assert set(k for k in figs if k.startswith("share_")) == {"share_xa_xm1", "share_rb", "share_xa_rg_est"}
+    assert figs["share_xa_rg_est"] == pytest.approx(1e-22 / den, rel=1e-4)
+    assert figs["share_xa_xm1"] == pytest.approx(9e-18 / den, rel=1e-4)
+
+
+def test_nf_refuses_totals_only(ngspice, tmp_path, capsys):
+    """A deck without the points-per-summary argument has no per-device vectors: refused unless
+    --no-shares, which prints nf_db alone."""
+    text = deck("pad6db_noise.cir", TEMP=27, NOISY=0).replace("2.45e9 2.45e9 1", "2.45e9 2.45e9")
+    ngspice_run(ngspice, text, str(tmp_path))
+    refused(post_noise, ["--dir", str(tmp_path)], capsys, "points-per-summary")
+    figs = ok(post_noise, ["--dir", str(tmp_path), "--no-shares"], capsys)
+    assert abs(figs["nf_db"] - nf_pad_db(27)) < 0.05 and set(figs) == {"nf_db", "noise_factor"}
+
+
+# ================================================================ IIP3
+
+@pytest.mark.parametrize("iip3,gain,offset", [(0.0, 1.0, 0.0), (-5.0, 0.5, 0.9), (6.0, 3.0, 1.2)])
+def test_iip3_known_cubic(tmp_path, capsys, iip3, gain, offset):
+    """y = offset + gain (a1 x + a3 x^3), two tones of -30 dBm each; IIP3 = 10 log10((4/3)|a1/a3|
+    / (2 * 50 ohm) / 1 mW) whatever the gain after the cubic. The compression term 9/4 a3 A^3 in the
+    fundamental moves the reading by under 0.05 dB at these levels."""
+    a1 = 4.0
+    a3 = mc.a3_for_iip3(a1, iip3)
+    assert mc.iip3_known_dbm(a1, a3) == pytest.approx(iip3, abs=1e-9)
+    amp = mc.two_tone_record(str(tmp_path / "iip3.txt"), a1, a3, -30.0, gain=gain, offset=offset)
+    figs = ok(post_iip3, ["--dir", str(tmp_path), "--pin-dbm", "-30", "--t0", "25e-9",
+                          "--f1", "2.43e9", "--f2", "2.47e9"], capsys)
+    assert abs(figs["iip3_dbm"] - iip3) < 0.1
+    assert abs(figs["iip3_lower_dbm"] - figs["iip3_upper_dbm"]) < 0.02  # a memoryless cubic is symmetric
+    fund = gain * (a1 * amp + 9 / 4 * a3 * amp ** 3)
+    assert figs["fund_out_dbv"] == pytest.approx(20 * math.log10(abs(fund) / math.sqrt(2)), abs=0.01)
+    # linear interpolation across the record's uneven 1 to 3 ps steps leaves a floor about 120 dB
+    # under the fundamental; at -72 dBc (IIP3 +6 dBm) it moves the IM3 tone by about 0.02 dB
+    assert figs["im3_out_dbv"] == pytest.approx(20 * math.log10(gain * 0.75 * abs(a3) * amp ** 3 / math.sqrt(2)), abs=0.05)
+    assert figs["fund_in_dbv"] == pytest.approx(20 * math.log10(amp / math.sqrt(2)), abs=0.01)
+
+
+def test_iip3_linear_record_is_not_a_pass(tmp_path, capsys):
+    """A known gain and no third-order term: no IM3 to measure, so no IIP3 (never a huge pass)."""
+    mc.two_tone_record(str(tmp_path / "iip3.txt"), 4.0, 0.0, -30.0, gain=1.0, offset=0.9)
+    refused(post_iip3, ["--dir", str(tmp_path), "--pin-dbm", "-30", "--t0", "25e-9"], capsys, "floor")
+
+
+def test_iip3_input_level_convention():
+    """-30 dBm available at a matched port is a 10 mV amplitude (EMF 20 mV): 10 uW = A^2 / 100 ohm."""
+    assert rm.amp_from_dbm(-30) == pytest.approx(0.01, rel=1e-12)
+    assert rm.dbm_available(0.01) == pytest.approx(-30, abs=1e-12)
+
+
+# ================================================================ ripple sideband
+
+@pytest.mark.parametrize("m,beta", [(0.02, 0.0), (0.004, 0.0), (0.0, 0.01), (0.0, 0.002)])
+def test_sideband_am_or_pm(tmp_path, capsys, m, beta):
+    """AM index m: both sidebands -20 log10(2/m) dBc; PM index beta: 20 log10(J1(beta)/J0(beta))."""
+    mc.am_pm_record(str(tmp_path / "ripple.txt"), m=m, beta=beta,
+                    probes=[("v(x1.g)", 0.75, 0.003), ("v(x1.cg_on)", 1.1, 0.0005)])
+    figs = ok(post_ripple, ["--dir", str(tmp_path), "--t0", "30e-9", "--fc", "2.448e9", "--fm", "16e6"], capsys)
+    want = -20 * math.log10(2 / m) if m else 20 * math.log10(mc.bessel_j(1, beta) / mc.bessel_j(0, beta))
+    assert abs(figs["sideband_dbc"] - want) < 0.1
+    assert abs(figs["sideband_lower_dbc"] - figs["sideband_upper_dbc"]) < 0.05
+    assert figs["rip16_x1_g_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figs["rip16_x1_cg_on_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_sideband_am_and_pm_worse_side(tmp_path, capsys):
+    """AM in cos and PM in sin add on the upper side and cancel on the lower: upper (m + beta)/2."""
+    m = beta = 0.01
+    mc.am_pm_record(str(tmp_path / "ripple.txt"), m=m, beta=beta)
+    figs = ok(post_ripple, ["--dir", str(tmp_path), "--t0", "30e-9"], capsys)
+    assert abs(figs["sideband_dbc"] - 20 * math.log10((m + beta) / 2)) < 0.1
+    assert figs["sideband_upper_dbc"] == figs["sideband_dbc"]
+    assert figs["sideband_lower_dbc"] < -70
+
+
+# ================================================================ mu, S21, S11
+
+def test_mu_matched_pad(tmp_path, capsys):
+    """Matched 6 dB pad: mu = K^2 = 3.981 at every frequency; S21 = -6.00 dB."""
+    figs = ok(post_sp, ["--dir", CASES, "--s2p", "pad6db.s2p", "--only", "twoport"], capsys)
+    assert figs["mu_min"] == pytest.approx(K_LOSS, rel=1e-5)
+    assert figs["s21_db"] == pytest.approx(-6.0, abs=1e-6)
+
+
+def test_mu_tee_written_by_ngspice(ngspice, tmp_path, capsys):
+    """50 ohm series, 200 ohm shunt, through ngspice's .sp and wrs2p: mu = 5/3 by hand."""
+    ngspice_run(ngspice, deck("tee_sp.cir"), str(tmp_path))
+    figs = ok(post_sp, ["--dir", str(tmp_path), "--only", "twoport"], capsys)
+    assert figs["mu_min"] == pytest.approx(5 / 3, rel=1e-5)
+    assert figs["s21_db"] == pytest.approx(20 * math.log10(4 / 7), abs=1e-4)
+
+
+def test_mu_unilateral(capsys):
+    """S12 = 0: mu = 1/|S22|; |S22| peaks at 0.9 at 3.0 GHz, so mu_min = 1.1111 there."""
+    figs = ok(post_sp, ["--dir", CASES, "--s2p", "unilateral.s2p", "--only", "twoport"], capsys)
+    assert figs["mu_min"] == pytest.approx(1 / 0.9, rel=1e-5)
+    assert figs["mu_fmin_ghz"] == pytest.approx(3.0, abs=1e-9)
+    assert figs["s21_db"] == pytest.approx(20 * math.log10(4), abs=1e-6)
+
+
+def test_mu_unilateral_unstable_is_printed(capsys):
+    """|S22| = 1.25: mu = 0.8 is a figure (the row fails on it), not a crash."""
+    figs = ok(post_sp, ["--dir", CASES, "--s2p", "unilateral_unstable.s2p", "--only", "twoport"], capsys)
+    assert figs["mu_min"] == pytest.approx(0.8, rel=1e-5)
+
+
+def test_mu_refuses_short_sweep(tmp_path, capsys):
+    f = mc.F_SP[mc.F_SP >= 1e9]
+    mc.write_s2p(str(tmp_path / "sp.s2p"), f, mc.pad_s(f), "pad from 1 GHz only")
+    refused(post_sp, ["--dir", str(tmp_path), "--only", "twoport"], capsys, "does not cover")
+
+
+def test_mu_refuses_no_2p45_point(tmp_path, capsys):
+    f = np.linspace(0.1e9, 10e9, 100)  # 0.1 GHz steps from 0.1: 2.45 GHz is not a point
+    mc.write_s2p(str(tmp_path / "sp.s2p"), f, mc.pad_s(f), "pad without 2.45 GHz")
+    refused(post_sp, ["--dir", str(tmp_path), "--only", "twoport"], capsys, "2.45 GHz")
+
+
+@pytest.mark.parametrize("load,expect", [
+    ("Rload rfin 0 100", -20 * math.log10(3)),          # S11 = 1/3: -9.54 dB
+    ("Rload rfin 0 50", None),                            # S11 = 0: at the floor
+    ("Rload rfin l 50\nLload l 0 1n", "series_l"),       # worst at the top of the band
+])
+def test_s11_one_port_through_ngspice(ngspice, tmp_path, capsys, load, expect):
+    ngspice_run(ngspice, deck("s11_load.cir", LOAD=load), str(tmp_path))
+    figs = ok(post_sp, ["--dir", str(tmp_path), "--only", "oneport"], capsys)
+    if expect is None:
+        assert figs["s11_db"] < -100
+    elif expect == "series_l":
+        # Z = 50 + j w L: S11 = j w L / (100 + j w L), growing with f: worst at 2.48 GHz
+        x = 2 * math.pi * 2.48e9 * 1e-9
+        assert figs["s11_db"] == pytest.approx(20 * math.log10(x / math.hypot(100, x)), abs=1e-3)
+        assert figs["s11_fworst_ghz"] == pytest.approx(2.48, abs=1e-9)
+    else:
+        assert figs["s11_db"] == pytest.approx(expect, abs=1e-4)
+        assert figs["s11_db"] == pytest.approx(-9.54, abs=0.005)
+
+
+def test_s11_refuses_real_vector(tmp_path, capsys):
+    f = np.linspace(2.40e9, 2.48e9, 9)
+    mc.write_wrdata(str(tmp_path / "s11.txt"), ["frequency", "v(rfin)"], [f, np.full(9, 0.5)])
+    refused(post_sp, ["--dir", str(tmp_path), "--only", "oneport"], capsys, "real")
+
+
+# ================================================================ function bench
+
+def test_func_gains_step_settle_min(tmp_path, capsys):
+    p = mc.func_record(str(tmp_path / "func.txt"))
+    w = p["wins"]
+    argv = ["--dir", str(tmp_path), "--freq", "2.45e9"]
+    for name, (t0, t1) in w.items():
+        argv += ["--win", f"{name}:{t0}:{t1}"]
+    argv += ["--edge", f"r1:{p['e1']}:x1.cg_on", "--edge", f"r2:{p['e2']}:v(x1.cg_on)",
+             "--min", f"x1.cg_on:{p['e1'] - 10e-9}"]
+    figs = ok(post_func, argv, capsys)
+    hi, lo = 20 * math.log10(p["g_hi"]), 20 * math.log10(p["g_lo"])
+    assert figs["gain_hi1_db"] == pytest.approx(hi, abs=0.01)
+    assert figs["gain_hi2_db"] == pytest.approx(hi, abs=0.01)
+    assert figs["gain_lo_db"] == pytest.approx(lo, abs=0.01)
+    assert figs["gain_hi_db"] == pytest.approx(hi, abs=0.01)
+    assert figs["step_db"] == pytest.approx(hi - lo, abs=0.02)   # 20 log10(4) = 12.04
+    settle = p["tau"] * math.log(p["dip"] / 5e-3) * 1e9          # 25.4 ns
+    assert figs["settle_r1_ns"] == pytest.approx(settle, abs=0.05)
+    assert figs["settle_r2_ns"] == pytest.approx(settle, abs=0.05)
+    assert figs["min_x1_cg_on_v"] == pytest.approx(p["cg"] - p["dip"], abs=1e-4)
+
+
+def test_func_step_picks_the_worse_window(tmp_path, capsys):
+    """hi2 gain 12 (vs 10): steps 12.04 and 13.62 dB; step_db is the one further from 12.04."""
+    p = mc.func_record(str(tmp_path / "func.txt"))
+    t = None
+    # rescale the hi2 part of v(rfout) about its DC level
+    rec = rm.read_wrdata(str(tmp_path / "func.txt"))
+    t = rec.scale
+    out = rec.real("v(rfout)").copy()
+    sel = t >= p["e2"]
+    out[sel] = 1.2 + (out[sel] - 1.2) * 1.2
+    mc.write_wrdata(str(tmp_path / "func.txt"), ["time", "v(rfin)", "v(rfout)", "v(x1.cg_on)"],
+                    [t, rec.real("v(rfin)"), out, rec.real("v(x1.cg_on)")])
+    argv = ["--dir", str(tmp_path)] + [f"--win={n}:{a}:{b}" for n, (a, b) in p["wins"].items()]
+    figs = ok(post_func, argv, capsys)
+    assert figs["step_db"] == pytest.approx(20 * math.log10(4 * 1.2), abs=0.02)
+    assert figs["gain_hi_db"] == pytest.approx(20 * math.log10(10), abs=0.01)
+
+
+# ================================================================ refusals, every script
+
+def _good_inputs(tmp_path):
+    """One valid run folder per script, with the argv that reads it."""
+    d = {}
+    for name in ("noise", "iip3", "ripple", "func", "sp"):
+        (tmp_path / name).mkdir()
+    # noise: a valid noise1 record with one resistor
+    mc.write_wrdata(str(tmp_path / "noise" / "noise.txt"),
+                    ["frequency", "inoise_spectrum", "onoise_r1", "onoise_spectrum"],
+                    [np.array([2.45e9]), np.array([1e-9]), np.array([2e-10]), np.array([2e-10])])
+    d["noise"] = (post_noise, "noise.txt", [])
+    mc.two_tone_record(str(tmp_path / "iip3" / "iip3.txt"), 4.0, mc.a3_for_iip3(4.0, 0.0), -30.0)
+    d["iip3"] = (post_iip3, "iip3.txt", ["--pin-dbm", "-30", "--t0", "25e-9"])
+    mc.am_pm_record(str(tmp_path / "ripple" / "ripple.txt"), m=0.01)
+    d["ripple"] = (post_ripple, "ripple.txt", ["--t0", "30e-9"])
+    p = mc.func_record(str(tmp_path / "func" / "func.txt"))
+    d["func"] = (post_func, "func.txt", [f"--win={n}:{a}:{b}" for n, (a, b) in p["wins"].items()])
+    f = np.linspace(2.40e9, 2.48e9, 9)
+    mc.write_wrdata(str(tmp_path / "sp" / "s11.txt"), ["frequency", "v(rfin)", "v(rfin)"],
+                    [f, np.full(9, 0.6), np.full(9, 0.1)])
+    d["sp"] = (post_sp, "s11.txt", ["--only", "oneport"])
+    return d
+
+
+SCRIPTS = ["noise", "iip3", "ripple", "func", "sp"]
+
+
+@pytest.mark.parametrize("which", SCRIPTS)
+def test_refuse_missing_file(tmp_path, capsys, which):
+    mod, fname, extra = _good_inputs(tmp_path)[which]
+    ok(mod, ["--dir", str(tmp_path / which)] + extra, capsys)          # the good folder passes
+    os.remove(tmp_path / which / fname)
+    refused(mod, ["--dir", str(tmp_path / which)] + extra, capsys, "missing file")
+
+
+@pytest.mark.parametrize("which", SCRIPTS)
+def test_refuse_unparsed_line(tmp_path, capsys, which):
+    mod, fname, extra = _good_inputs(tmp_path)[which]
+    path = tmp_path / which / fname
+    lines = path.read_text().splitlines()
+    k = min(len(lines) - 1, 2)
+    lines[k] = lines[k].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    refused(mod, ["--dir", str(tmp_path / which)] + extra, capsys, "unparsed|fields")
+
+
+@pytest.mark.parametrize("which", SCRIPTS)
+def test_refuse_nan(tmp_path, capsys, which):
+    mod, fname, extra = _good_inputs(tmp_path)[which]
+    path = tmp_path / which / fname
+    lines = path.read_text().splitlines()
+    toks = lines[1].split()
+    toks[-1] = "nan"
+    lines[1] = " " + " ".join(toks)
+    path.write_text("\n".join(lines) + "\n")
+    refused(mod, ["--dir", str(tmp_path / which)] + extra, capsys, "non-finite")
+
+
+@pytest.mark.parametrize("which", SCRIPTS)
+def test_refuse_short_record(tmp_path, capsys, which):
+    mod, fname, extra = _good_inputs(tmp_path)[which]
+    path = tmp_path / which / fname
+    lines = path.read_text().splitlines()
+    if which == "noise":
+        keep = lines[:1]                        # header and no row
+    else:
+        keep = lines[: max(2, len(lines) * 2 // 3)]   # the record stops before its window ends
+    path.write_text("\n".join(keep) + "\n")
+    refused(mod, ["--dir", str(tmp_path / which)] + extra, capsys, "short|data row|does not cover|ends at")
+
+
+@pytest.mark.parametrize("script", ["post_noise.py", "post_sp.py", "post_iip3.py", "post_ripple.py", "post_func.py"])
+def test_scripts_exit_nonzero_as_processes(tmp_path, script):
+    """Run as the benches run them: no run folder and no file gives a non-zero exit and no figure."""
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    args = {"post_iip3.py": ["--pin-dbm", "-30", "--t0", "0"], "post_ripple.py": ["--t0", "0"],
+            "post_func.py": ["--win=hi1:0:1e-9", "--win=lo:2e-9:3e-9", "--win=hi2:4e-9:5e-9"]}.get(script, [])
+    res = subprocess.run([sys.executable, os.path.join(TOOLS, script)] + args, cwd=ROOT, env=env,
+                         capture_output=True, text=True, timeout=60)
+    assert res.returncode != 0 and res.stdout == "" and "missing file" in res.stderr, res
+
+
+def test_no_run_folder_is_an_error(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    refused(post_noise, [], capsys, "no run folder")

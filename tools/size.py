@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""First sizing of TULVAG from the project's gm/ID tables (tools/gmid.py).
+
+Reads build/gmid/ (builds the tables that are missing) and prints, each beside its
+equation: M1's width from the power-constrained noise optimum, M1's current from the
+power budget and its gm/ID, gm, Cgs, fT; Ls and Lg from the match; the bias mirror's
+ratio and device sizes; the R1-Cf-Rf filter; a first tank. Every figure is an
+estimate from the tables and hand equations, never a circuit result.
+
+    python3 tools/size.py [--corner tt] [--temp 27] [--gain-db 23] [--cout-mix 60e-15]
+"""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gmid  # noqa: E402
+
+F0 = 2.45e9                  # carrier (Hz)
+W0 = 2 * math.pi * F0        # w = 2 pi f0
+RS = 50.0                    # source resistance (ohm)
+L1 = 0.15                    # M1 length (um), the kit's least: highest fT for the current
+WF = 2.0                     # finger width (um) of M1, Mb, Mc (R6)
+I_M1_MAX = 4.8e-3            # power budget of M1 (architecture.md, Budgets)
+I_REF = 100e-6               # the radio's bias current into ibias
+LG_MAX = 9.7e-9              # R10: Lg loss <= 0.30 in F
+Q_IND = 10.0                 # every inductor's Q at 2.45 GHz (lumped.spice)
+EPS_OX = 3.9 * 8.854e-12     # epsrox * eps0 (F/m)
+TOXE = 4.148e-9              # nfet_01v8 toxe in the kit's models_fet.spice (all bins)
+
+
+def interp(xs, ys, x):
+    """Linear interpolation of ys at x; xs must be increasing."""
+    if not xs[0] <= x <= xs[-1]:
+        raise ValueError(f"{x} outside the table ({xs[0]} .. {xs[-1]})")
+    for i in range(1, len(xs)):
+        if xs[i] >= x:
+            t = (x - xs[i - 1]) / (xs[i] - xs[i - 1])
+            return ys[i - 1] + t * (ys[i] - ys[i - 1])
+    return ys[-1]
+
+
+def at_density(tab, id_w):
+    """Table values at a current density id_w (A/um) in the monotonic part of id_w(vgs)."""
+    xs = tab["id_w"]
+    keep = [i for i in range(len(xs)) if xs[i] > 0 and (i == 0 or xs[i] > xs[i - 1])]
+    xs = [xs[i] for i in keep]
+    return {k: interp(xs, [v[i] for i in keep], id_w)
+            for k, v in tab.items() if not k.startswith("_")}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", type=float, default=27.0)
+    ap.add_argument("--vds", type=float, default=0.4, help="|Vds| of the tables (V)")
+    ap.add_argument("--gain-db", type=float, default=23.0,
+                    help="high-range gain target at tt for the tank (middle of 20..26 dB)")
+    ap.add_argument("--cout-mix", type=float, default=60e-15,
+                    help="estimate: mixer_gm's input through Cc seen at out (F)")
+    ap.add_argument("--cout-wire", type=float, default=40e-15,
+                    help="estimate: out wire and Ctank's bottom plate (F)")
+    a = ap.parse_args(argv)
+
+    try:
+        tn = gmid.load_table(gmid.ensure_table("nfet_01v8", L1, a.corner, a.temp, a.vds))
+        tc = gmid.load_table(gmid.ensure_table("nfet_01v8", 0.3, a.corner, a.temp, a.vds))
+    except (gmid.KitError, RuntimeError) as e:
+        print(f"size.py: error: {e}", file=sys.stderr)
+        return 2
+    print(f"# TULVAG first sizing from gm/ID tables: nfet_01v8, {a.corner}, {a.temp:g} C, "
+          f"|Vds| = {a.vds} V (estimates)")
+
+    # ---- M1 width: power-constrained noise optimum (Shaeffer and Lee) ----
+    # W_opt = 1/(3 w L Cox Rs). Two readings of Cox*L:
+    #   (a) the kit's oxide: Cox = epsrox*eps0/toxe, with the drawn L;
+    #   (b) the table: Cox*L ~ Cgg/W (total, overlaps included) at M1's own bias,
+    #       iterated since the bias (current density) depends on W.
+    cox = EPS_OX / TOXE                                   # F/m^2
+    w_kit = 1 / (3 * W0 * L1 * 1e-6 * cox * RS) * 1e6     # um
+    print(f"Cox (kit, toxe {TOXE*1e9:.3f} nm)         = {cox*1e3:.3f} fF/um^2")
+    print(f"W_opt (a) = 1/(3 w L Cox Rs)           = {w_kit:.1f} um")
+    # (b) solved as W * Cgg/W(I_M1/W) = 1/(3 w0 Rs) by bisection (W Cgg grows with W).
+    i_m1 = I_M1_MAX
+    c_opt = 1 / (3 * W0 * RS)
+    lo, hi = 20.0, 5000.0
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if mid * at_density(tn, i_m1 / mid)["cgg_w"] < c_opt:
+            lo = mid
+        else:
+            hi = mid
+    w_tab = 0.5 * (lo + hi)
+    op = at_density(tn, i_m1 / w_tab)
+    print(f"W_opt (b) = 1/(3 w Rs Cgg/W), Cgg = {c_opt*1e15:.0f} fF, Cgg/W = "
+          f"{op['cgg_w']*1e15:.3f} fF/um at {i_m1*1e3:.1f} mA = {w_tab:.1f} um")
+    nf1 = round(w_tab / WF)
+    w1 = nf1 * WF
+    print(f"M1: nf = round(W_opt(b)/{WF:g} um) = {nf1} fingers, W1 = {w1:g} um "
+          f"(lead's choice: 176 x 2 um = 352 um)")
+
+    # ---- M1 current: power budget and mirror ratio ----
+    # I_M1 = I_REF * nf1/nfb <= 4.8 mA with Mb a whole number of the same 2 um fingers:
+    # nfb = ceil(nf1 * I_REF / I_M1_MAX), N = nf1/nfb.
+    nfb = math.ceil(nf1 * I_REF / I_M1_MAX)
+    n_ratio = nf1 / nfb
+    i_m1 = I_REF * n_ratio
+    op = at_density(tn, i_m1 / w1)
+    gm = op["gmid"] * i_m1
+    cgs = op["cgs_w"] * w1
+    cgg = op["cgg_w"] * w1
+    cgd = op["cgd_w"] * w1
+    print(f"Mb: nfb = ceil(nf1 I_REF / 4.8 mA) = {nfb} fingers, Wb = {nfb*WF:g} um; "
+          f"N = nf1/nfb = {n_ratio:g}")
+    print(f"I_M1 = N I_REF                          = {i_m1*1e3:.3f} mA (budget 4.8 mA)")
+    print(f"id/W = {i_m1/w1*1e6:.2f} uA/um: Vgs = {op['vgs']:.3f} V, gm/ID = {op['gmid']:.2f} /V, "
+          f"Vdsat = {op['vdsat']*1e3:.0f} mV")
+    print(f"gm = gm/ID * I_M1                       = {gm*1e3:.2f} mS")
+    print(f"Cgs (intrinsic + overlap)               = {cgs*1e15:.1f} fF; Cgg = {cgg*1e15:.1f} fF; "
+          f"Cgd = {cgd*1e15:.1f} fF")
+    print(f"fT = gm/(2 pi Cgg)                      = {op['ft']/1e9:.2f} GHz "
+          f"(gm/(2 pi Cgs) = {gm/(2*math.pi*cgs)/1e9:.2f} GHz)")
+    print(f"gm/gds (Vds {a.vds} V)                   = {op['gm_gds']:.1f}")
+
+    # ---- Input match: Re(Zin) = gm Ls / Ct = Rs; w0^2 (Lg + Ls) Ct = 1 ----
+    # Ct = Cgs + Cex. With Cex = 0, Lg = 1/(w0^2 Cgs) - Ls; if that exceeds 9.7 nH (R10),
+    # Cex is raised until Lg = 9.7 nH: solve 1/(w0^2 Ct) - Rs Ct/gm = LG_MAX for Ct.
+    ls0 = RS * cgs / gm
+    lsum0 = 1 / (W0**2 * cgs)
+    print(f"Cex = 0: Ls = Rs Cgs/gm = {ls0*1e9:.3f} nH, Lg + Ls = 1/(w0^2 Cgs) = "
+          f"{lsum0*1e9:.2f} nH, Lg = {(lsum0-ls0)*1e9:.2f} nH")
+    if lsum0 - ls0 > LG_MAX:
+        # a Ct^2 + b Ct - 1 = 0 with a = w0^2 Rs/gm, b = w0^2 LG_MAX
+        qa, qb = W0**2 * RS / gm, W0**2 * LG_MAX
+        ct = (-qb + math.sqrt(qb * qb + 4 * qa)) / (2 * qa)
+    else:
+        ct = cgs
+    cex = ct - cgs
+    ls = RS * ct / gm
+    lsum = 1 / (W0**2 * ct)
+    lg = lsum - ls
+    print(f"Ct = Cgs + Cex                          = {ct*1e15:.1f} fF (Cex = {cex*1e15:.1f} fF)")
+    print(f"Ls = Rs Ct/gm (= Rs/wT, wT = gm/Ct)     = {ls*1e9:.3f} nH")
+    print(f"Lg + Ls = 1/(w0^2 Ct)                   = {lsum*1e9:.3f} nH -> Lg = {lg*1e9:.3f} nH "
+          f"(<= 9.7 nH, R10)")
+    print(f"  (not included: Cgd {cgd*1e15:.0f} fF from g to x, about 2x by Miller with the "
+          f"cascode, shifts the resonance down; retune Cex in the ac/sp benches)")
+    gmeff = gm / (RS * W0 * ct)
+    print(f"Gm at match = gm/(Rs w0 Ct)             = {gmeff*1e3:.1f} mS "
+          f"(v(rfout)/v(rfin) = Gm Rp)")
+
+    # ---- Mirror and cascode bias ----
+    # Mb, Mc at M1's current density: same Vgs. Mc one finger: I_cas = I_REF/nfb.
+    opb = at_density(tn, I_REF / (nfb * WF))
+    print(f"Mb at {I_REF/(nfb*WF)*1e6:.2f} uA/um: Vgs = {opb['vgs']:.3f} V")
+    print(f"Mc = 1 finger of 2 um: I_cas = I_REF/nfb = {I_REF/nfb*1e6:.1f} uA")
+    # Systematic error of the mirror: Mb's Vds = Vgs, M1's Vds = V(x).
+    # dI/I ~ (gds/ID) (Vgs - Vds1) = (gm/ID)/(gm/gds) (Vgs - Vds1)
+    err = op["gmid"] / op["gm_gds"] * (op["vgs"] - a.vds)
+    print(f"mirror error, plain diode: (gm/ID)/(gm/gds) (Vgs - Vds1) = {err*100:.0f} % "
+          f"at Vds1 = {a.vds} V (M1 low): match Mb's Vds to V(x)")
+    # Filter: R1 Cf pole <= 1 MHz, tau <= 0.3 us (R1); Rf >= 20 kOhm (R10).
+    r1, cf, rf = 100e3, 2e-12, 20e3
+    print(f"filter: R1 = {r1/1e3:g} kOhm, Cf = {cf*1e12:g} pF: f_p = 1/(2 pi R1 Cf) = "
+          f"{1/(2*math.pi*r1*cf)/1e3:.0f} kHz, tau = {r1*cf*1e6:.2f} us; "
+          f"Rf = {rf/1e3:g} kOhm, Rf Cgg = {rf*cgg*1e9:.1f} ns")
+
+    # ---- Cascode unit (R5) and first tank ----
+    # Units of W1/4 at L = 0.3 um carry I_M1/4 each; eps = unit gds * Rp.
+    wu = w1 / 4
+    opc = at_density(tc, i_m1 / w1)
+    gds_u = opc["gmid"] * i_m1 / 4 / opc["gm_gds"]
+    # Output capacitance at out: four conducting units' drain junction + Cgd
+    # (A, B1..B3; C1..C3 drain to vdd), mixer_gm's input and the wire (stated estimates).
+    cout_cas = 4 * wu * (opc["cbd_w"] + opc["cgd_w"])
+    cout = cout_cas + a.cout_mix + a.cout_wire
+    av = 10 ** (a.gain_db / 20)
+    rp = av / gmeff                        # Rp = Av / Gm
+    lt = rp / (Q_IND * W0)                 # Rp = Q w0 Lt (the inductor's loss alone)
+    ctot = 1 / (W0**2 * lt)
+    ctank = ctot - cout
+    print(f"cascode unit {wu:g} um, L = 0.3: gds = {gds_u*1e6:.0f} uS; Cout estimate = "
+          f"4 units (cbd + cgd) {cout_cas*1e15:.0f} fF + mixer {a.cout_mix*1e15:.0f} fF + "
+          f"wire {a.cout_wire*1e15:.0f} fF = {cout*1e15:.0f} fF")
+    print(f"tank for {a.gain_db:g} dB: Rp = Av/Gm = {rp:.0f} Ohm, Lt = Rp/(Q w0) = "
+          f"{lt*1e9:.3f} nH, Ct = 1/(w0^2 Lt) = {ctot*1e12:.3f} pF -> Ctank = "
+          f"{ctank*1e12:.3f} pF (estimate)")
+    print(f"eps = unit gds * Rp (R5, <= 0.03)        = {gds_u*rp:.3f} "
+          f"-> step ~ 12.04 + 6.5 eps = {12.04+6.5*gds_u*rp:.2f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,15 @@
+# casbias: at ss_cold the reservoir's current sources lose headroom (open)
+
+What was run: build/helperB/func_ss_cold.sp (ss, res and cap high, 1.62 V, -40 C), with the cell as
+handed back.
+
+Failure: Vcas = 1.49 V leaves 0.13 V across MP2 and MP3 (pfet, L = 0.5 um) on a 1.62 V supply; they
+leave saturation, casbias draws 64 uA instead of ~85 uA, and the reservoir recharges more slowly:
+cg_on settles to 5 mV in 119 ns (hi->lo) and 143 ns (lo->hi), limit 100 ns; the enable takes
+1.91 us (limit 2 us). At ff_cold cg_on settles in 93 ns (lo->hi), close to the limit.
+
+Cause: Vcas follows the nfet thresholds upward at the slow cold corner (V(x) = 0.53 V there, more
+than the 0.23 V that M1 needs), so the stack sits close to vdd.
+
+Fix (not yet done): lower V(x) at ss_cold (a bottom element with less threshold spread than Db, or a
+lower density in Dt), and widen MP2/MP3 for a smaller Vdsat; rerun func at all four corners.
