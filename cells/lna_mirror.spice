@@ -11,9 +11,15 @@
 * Vgs (0.79 V) and M1 ran 23 % low at tt (gm/gds ~ 14 at L = 0.15;
 * docs/notes/mirror-vds-mismatch.md).
 *
-* Filter (R1): Mb's gate node -> R1 (100 kOhm) -> f, Cf (2 pF) to vss -> Rf (20 kOhm)
-* -> g. Pole 1/(2 pi R1 Cf) = 0.8 MHz (<= 1 MHz), tau = R1 Cf = 0.2 us (<= 0.3 us);
-* Rf >= 20 kOhm keeps its noise share small (R10); Rf * Cgg(M1 ~ 0.43 pF) = 9 ns.
+* Filters (R1), two of them from Mb's gate node:
+*  - to M1's gate: Rf (20 kOhm) into g, whose capacitance to ground is the input DC
+*    block Cdc (10 pF, through Lg and the 50 ohm source) with Cgs and Cex: pole
+*    1/(2 pi * 20k * 10.4 pF) = 0.77 MHz (<= 1 MHz), tau = 0.21 us (<= 0.3 us).
+*    Rf >= 20 kOhm keeps its noise share small (R10).
+*  - to Mc's gate: R1 (100 kOhm) into f with Cf (2 pF): 0.8 MHz, tau 0.2 us.
+*  The plan chained them (Mb -> R1 -> f -> Rf -> g); in the whole circuit g carries
+*  Cdc, so the chain's time constant was (R1 + Rf) * Cdc ~ 1.2 us and the enable
+*  start-up took over 5 us (docs/notes/mirror-startup-cdc.md).
 * Mc, a copy of Mb's unit (one 2 um finger, its own instance), gate on the filtered
 * node f, sinks I_REF/4 ~ 25 uA from icas (R2; 25 to 32 uA on the bench below, its
 * Vds being V(icas), not 0.45 V).
@@ -49,8 +55,8 @@ XRlvl ibias nb vss sky130_fd_pr__res_high_po w=0.69 l=6.2
 XR1 ibias f vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 * Cf: 2 pF = 31.6 um x 31.6 um at 2 fF/um^2.
 XCf f vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* Rf: 20 kOhm (>= 20 kOhm, R10) from f to M1's gate.
-XRf f g vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+* Rf: 20 kOhm (>= 20 kOhm, R10) from Mb's gate node to M1's gate.
+XRf ibias g vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Mc: one finger of Mb's unit, gate on f: 100 uA / 4 = 25 uA into icas (R2).
 XMc icas f vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}

@@ -167,10 +167,19 @@ def test_iip3_known_cubic(tmp_path, capsys, iip3, gain, offset):
     assert figs["fund_in_dbv"] == pytest.approx(20 * math.log10(amp / math.sqrt(2)), abs=0.01)
 
 
+def test_iip3_cubic_through_ngspice(ngspice, tmp_path, capsys):
+    """The same cubic as a B-source in ngspice's own transient (uneven steps up to 2 ps): 0 dBm."""
+    a3 = mc.a3_for_iip3(4.0, 0.0)
+    ngspice_run(ngspice, deck("cubic_iip3.cir", A3=repr(a3)), str(tmp_path))
+    figs = ok(post_iip3, ["--dir", str(tmp_path), "--pin-dbm", "-30", "--t0", "25e-9"], capsys)
+    assert abs(figs["iip3_dbm"] - 0.0) < 0.1
+    assert figs["fund_in_dbv"] == pytest.approx(20 * math.log10(0.01 / math.sqrt(2)), abs=0.01)
+
+
 def test_iip3_linear_record_is_not_a_pass(tmp_path, capsys):
     """A known gain and no third-order term: no IM3 to measure, so no IIP3 (never a huge pass)."""
     mc.two_tone_record(str(tmp_path / "iip3.txt"), 4.0, 0.0, -30.0, gain=1.0, offset=0.9)
-    refused(post_iip3, ["--dir", str(tmp_path), "--pin-dbm", "-30", "--t0", "25e-9"], capsys, "floor")
+    refused(post_iip3, ["--dir", str(tmp_path), "--pin-dbm", "-30", "--t0", "25e-9"], capsys, "measurement floor")
 
 
 def test_iip3_input_level_convention():
@@ -192,6 +201,14 @@ def test_sideband_am_or_pm(tmp_path, capsys, m, beta):
     assert abs(figs["sideband_lower_dbc"] - figs["sideband_upper_dbc"]) < 0.05
     assert figs["rip16_x1_g_mv"] == pytest.approx(3.0, abs=0.01)
     assert figs["rip16_x1_cg_on_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_sideband_am_through_ngspice(ngspice, tmp_path, capsys):
+    """AM index 0.02 from a B-source in ngspice's own transient: -40.00 dBc, probe g 3 mV."""
+    ngspice_run(ngspice, deck("am_ripple.cir", M=0.02), str(tmp_path))
+    figs = ok(post_ripple, ["--dir", str(tmp_path), "--t0", "30e-9"], capsys)
+    assert abs(figs["sideband_dbc"] - (-20 * math.log10(2 / 0.02))) < 0.1
+    assert figs["rip16_g_mv"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_sideband_am_and_pm_worse_side(tmp_path, capsys):
@@ -316,27 +333,26 @@ def test_func_step_picks_the_worse_window(tmp_path, capsys):
 
 # ================================================================ refusals, every script
 
-def _good_inputs(tmp_path):
-    """One valid run folder per script, with the argv that reads it."""
-    d = {}
-    for name in ("noise", "iip3", "ripple", "func", "sp"):
-        (tmp_path / name).mkdir()
-    # noise: a valid noise1 record with one resistor
-    mc.write_wrdata(str(tmp_path / "noise" / "noise.txt"),
-                    ["frequency", "inoise_spectrum", "onoise_r1", "onoise_spectrum"],
-                    [np.array([2.45e9]), np.array([1e-9]), np.array([2e-10]), np.array([2e-10])])
-    d["noise"] = (post_noise, "noise.txt", [])
-    mc.two_tone_record(str(tmp_path / "iip3" / "iip3.txt"), 4.0, mc.a3_for_iip3(4.0, 0.0), -30.0)
-    d["iip3"] = (post_iip3, "iip3.txt", ["--pin-dbm", "-30", "--t0", "25e-9"])
-    mc.am_pm_record(str(tmp_path / "ripple" / "ripple.txt"), m=0.01)
-    d["ripple"] = (post_ripple, "ripple.txt", ["--t0", "30e-9"])
-    p = mc.func_record(str(tmp_path / "func" / "func.txt"))
-    d["func"] = (post_func, "func.txt", [f"--win={n}:{a}:{b}" for n, (a, b) in p["wins"].items()])
+def _good_inputs(tmp_path, which):
+    """A valid run folder for one script, with the module, its file and the argv that reads it."""
+    (tmp_path / which).mkdir()
+    d = tmp_path / which
+    if which == "noise":   # a noise1 record with one resistor
+        mc.write_wrdata(str(d / "noise.txt"), ["frequency", "inoise_spectrum", "onoise_r1", "onoise_spectrum"],
+                        [np.array([2.45e9]), np.array([1e-9]), np.array([2e-10]), np.array([2e-10])])
+        return post_noise, "noise.txt", []
+    if which == "iip3":
+        mc.two_tone_record(str(d / "iip3.txt"), 4.0, mc.a3_for_iip3(4.0, 0.0), -30.0)
+        return post_iip3, "iip3.txt", ["--pin-dbm", "-30", "--t0", "25e-9"]
+    if which == "ripple":
+        mc.am_pm_record(str(d / "ripple.txt"), m=0.01)
+        return post_ripple, "ripple.txt", ["--t0", "30e-9"]
+    if which == "func":
+        p = mc.func_record(str(d / "func.txt"))
+        return post_func, "func.txt", [f"--win={n}:{a}:{b}" for n, (a, b) in p["wins"].items()]
     f = np.linspace(2.40e9, 2.48e9, 9)
-    mc.write_wrdata(str(tmp_path / "sp" / "s11.txt"), ["frequency", "v(rfin)", "v(rfin)"],
-                    [f, np.full(9, 0.6), np.full(9, 0.1)])
-    d["sp"] = (post_sp, "s11.txt", ["--only", "oneport"])
-    return d
+    mc.write_wrdata(str(d / "s11.txt"), ["frequency", "v(rfin)", "v(rfin)"], [f, np.full(9, 0.6), np.full(9, 0.1)])
+    return post_sp, "s11.txt", ["--only", "oneport"]
 
 
 SCRIPTS = ["noise", "iip3", "ripple", "func", "sp"]
@@ -344,7 +360,7 @@ SCRIPTS = ["noise", "iip3", "ripple", "func", "sp"]
 
 @pytest.mark.parametrize("which", SCRIPTS)
 def test_refuse_missing_file(tmp_path, capsys, which):
-    mod, fname, extra = _good_inputs(tmp_path)[which]
+    mod, fname, extra = _good_inputs(tmp_path, which)
     ok(mod, ["--dir", str(tmp_path / which)] + extra, capsys)          # the good folder passes
     os.remove(tmp_path / which / fname)
     refused(mod, ["--dir", str(tmp_path / which)] + extra, capsys, "missing file")
@@ -352,7 +368,7 @@ def test_refuse_missing_file(tmp_path, capsys, which):
 
 @pytest.mark.parametrize("which", SCRIPTS)
 def test_refuse_unparsed_line(tmp_path, capsys, which):
-    mod, fname, extra = _good_inputs(tmp_path)[which]
+    mod, fname, extra = _good_inputs(tmp_path, which)
     path = tmp_path / which / fname
     lines = path.read_text().splitlines()
     k = min(len(lines) - 1, 2)
@@ -363,7 +379,7 @@ def test_refuse_unparsed_line(tmp_path, capsys, which):
 
 @pytest.mark.parametrize("which", SCRIPTS)
 def test_refuse_nan(tmp_path, capsys, which):
-    mod, fname, extra = _good_inputs(tmp_path)[which]
+    mod, fname, extra = _good_inputs(tmp_path, which)
     path = tmp_path / which / fname
     lines = path.read_text().splitlines()
     toks = lines[1].split()
@@ -375,7 +391,7 @@ def test_refuse_nan(tmp_path, capsys, which):
 
 @pytest.mark.parametrize("which", SCRIPTS)
 def test_refuse_short_record(tmp_path, capsys, which):
-    mod, fname, extra = _good_inputs(tmp_path)[which]
+    mod, fname, extra = _good_inputs(tmp_path, which)
     path = tmp_path / which / fname
     lines = path.read_text().splitlines()
     if which == "noise":

@@ -6,7 +6,8 @@ The record is resampled uniformly over exactly --tw (100 ns: 10 MHz bins, on whi
 2.43, 2.47, 2.39 and 2.51 GHz all fall) from --t0, and the DFT is taken at f1, f2,
 2 f1 - f2 and 2 f2 - f1 on v(rfout). Each side's IIP3 = Pin + (P_fund - P_IM3) / 2;
 iip3_dbm is the worse (lower) side. fund_out_dbv and im3_out_dbv are that side's output
-tones (RMS dBV), fund_in_dbv the f1 tone at rfin.
+tones (RMS dBV), fund_in_dbv the f1 tone at rfin, im3_margin_db that IM3 tone over the
+measurement floor read on the empty bins (under 20 dB is refused).
 """
 import argparse
 import os
@@ -32,14 +33,15 @@ def measure(argv=None):
     if rec.scale_name != "time":
         raise rm.MeasError(f"{rec.path}: scale is {rec.scale_name!r}, not time")
     t = rec.scale
-    sides, worse = rm.iip3_two_tone(t, rec.real(a.out), a.f1, a.f2, a.t0, a.pin_dbm, a.tw, rec.path)
+    sides, worse, floor = rm.iip3_two_tone(t, rec.real(a.out), a.f1, a.f2, a.t0, a.pin_dbm, a.tw, rec.path)
     (vin_f1,) = rm.dft_tones(t, rec.real(a.inp), [a.f1], a.t0, a.tw, rec.path)
     return [("iip3_dbm", sides[worse][0]),
             ("iip3_lower_dbm", sides["lower"][0]),
             ("iip3_upper_dbm", sides["upper"][0]),
             ("fund_out_dbv", rm.dbv_rms(sides[worse][1])),
             ("im3_out_dbv", rm.dbv_rms(sides[worse][2])),
-            ("fund_in_dbv", rm.dbv_rms(abs(vin_f1)))]
+            ("fund_in_dbv", rm.dbv_rms(abs(vin_f1))),
+            ("im3_margin_db", rm.db20(sides[worse][2]) - rm.db20(floor))]
 
 
 def main(argv=None):

@@ -53,7 +53,8 @@ def twoport(path, fmin=0.1e9, fmax=10e9, f21=2.45e9):
     if len(k) != 1:
         raise rm.MeasError(f"{path}: no sweep point at {f21 / 1e9:g} GHz for s21_db "
                            "(use a linear sweep with it on the grid, e.g. lin 991 0.1e9 10e9)")
-    s21_db = ntw.s_db[k[0], 1, 0]
+    with np.errstate(divide="ignore"):
+        s21_db = ntw.s_db[k[0], 1, 0]
     return [("mu_min", mu[i]), ("mu_fmin_ghz", f[band][i] / 1e9), ("s21_db", s21_db)]
 
 

@@ -336,24 +336,35 @@ def dbv_rms(amp):
     return db20(amp / math.sqrt(2.0))
 
 
-def iip3_two_tone(t, vout, f1, f2, t0, pin_dbm, tw=100e-9, path="record", floor_dbc=-140.0):
+def iip3_two_tone(t, vout, f1, f2, t0, pin_dbm, tw=100e-9, path="record", margin_db=20.0):
     """IIP3 (dBm available) from a two-tone record, both sides and the worse one.
 
     lower side: Pin + (P(f1) - P(2 f1 - f2)) / 2; upper side: Pin + (P(f2) - P(2 f2 - f1)) / 2.
-    An IM3 tone more than |floor_dbc| below its fundamental is not measured (it would be the
-    simulator's numerical floor) and is an error, never a large IIP3.
+    The measurement's own floor (resampling across uneven steps, a start-up not yet gone,
+    the simulator's tolerances) is read on the empty bins between 2 f1 - f2 and 2 f2 - f1,
+    those on which no product of any order falls (f1 + k (f2 - f1) holds them all). An IM3
+    tone less than margin_db above that floor is an error, never a large IIP3.
+    Returns ({side: (iip3, fund, im3)}, worse side, floor amplitude).
     """
     fl, fu = 2 * f1 - f2, 2 * f2 - f1
-    a1, a2, al, au = (abs(a) for a in dft_tones(t, vout, [f1, f2, fl, fu], t0, tw, path))
+    df = f2 - f1
+    kb = [k for k in range(int(math.ceil(fl * tw - 1e-6)), int(math.floor(fu * tw + 1e-6)) + 1)]
+    empty = [k / tw for k in kb if abs((k / tw - f1) / df - round((k / tw - f1) / df)) > 1e-6]
+    if not empty:
+        raise MeasError(f"no empty bin between {fl:.6g} and {fu:.6g} Hz in a {tw:.6g} s window: "
+                        "the floor can't be read; lengthen the window")
+    amps = [abs(a) for a in dft_tones(t, vout, [f1, f2, fl, fu] + empty, t0, tw, path)]
+    a1, a2, al, au = amps[:4]
+    floor = max(amps[4:])
     out = {}
     for side, fund, im3 in (("lower", a1, al), ("upper", a2, au)):
-        dbc = db20(im3) - db20(fund) if im3 > 0 else -math.inf
-        if dbc < floor_dbc:
-            raise MeasError(f"{path}: {side} IM3 is {dbc:.1f} dBc, below the {floor_dbc} dBc floor: "
+        if not im3 > floor * 10 ** (margin_db / 20):
+            raise MeasError(f"{path}: {side} IM3 ({im3:.3g} V) is within {margin_db:g} dB of the "
+                            f"measurement floor ({floor:.3g} V, {db20(floor / fund):.1f} dBc): "
                             "no third-order product to measure")
         out[side] = (pin_dbm + (db20(fund) - db20(im3)) / 2.0, fund, im3)
     worse = min(out, key=lambda s: out[s][0])
-    return out, worse
+    return out, worse, floor
 
 
 def sideband_dbc(t, v, fc, fm, t0, tw, path="record"):

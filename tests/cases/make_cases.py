@@ -23,8 +23,7 @@ def write_wrdata(path, names, columns):
     data = np.column_stack(columns)
     with open(path, "w", encoding="ascii") as fh:
         fh.write(" " + " ".join(f"{n:<15s}" for n in names) + "\n")
-        for row in data:
-            fh.write(" " + " ".join(f"{v: .8e}" for v in row) + " \n")
+        np.savetxt(fh, data, fmt="% .8e", delimiter=" ")
 
 
 def write_s2p(path, f, s, comment):
