@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/lna.toml
 BENCHES := ac sp_hi sp_lo noise iip3 ripple ripple_bias power func
 
-.PHONY: all tables size typical test pytest signoff plots clean $(BENCHES:%=bench-%)
+.PHONY: all tables size typical test pytest signoff variants plots clean $(BENCHES:%=bench-%)
 
 all: typical
 
@@ -27,6 +27,11 @@ typical:
 	$(MAKE) -k $(BENCHES:%=bench-%)
 	$(PY) tools/results_table.py build/signoff > build/typical.md
 	cat build/typical.md
+
+# design-review variant runs at tt (R5 step sensitivity, R6 gate resistor); results
+# are recorded in docs/review.md
+variants:
+	$(PY) tools/variants.py | tee build/variants.md
 
 pytest:
 	$(PY) -m pytest -q tests

@@ -55,7 +55,16 @@ def twoport(path, fmin=0.1e9, fmax=10e9, f21=2.45e9):
                            "(use a linear sweep with it on the grid, e.g. lin 991 0.1e9 10e9)")
     with np.errstate(divide="ignore"):
         s21_db = ntw.s_db[k[0], 1, 0]
-    return [("mu_min", mu[i]), ("mu_fmin_ghz", f[band][i] / 1e9), ("s21_db", s21_db)]
+    # S11 with port 2's 50 ohm across rfout, worst over 2.40 to 2.48 GHz: printed beside
+    # the one-port s11_db (the row's figure) to show what port 2's load hides (second
+    # review, case 2). Informative only.
+    rx = (f >= 2.40e9 * (1 - tol)) & (f <= 2.48e9 * (1 + tol))
+    if not np.any(rx):
+        raise rm.MeasError(f"{path}: no sweep point between 2.40 and 2.48 GHz")
+    with np.errstate(divide="ignore"):
+        s11_2port_db = max(float(np.max(ntw.s_db[rx, 0, 0])), S11_FLOOR_DB)
+    return [("mu_min", mu[i]), ("mu_fmin_ghz", f[band][i] / 1e9), ("s21_db", s21_db),
+            ("s11_2port_db", s11_2port_db)]
 
 
 def oneport(path, emf=1.0, flo=2.40e9, fhi=2.48e9, node="v(rfin)"):

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Design-review variant runs at the typical corner, on the schematic (make variants).
+
+R5: the gain step must move by less than 0.2 dB when the tank's Q moves by +-30 %
+    and when every cascode-gate decap is halved (ac bench, no mismatch).
+R6: NF with and without M1's estimated gate resistor (noise bench).
+
+Each variant starts from the deck and cells that `signoff sim CONFIG BENCH --corner tt`
+just wrote (so models, corner and cells are signoff's own), edits one thing in a
+copy, runs ngspice on it in its own folder under build/variants/, and reads the
+bench's figures ('name = number' lines; the noise figure through tools/post_noise.py).
+A variant whose edit finds nothing to change, or whose run fails, stops the script
+with a non-zero exit: it is never printed as a result.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/lna.toml"
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+
+
+def nominal(bench):
+    """Run the bench at tt through signoff; return the folder holding run.sp and cells.spice."""
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"],
+                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    return ROOT / f"build/signoff/lna.sim.{bench}"
+
+
+def edit(text, pattern, repl):
+    new, n = re.subn(pattern, repl, text, flags=re.M)
+    if n == 0:
+        sys.exit(f"variants: no line matches {pattern!r}: the cells changed, fix the edit")
+    return new
+
+
+def run_variant(bench, name, edits, post=None):
+    base = nominal_dirs[bench]
+    src = base / "spec" / bench / "tt"
+    deck = (src / "run.sp").read_text()
+    cells = (src / "cells.spice").read_text()
+    for target, pattern, repl in edits:
+        if target == "cells":
+            cells = edit(cells, pattern, repl)
+        else:
+            deck = edit(deck, pattern, repl)
+    out = ROOT / "build" / "variants" / f"{bench}_{name}"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "cells.spice").write_text(cells)
+    (out / "run.sp").write_text(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(base / "spice"))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, env=env, capture_output=True, text=True)
+    (out / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", done.stdout, re.M):
+        sys.exit(f"variants: ngspice failed for {bench}/{name}; see {out / 'run.log'}")
+    text = done.stdout
+    if post:
+        p = subprocess.run([sys.executable, str(ROOT / post), "--dir", str(out)], capture_output=True, text=True)
+        if p.returncode != 0:
+            sys.exit(f"variants: {post} failed for {bench}/{name}: {p.stderr.strip()}")
+        text += p.stdout
+    return {k: float(v) for k, v in VALUE.findall(text) if re.match(r"^[-+0-9.eE]+$", v)}
+
+
+DECAPS = r"^(XC(?:H|L)\d|XCON) (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)"
+
+
+def halve_decaps(m):
+    side = float(m.group(4)) / 2 ** 0.5
+    return f"{m.group(1)} {m.group(2)} {m.group(3)} sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}"
+
+
+def main():
+    global nominal_dirs
+    nominal_dirs = {"ac": nominal("ac"), "noise": nominal("noise")}
+    rows = []
+    base = run_variant("ac", "nominal", [])
+    rows.append(("R5", "ac", "nominal (tank Q 10, decaps as drawn)", base["step_db"], None))
+    for q in (7, 13):
+        r = run_variant("ac", f"q{q}", [("deck", r"^(XLt vdd rfout ind_q10 l=\S+)$", rf"\g<1> q={q}")])
+        rows.append(("R5", "ac", f"tank Q {q}", r["step_db"], r["step_db"] - base["step_db"]))
+    r = run_variant("ac", "decaps_half", [("cells", DECAPS, halve_decaps)])
+    rows.append(("R5", "ac", "cascode-gate decaps halved", r["step_db"], r["step_db"] - base["step_db"]))
+    n0 = run_variant("noise", "nominal", [], post="tools/post_noise.py")
+    n1 = run_variant("noise", "no_rg", [("cells", r"^Rg g gi \S+", "Rg g gi 1e-3")], post="tools/post_noise.py")
+    rows.append(("R6", "noise", "NF with the estimated gate resistor", n0["nf_db"], None))
+    rows.append(("R6", "noise", "NF without it (1 mohm)", n1["nf_db"], n1["nf_db"] - n0["nf_db"]))
+    print("| finding | bench | variant (tt, schematic) | figure | change |")
+    print("|---|---|---|---|---|")
+    for fid, bench, what, val, delta in rows:
+        unit = "dB step" if bench == "ac" else "dB NF"
+        d = "" if delta is None else f"{delta:+.3f} dB"
+        print(f"| {fid} | {bench} | {what} | {val:.3f} {unit} | {d} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
