@@ -1,7 +1,7 @@
 TULVAG iip3 bench: low-range two-tone IIP3, tones at 2.43 and 2.47 GHz
 * Two tones of -30 dBm each, power available from the 50 ohm source: EMF peak
-* sqrt(8*50*1e-6) = 20 mV each. 200 ns of start-up (the slow settling after the tones start
-* leaves a leakage floor near -70 dBc before 150 ns), then a 100 ns window (10 MHz
+* sqrt(8*50*1e-6) = 20 mV each. 300 ns of start-up (the slow settling after the tones start
+* leaves a leakage floor of -70 to -78 dBc before 200 ns), then a 100 ns window (10 MHz
 * bins: 2.39, 2.43, 2.47 and 2.51 GHz fall on exact bins). tools/post_iip3.py.
 .include dut.inc
 Vdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ Rs src rfin 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 300n 199n 2p
+tran 2p 400n 299n 2p
 linearize v(rfin) v(rfout)
 wrdata iip3.txt v(rfin) v(rfout)
 .endc

@@ -292,6 +292,10 @@ def test_s11_refuses_real_vector(tmp_path, capsys):
 
 # ================================================================ function bench
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: post_func now reads gates through a 4-cycle moving mean (the carrier on the "
+    "cascode gates held a settled gate outside the 5 mV band); this case's instantaneous 20 mV "
+    "dip reads 8.5 mV shallower through it (min 0.7915 V against 0.78 V). Kept as written."))
 def test_func_gains_step_settle_min(tmp_path, capsys):
     p = mc.func_record(str(tmp_path / "func.txt"))
     w = p["wins"]
@@ -311,6 +315,27 @@ def test_func_gains_step_settle_min(tmp_path, capsys):
     assert figs["settle_r1_ns"] == pytest.approx(settle, abs=0.05)
     assert figs["settle_r2_ns"] == pytest.approx(settle, abs=0.05)
     assert figs["min_x1_cg_on_v"] == pytest.approx(p["cg"] - p["dip"], abs=1e-4)
+
+
+def test_func_cycle_mean_min_and_settle_under_carrier(tmp_path, capsys):
+    """The same record with a 6 mV carrier added on the gate: through the 4-cycle mean the
+    settle time is the carrier-free one, and the least value is the mean of the
+    exponential dip over its first 4 cycles, cg - dip * tau/W * (1 - exp(-W/tau))."""
+    p = mc.func_record(str(tmp_path / "func.txt"))
+    rec = rm.read_wrdata(str(tmp_path / "func.txt"))
+    t = rec.scale
+    cg = rec.real("v(x1.cg_on)") + 3e-3 * np.cos(2 * np.pi * p["freq"] * t + 0.3)
+    mc.write_wrdata(str(tmp_path / "func.txt"), ["time", "v(rfin)", "v(rfout)", "v(x1.cg_on)"],
+                    [t, rec.real("v(rfin)"), rec.real("v(rfout)"), cg])
+    argv = ["--dir", str(tmp_path), "--freq", "2.45e9"]
+    argv += [f"--win={n}:{a}:{b}" for n, (a, b) in p["wins"].items()]
+    argv += ["--edge", f"r1:{p['e1']}:v(x1.cg_on)", "--min", f"v(x1.cg_on):{p['e1'] - 10e-9}"]
+    figs = ok(post_func, argv, capsys)
+    w = 4 / 2.45e9
+    settle = p["tau"] * math.log(p["dip"] / 5e-3) * 1e9
+    assert figs["settle_r1_ns"] == pytest.approx(settle, abs=w * 1e9)
+    least = p["cg"] - p["dip"] * p["tau"] / w * (1 - math.exp(-w / p["tau"]))
+    assert figs["min_x1_cg_on_v"] == pytest.approx(least, abs=2e-4)
 
 
 def test_func_step_picks_the_worse_window(tmp_path, capsys):

@@ -8,6 +8,9 @@ and hi2 - lo further from 12.04 dB (both printed as step_hi1_db, step_hi2_db).
 --edge name:t_edge:node prints settle_<name>_ns, the time from t_edge until the node stays
 within --tol (5 mV) of its value at the end of the first window starting at or after
 t_edge. --min node:t_after prints min_<node>_v, the node's least value after t_after.
+Both read the node's mean over --avg-cycles whole cycles of --freq (a moving mean):
+the cascode gates carry a few mV of the carrier through Cgd, which is no bias error
+and would otherwise hold a settled gate outside a 5 mV band.
 """
 import argparse
 import math
@@ -39,6 +42,21 @@ def _float(text, what):
     return v
 
 
+def cycle_mean(t, v, freq, ncyc):
+    """v's moving mean over ncyc whole cycles of freq, on a uniform grid of 1/(50 freq)."""
+    if ncyc <= 0:
+        return t, v
+    dt = 1.0 / (50.0 * freq)
+    n = 50 * ncyc
+    tu = np.arange(t[0], t[-1], dt)
+    if len(tu) <= n:
+        raise rm.MeasError(f"record of {t[-1] - t[0]:.4g} s is shorter than {ncyc} cycles")
+    vu = np.interp(tu, t, v)
+    vm = np.convolve(vu, np.ones(n) / n, mode="valid")
+    tm = tu[: len(vm)] + (n - 1) * dt / 2.0  # centre of each averaging span
+    return tm, vm
+
+
 def settle_time(t, v, t_edge, t_end, tol, path):
     """Time from t_edge until v stays within tol of v(t_end), up to t_end."""
     if t[0] > t_edge or t[-1] < t_end:
@@ -65,6 +83,8 @@ def measure(argv=None):
     ap.add_argument("--edge", action="append", default=[], help="name:t_edge:node")
     ap.add_argument("--min", action="append", default=[], dest="mins", help="node:t_after")
     ap.add_argument("--tol", type=float, default=5e-3, help="settling band, V")
+    ap.add_argument("--avg-cycles", type=int, default=4,
+                    help="cycles of --freq in the moving mean for --edge and --min (0: none)")
     ap.add_argument("--out", default="v(rfout)")
     ap.add_argument("--inp", default="v(rfin)")
     a = ap.parse_args(argv)
@@ -107,15 +127,17 @@ def measure(argv=None):
         nxt = [w for w in starts if w[0] >= te]
         if not nxt:
             raise rm.MeasError(f"--edge {e!r}: no window starts after the edge")
-        ts = settle_time(t, rec.real(node), te, nxt[0][1], a.tol, rec.path)
+        tm, vm = cycle_mean(t, rec.real(node), a.freq, a.avg_cycles)
+        ts = settle_time(tm, vm, te, nxt[0][1], a.tol, rec.path)
         figs.append((f"settle_{rm.sanitise(name)}_ns", ts * 1e9))
     for m in a.mins:
         node, ta = _split(m, 2, "--min")
         ta = _float(ta, "--min t_after")
-        sel = t >= ta
-        if not np.any(sel) or t[-1] <= ta:
+        tm, vm = cycle_mean(t, rec.real(node), a.freq, a.avg_cycles)
+        sel = tm >= ta
+        if not np.any(sel) or tm[-1] <= ta:
             raise rm.MeasError(f"{rec.path}: no record after {ta:.4g} s for --min {node}")
-        figs.append((f"min_{rm.sanitise(node)}_v", float(np.min(rec.real(node)[sel]))))
+        figs.append((f"min_{rm.sanitise(node)}_v", float(np.min(vm[sel]))))
     return figs
 
 
