@@ -7,7 +7,8 @@ and hi2 are required: gain_hi_db is the lower high window, step_db the one of hi
 and hi2 - lo further from 12.04 dB (both printed as step_hi1_db, step_hi2_db).
 --edge name:t_edge:node prints settle_<name>_ns, the time from t_edge until the node stays
 within --tol (5 mV) of its value at the end of the first window starting at or after
-t_edge. --min node:t_after prints min_<node>_v, the node's least value after t_after.
+t_edge. --min node:t_after prints min_<node>_v, the node's least value after t_after, and
+dip_<node>_mv, its value at t_after less that least value.
 Both read the node's mean over --avg-cycles whole cycles of --freq (a moving mean):
 the cascode gates carry a few mV of the carrier through Cgd, which is no bias error
 and would otherwise hold a settled gate outside a 5 mV band.
@@ -137,7 +138,10 @@ def measure(argv=None):
         sel = tm >= ta
         if not np.any(sel) or tm[-1] <= ta:
             raise rm.MeasError(f"{rec.path}: no record after {ta:.4g} s for --min {node}")
-        figs.append((f"min_{rm.sanitise(node)}_v", float(np.min(vm[sel]))))
+        least = float(np.min(vm[sel]))
+        figs.append((f"min_{rm.sanitise(node)}_v", least))
+        # the dip: the node's mean at t_after (settled, before the range edges) less its least
+        figs.append((f"dip_{rm.sanitise(node)}_mv", 1e3 * (float(np.interp(ta, tm, vm)) - least)))
     return figs
 
 
