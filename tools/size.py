@@ -4,7 +4,7 @@
 Reads build/gmid/ (builds the tables that are missing) and prints, each beside its
 equation: M1's width from the power-constrained noise optimum, M1's current from the
 power budget and its gm/ID, gm, Cgs, fT; Ls and Lg from the match; the bias mirror's
-ratio and device sizes; the R1-Cf-Rf filter; a first tank. Every figure is an
+ratio and device sizes; the bias filters; a first tank. Every figure is an
 estimate from the tables and hand equations, never a circuit result.
 
     python3 tools/size.py [--corner tt] [--temp 27] [--gain-db 23] [--cout-mix 60e-15]
@@ -160,11 +160,15 @@ def main(argv=None):
     err = op["gmid"] / op["gm_gds"] * (op["vgs"] - a.vds)
     print(f"mirror error, plain diode: (gm/ID)/(gm/gds) (Vgs - Vds1) = {err*100:.0f} % "
           f"at Vds1 = {a.vds} V (M1 low): match Mb's Vds to V(x)")
-    # Filter: R1 Cf pole <= 1 MHz, tau <= 0.3 us (R1); Rf >= 20 kOhm (R10).
-    r1, cf, rf = 100e3, 2e-12, 20e3
-    print(f"filter: R1 = {r1/1e3:g} kOhm, Cf = {cf*1e12:g} pF: f_p = 1/(2 pi R1 Cf) = "
-          f"{1/(2*math.pi*r1*cf)/1e3:.0f} kHz, tau = {r1*cf*1e6:.2f} us; "
-          f"Rf = {rf/1e3:g} kOhm, Rf Cgg = {rf*cgg*1e9:.1f} ns")
+    # Filters (R1): R1 Cf for Mc's gate; Rf (>= 20 kOhm, R10) into M1's gate, whose
+    # capacitance to ground is mostly the input DC block Cdc through Lg (the source's
+    # 50 ohm returns it): both poles <= 1 MHz, time constants <= 0.3 us
+    # (docs/notes/mirror-startup-cdc.md).
+    r1, cf, rf, cdc = 100e3, 2e-12, 20e3, 10e-12
+    print(f"filter, Mc: R1 = {r1/1e3:g} kOhm, Cf = {cf*1e12:g} pF: f_p = 1/(2 pi R1 Cf) = "
+          f"{1/(2*math.pi*r1*cf)/1e3:.0f} kHz, tau = {r1*cf*1e6:.2f} us")
+    print(f"filter, M1: Rf = {rf/1e3:g} kOhm into Cdc + Cgg = {(cdc+cgg)*1e12:.2f} pF: "
+          f"f_p = {1/(2*math.pi*rf*(cdc+cgg))/1e3:.0f} kHz, tau = {rf*(cdc+cgg)*1e6:.2f} us")
 
     # ---- Cascode unit (R5) and first tank ----
     # Units of W1/4 at L = 0.3 um carry I_M1/4 each; eps = unit gds * Rp.
