@@ -13,3 +13,12 @@ than the 0.23 V that M1 needs), so the stack sits close to vdd.
 
 Fix (not yet done): lower V(x) at ss_cold (a bottom element with less threshold spread than Db, or a
 lower density in Dt), and widen MP2/MP3 for a smaller Vdsat; rerun func at all four corners.
+
+## In the whole circuit (lead, after integration)
+Run: the whole sign-off run of 2026-12-23 (func bench, schematic), with Ron lowered to
+100 kOhm (casbias-cg-on-startup.md) and the mirror's Rf fed from Mb's gate node
+(mirror-startup-cdc.md). At ss_cold the gates settle in 58 ns (hi->lo) and 66 ns (lo->hi),
+inside 100 ns, and cg_on stands within 0.2 mV of Vcas at 2.0 us after enable. The headroom
+itself is unchanged: Vcas is 1.527 V at ss_cold, so MP2 keeps under 0.1 V on 1.62 V; the
+16 MHz ripple at x is highest there (1.41 mV against 0.45 to 0.66 mV at the other corners;
+sideband still -62.5 dBc). The fix above (a lower V(x) at the cold corner) stays open.
