@@ -20,6 +20,5 @@ alter vrange dc=0
 op
 ac lin 201 1.5e9 3.5e9
 wrdata sweep_lo.txt v(rfin) v(rfout)
-
 .endc
 .end

@@ -37,7 +37,9 @@ XCR2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
 * CR1, CR2: 2 x 8 pF = 16 pF, 10.7 x the 1.5 pF of one driver's three unit decaps (>= 10 x)
 *---- cg_on: own resistor and decap ----------------------------------------------------------
 XRON vcas cg_on vss sky130_fd_pr__res_high_po w=0.35 l=107
-* RON: ~400 kOhm, with CON a 200 ns time constant: filters the reservoir dip on a range change
+* RON: ~100 kOhm (1229 -> 306 squares at 325 ohm/sq), with CON and unit A's gate ~70 ns: short enough that
+* cg_on follows Vcas after enable (400 kOhm lagged 130 mV at 1.15 us, docs/notes/casbias-cg-on-startup.md),
+* long enough to hold cg_on's dip on a range change to ~10 mV (R3, func bench)
 XCON cg_on vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * CON: 0.5 pF for unit A (X = 130 Ohm at 2.45 GHz, 4 x below the unit's Cgs of 0.12 pF)
 * MOD: cg_on to 0 V when disabled

@@ -32,7 +32,9 @@
 * res_high_po: 325 ohm/sq body + head; w in um. Lengths scaled from an op run of the
 * kit's model at tt, 27 C (w=0.35: l=106.7 gave 107.1 kOhm, l=20.55 gave 21.4 kOhm;
 * w=0.69 l=7 gave 3.82 kOhm).
-* Bench (helperA, build only): I_REF 100 uA with 200 kOhm || 1 pF from vdd, M1 stand-in
+* Bench (helperA, build only), run on the earlier chained filter (Rf from f) with no Cdc
+* on g, so its settle column is not the whole circuit's (func bench: settled by 2 us):
+* I_REF 100 uA with 200 kOhm || 1 pF from vdd, M1 stand-in
 * 352/0.15 nf=176 at Vds 0.45 V, icas into a pfet diode 4/0.5 from vdd.
 *   corner                        I_M1     I_cas    V(g)     settle 1%  16 MHz at f / g
 *   tt 1.80 V 27 C                4.62 mA  27.9 uA  0.811 V  1.14 us    85 / 64 uV
