@@ -15,15 +15,22 @@ LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
+def printed(text):
+    """The 'name = number' figures of a log or a post-script's output, as signoff reads them."""
+    out = {}
+    for line in text.splitlines():
+        m = LINE.match(line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
 def figures(folder):
     out = {}
     for name in ("run.log", "post.log"):
         p = folder / name
         if p.is_file():
-            for line in p.read_text(errors="replace").splitlines():
-                m = LINE.match(line)
-                if m:
-                    out[m.group(1)] = float(m.group(2))
+            out.update(printed(p.read_text(errors="replace")))
     return out
 
 

@@ -18,9 +18,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from corner_table import printed  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lna.toml"
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 
 
 def nominal(bench):
@@ -37,8 +39,8 @@ def edit(text, pattern, repl):
     return new
 
 
-def run_variant(bench, name, edits, post=None):
-    base = nominal_dirs[bench]
+def run_variant(base, bench, name, edits, post=None):
+    """One variant of the run that signoff left in base (a nominal() folder)."""
     src = base / "spec" / bench / "tt"
     deck = (src / "run.sp").read_text()
     cells = (src / "cells.spice").read_text()
@@ -62,7 +64,7 @@ def run_variant(bench, name, edits, post=None):
         if p.returncode != 0:
             sys.exit(f"variants: {post} failed for {bench}/{name}: {p.stderr.strip()}")
         text += p.stdout
-    return {k: float(v) for k, v in VALUE.findall(text) if re.match(r"^[-+0-9.eE]+$", v)}
+    return printed(text)
 
 
 DECAPS = r"^(XC(?:H|L)\d|XCON) (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)"
@@ -74,18 +76,17 @@ def halve_decaps(m):
 
 
 def main():
-    global nominal_dirs
-    nominal_dirs = {"ac": nominal("ac"), "noise": nominal("noise")}
+    ac, noise = nominal("ac"), nominal("noise")
     rows = []
-    base = run_variant("ac", "nominal", [])
+    base = run_variant(ac, "ac", "nominal", [])
     rows.append(("R5", "ac", "nominal (tank Q 10, decaps as drawn)", base["step_db"], None))
     for q in (7, 13):
-        r = run_variant("ac", f"q{q}", [("deck", r"^(XLt vdd rfout ind_q10 l=\S+)$", rf"\g<1> q={q}")])
+        r = run_variant(ac, "ac", f"q{q}", [("deck", r"^(XLt vdd rfout ind_q10 l=\S+)$", rf"\g<1> q={q}")])
         rows.append(("R5", "ac", f"tank Q {q}", r["step_db"], r["step_db"] - base["step_db"]))
-    r = run_variant("ac", "decaps_half", [("cells", DECAPS, halve_decaps)])
+    r = run_variant(ac, "ac", "decaps_half", [("cells", DECAPS, halve_decaps)])
     rows.append(("R5", "ac", "cascode-gate decaps halved", r["step_db"], r["step_db"] - base["step_db"]))
-    n0 = run_variant("noise", "nominal", [], post="tools/post_noise.py")
-    n1 = run_variant("noise", "no_rg", [("cells", r"^Rg g gi \S+", "Rg g gi 1e-3")], post="tools/post_noise.py")
+    n0 = run_variant(noise, "noise", "nominal", [], post="tools/post_noise.py")
+    n1 = run_variant(noise, "noise", "no_rg", [("cells", r"^Rg g gi \S+", "Rg g gi 1e-3")], post="tools/post_noise.py")
     rows.append(("R6", "noise", "NF with the estimated gate resistor", n0["nf_db"], None))
     rows.append(("R6", "noise", "NF without it (1 mohm)", n1["nf_db"], n1["nf_db"] - n0["nf_db"]))
     print("| finding | bench | variant (tt, schematic) | figure | change |")
