@@ -16,12 +16,16 @@
 XCdc n1 rfin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=8
 * Gate inductor: resonates Cgs + Cex with Ls at 2.45 GHz; <= 9.7 nH keeps its loss
 * within the 0.30 noise-factor line (R10).
-XLg n1 g ind_q10 l=8n
+XLg n1 gx ind_q10 l=8n
 * Cex: gate-source capacitor; adds to Cgs so that Lg stays <= 9.7 nH, and after
 * layout it restores the real part of Zin (retuned then). 5.5 x 5.5 um = 60 fF.
-XCex g s sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCex gx s sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
 * Source degeneration: Re(Zin) = gm*Ls/Cgs_total = 50 ohm.
 XLs s vss ind_q10 l=0.4n
+* estimated gate resistance of M1: the kit's models have rgatemod = 0
+*   Rg = (Rsq*Wf/(12*L) + Rcon/ncon)/nf = (48*2/(12*0.15) + 150/2)/176 = 0.73 ohm
+*   (unsilicided poly 48 ohm/sq, one licon with its poly contact 150 ohm at each end)
+Rg gx g 0.73
 Xcore g s x rfout vdd ibias icas cg_on cg_hi cg_lo enb vss lna_core
 Xcb vdd vss en range icas cg_on cg_hi cg_lo enb lna_casbias
 * Drain tank: Ltank from vdd, Ctank from rfout to vdd (rfout follows vdd ripple).

@@ -6,20 +6,13 @@
 *   W ~ 1/(3 w0 L Cox Rs) = 1/(3 * 2pi*2.45G * 0.15u * 8.4fF/um^2 * 50) ~ 340 um,
 *   taken as 176 fingers of 2 um = 352 um (a whole number of 2 um fingers, R6).
 * L = 0.15 um, the kit's least length: highest fT for the given current.
-* Fingers of 2 um contacted at both ends keep the gate resistance low (R6).
+* Fingers of 2 um contacted at both ends keep the gate resistance low; its estimate
+* sits in lna.spice, in front of the core's g, since the drawn core holds only kit devices.
 * Junctions: each finger pair shares a diffusion strip 0.29 um long (contacted
 * diffusion); ad/as per side = nf/2 strips of 2 um x 0.29 um.
 .subckt lna_input d g s vss
-* Estimated gate resistance (R6): the kit's models have rgatemod = 0, so the
-* distributed poly resistance is in no simulation unless it is written here.
-*   Rg = (Rsq*Wf/(12*L) + Rcon/ncon)/nf
-*      = (48 ohm/sq * 2um/(12*0.15um) + 150 ohm/2)/176 = (53.3 + 75)/176 = 0.73 ohm
-* Rsq 48 ohm/sq: unsilicided poly; Rcon 150 ohm: one licon with its poly contact,
-* two of them (one at each end of the finger). An estimate, kept after extraction,
-* which is capacitance only.
-Rg g gi 0.73
 * M1: 176 fingers x 2 um, L = 0.15 um. Drain current ~4.4 mA (mirror ratio 44 from
 * I_REF = 100 uA); budget M1 <= 4.8 mA.
-XM1 d gi s vss sky130_fd_pr__nfet_01v8 L=0.15 W=352 nf=176
+XM1 d g s vss sky130_fd_pr__nfet_01v8 L=0.15 W=352 nf=176
 + ad={88*2*0.29} as={89*2*0.29} pd={88*2*(2+0.29)} ps={89*2*(2+0.29)}
 .ends lna_input

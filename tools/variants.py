@@ -86,7 +86,7 @@ def main():
     r = run_variant(ac, "ac", "decaps_half", [("cells", DECAPS, halve_decaps)])
     rows.append(("R5", "ac", "cascode-gate decaps halved", r["step_db"], r["step_db"] - base["step_db"]))
     n0 = run_variant(noise, "noise", "nominal", [], post="tools/post_noise.py")
-    n1 = run_variant(noise, "noise", "no_rg", [("cells", r"^Rg g gi \S+", "Rg g gi 1e-3")], post="tools/post_noise.py")
+    n1 = run_variant(noise, "noise", "no_rg", [("cells", r"^Rg gx g \S+", "Rg gx g 1e-3")], post="tools/post_noise.py")
     rows.append(("R6", "noise", "NF with the estimated gate resistor", n0["nf_db"], None))
     rows.append(("R6", "noise", "NF without it (1 mohm)", n1["nf_db"], n1["nf_db"] - n0["nf_db"]))
     print("| finding | bench | variant (tt, schematic) | figure | change |")
