@@ -3,10 +3,13 @@
 # tests (pytest, then the whole sign-off run).
 PY      ?= python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+MAGIC   ?= magic
 CONFIG  := signoff/lna.toml
+CORE    := signoff/lna_core.toml
 BENCHES := ac sp_hi sp_lo noise iip3 ripple ripple_bias power func
 
-.PHONY: all tables size typical test pytest signoff variants plots corner-table clean $(BENCHES:%=bench-%)
+.PHONY: all tables size layout typical test pytest signoff headroom variants plots corner-table clean $(BENCHES:%=bench-%)
 
 all: typical
 
@@ -18,12 +21,20 @@ tables:
 size:
 	$(PY) tools/size.py
 
+# the drawn core: Magic draws it from the kit's generators (GDS in build/layout, never committed)
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lna_core.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@
+
 # one bench at typical: make bench-ac
-$(BENCHES:%=bench-%): bench-%:
+$(BENCHES:%=bench-%): bench-%: layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0
 
 # the main job: every bench at the typical corner, then the results table
-typical:
+typical: layout
 	$(MAKE) -k $(BENCHES:%=bench-%)
 	$(PY) tools/results_table.py build/signoff > build/typical.md
 	cat build/typical.md
@@ -36,10 +47,15 @@ variants:
 pytest:
 	$(PY) -m pytest -q tests
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
+
+# saturation margins of M1 and the cascode units from device figures (schematic) at ss_cold
+headroom:
+	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold --schematic --samples 0
 
 plots:
 	$(PY) tools/plots.py tt

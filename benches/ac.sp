@@ -1,7 +1,6 @@
 TULVAG ac bench: gain at 2.45 GHz in both ranges, loaded by mixer_gm
-* Prints gain_hi_db, gain_lo_db, step_db (rows gain_hi and step, the latter with
-* mismatch at every corner), the unloaded DC levels and M1's headroom (R2).
-* Gain is 20*log10|v(rfout)/v(rfin)| with rfin the IP's input pin.
+* gain is 20*log10|v(rfout)/v(rfin)| with rfin the IP's input pin
+* nodes only: the extracted core is flat, so M1's vdsat is read by the headroom bench
 .include dut.inc
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}
@@ -17,8 +16,8 @@ let vx = v(xdut.x)
 let vs = v(xdut.s)
 let vg = v(xdut.g)
 let vout_dc = v(rfout)
-let hr_m1_mv = 1000*(v(xdut.x) - v(xdut.s) - @m.xdut.xcore.xin.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-print vg vs vx vout_dc hr_m1_mv
+let vds_m1_mv = 1000*(v(xdut.x) - v(xdut.s))
+print vg vs vx vout_dc vds_m1_mv
 ac lin 9 2.40e9 2.48e9
 let ghi = db(v(rfout)/v(rfin))
 meas ac gain_hi_db find ghi at=2.45e9

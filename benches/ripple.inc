@@ -4,6 +4,7 @@
 * (time constant <= 0.3 us) to settle, then a 250 ns window (4 periods of 16 MHz;
 * 2.448 GHz and its sidebands are multiples of 16 MHz). tools/post_ripple.py gives
 * sideband_dbc (the worse of fc +- 16 MHz) and the 16 MHz amplitude at g, f, x, cg_on.
+* The control sections are the decks' own.
 .include dut.inc
 Vdd vdd 0 dc {vdd} sin({vdd} {rsup} 16e6)
 Ven ens 0 {vdd}
@@ -12,12 +13,3 @@ Vrange rgs 0 {vdd}
 Rrange rgs range 1k
 Vs src 0 dc 0 sin(0 6.3246m 2.448e9)
 Rs src rfin 50
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 5p 650n 399n 5p
-linearize v(rfout) v(xdut.g) v(xdut.xcore.xmir.f) v(xdut.x) v(xdut.cg_on)
-wrdata ripple.txt v(rfout) v(xdut.g) v(xdut.xcore.xmir.f) v(xdut.x) v(xdut.cg_on)
-.endc
-.end

@@ -176,6 +176,30 @@ def test_iip3_cubic_through_ngspice(ngspice, tmp_path, capsys):
     assert figs["fund_in_dbv"] == pytest.approx(20 * math.log10(0.01 / math.sqrt(2)), abs=0.01)
 
 
+@pytest.mark.parametrize("pin2,shift_db", [(-33.0, 0.0), (-33.0, 0.6), (-27.0, 0.6)])
+def test_iip3_slope_from_a_second_level(tmp_path, capsys, pin2, shift_db):
+    """The main record at -30 dBm, a second at pin2 whose cubic term is shift_db weaker: the IM3
+    tones differ by 3 (Pin - pin2) + shift_db dB, so the slope is 3 + shift_db / (Pin - pin2)
+    (3.2 dB/dB with the second level below, 2.8 above); iip3_also_dbm is that record's own."""
+    a3 = mc.a3_for_iip3(4.0, 0.0)
+    mc.two_tone_record(str(tmp_path / "iip3.txt"), 4.0, a3, -30.0)
+    a3b = a3 * 10 ** (-shift_db / 20)
+    mc.two_tone_record(str(tmp_path / "iip3_b.txt"), 4.0, a3b, pin2, seed=3)
+    figs = ok(post_iip3, ["--dir", str(tmp_path), "--pin-dbm", "-30", "--t0", "25e-9",
+                          "--also", f"iip3_b.txt:{pin2}"], capsys)
+    assert figs["im3_slope_db_per_db"] == pytest.approx(3 + shift_db / (-30.0 - pin2), abs=0.02)
+    assert abs(figs["iip3_also_dbm"] - mc.iip3_known_dbm(4.0, a3b)) < 0.1
+
+
+def test_iip3_second_level_garbled(tmp_path, capsys):
+    a3 = mc.a3_for_iip3(4.0, 0.0)
+    mc.two_tone_record(str(tmp_path / "iip3.txt"), 4.0, a3, -30.0)
+    argv = ["--dir", str(tmp_path), "--pin-dbm", "-30", "--t0", "25e-9"]
+    refused(post_iip3, argv + ["--also", "iip3_b.txt:-33"], capsys, "missing|no such|not found")
+    refused(post_iip3, argv + ["--also", "iip3.txt"], capsys, "FILE:PIN")
+    refused(post_iip3, argv + ["--also", "iip3.txt:-30.5"], capsys, "within 1 dB")
+
+
 def test_iip3_linear_record_is_not_a_pass(tmp_path, capsys):
     """A known gain and no third-order term: no IM3 to measure, so no IIP3 (never a huge pass)."""
     mc.two_tone_record(str(tmp_path / "iip3.txt"), 4.0, 0.0, -30.0, gain=1.0, offset=0.9)
@@ -221,6 +245,22 @@ def test_sideband_am_and_pm_worse_side(tmp_path, capsys):
     assert figs["sideband_lower_dbc"] < -70
 
 
+@pytest.mark.parametrize("m_hi,m_lo", [(0.002, 0.02), (0.02, 0.002)])
+def test_sideband_low_range_record_apart(tmp_path, capsys, m_hi, m_lo):
+    """Two records, high range in ripple.txt and low range in ripple_lo.txt, with unequal AM in
+    both orders: each sideband is read from its own file, -20 log10(2 / m) dBc."""
+    mc.am_pm_record(str(tmp_path / "ripple.txt"), m=m_hi)
+    mc.am_pm_record(str(tmp_path / "ripple_lo.txt"), m=m_lo, seed=5)
+    figs = ok(post_ripple, ["--dir", str(tmp_path), "--t0", "30e-9", "--lo-file", "ripple_lo.txt"], capsys)
+    assert abs(figs["sideband_dbc"] + 20 * math.log10(2 / m_hi)) < 0.1
+    assert abs(figs["sideband_lo_dbc"] + 20 * math.log10(2 / m_lo)) < 0.1
+
+
+def test_sideband_low_range_record_missing(tmp_path, capsys):
+    mc.am_pm_record(str(tmp_path / "ripple.txt"), m=0.02)
+    refused(post_ripple, ["--dir", str(tmp_path), "--t0", "30e-9", "--lo-file", "ripple_lo.txt"], capsys, "missing|no such|not found")
+
+
 # ================================================================ mu, S21, S11
 
 def test_mu_matched_pad(tmp_path, capsys):
@@ -228,6 +268,10 @@ def test_mu_matched_pad(tmp_path, capsys):
     figs = ok(post_sp, ["--dir", CASES, "--s2p", "pad6db.s2p", "--only", "twoport"], capsys)
     assert figs["mu_min"] == pytest.approx(K_LOSS, rel=1e-5)
     assert figs["s21_db"] == pytest.approx(-6.0, abs=1e-6)
+    # S11 = S22 = 0, S21 = S12 = a: Delta = -a^2, K = (1 + a^4) / (2 a^2) = 2.116
+    a2 = 1 / K_LOSS
+    assert figs["k_min"] == pytest.approx((1 + a2 ** 2) / (2 * a2), rel=1e-5)
+    assert figs["delta_max"] == pytest.approx(a2, rel=1e-5)
 
 
 def test_mu_tee_written_by_ngspice(ngspice, tmp_path, capsys):
@@ -236,6 +280,9 @@ def test_mu_tee_written_by_ngspice(ngspice, tmp_path, capsys):
     figs = ok(post_sp, ["--dir", str(tmp_path), "--only", "twoport"], capsys)
     assert figs["mu_min"] == pytest.approx(5 / 3, rel=1e-5)
     assert figs["s21_db"] == pytest.approx(20 * math.log10(4 / 7), abs=1e-4)
+    # S11 = 2/7, S22 = 1/7, S21 = S12 = 4/7: Delta = -2/7, K = (48/49) / (32/49) = 1.5
+    assert figs["k_min"] == pytest.approx(1.5, rel=1e-5)
+    assert figs["delta_max"] == pytest.approx(2 / 7, rel=1e-5)
 
 
 def test_mu_unilateral(capsys):
@@ -244,6 +291,22 @@ def test_mu_unilateral(capsys):
     assert figs["mu_min"] == pytest.approx(1 / 0.9, rel=1e-5)
     assert figs["mu_fmin_ghz"] == pytest.approx(3.0, abs=1e-9)
     assert figs["s21_db"] == pytest.approx(20 * math.log10(4), abs=1e-6)
+    assert figs["unilateral"] == 1 and "k_min" not in figs
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_k_least_in_either_order(tmp_path, capsys, rising):
+    """A matched attenuator whose loss a(f) runs one way or the other: K = (1 + a^4) / (2 a^2)
+    falls as a rises toward 1, so k_min sits at the least loss, whichever end that is."""
+    f = mc.F_SP
+    a = np.linspace(0.3, 0.8, len(f)) if rising else np.linspace(0.8, 0.3, len(f))
+    s = np.zeros((len(f), 2, 2), complex)
+    s[:, 0, 1] = s[:, 1, 0] = a
+    mc.write_s2p(str(tmp_path / "sp.s2p"), f, s, "attenuator with a sloping loss")
+    figs = ok(post_sp, ["--dir", str(tmp_path), "--only", "twoport"], capsys)
+    assert figs["k_min"] == pytest.approx((1 + 0.8 ** 4) / (2 * 0.8 ** 2), rel=1e-5)
+    assert figs["k_fmin_ghz"] == pytest.approx((f[-1] if rising else f[0]) / 1e9, abs=1e-9)
+    assert figs["delta_max"] == pytest.approx(0.64, rel=1e-5)
 
 
 def test_mu_unilateral_unstable_is_printed(capsys):

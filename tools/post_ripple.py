@@ -5,7 +5,8 @@ A carrier --fc (2.448 GHz) under --fm (16 MHz) ripple: the window is --periods w
 ripple periods (4 x 62.5 ns = 250 ns) from --t0, on which fc and fc -+ fm are exact bins.
 sideband_dbc is the worse of the two sidebands of v(rfout) relative to its carrier
 (amplitude and phase modulation both count); every other column is a probed node, and
-rip16_<node>_mv is its fm amplitude (peak, mV).
+rip16_<node>_mv is its fm amplitude (peak, mV). --lo-file names a second record of the
+same carrier in the low range, whose worse sideband prints as sideband_lo_dbc.
 """
 import argparse
 import os
@@ -24,6 +25,7 @@ def measure(argv=None):
     ap.add_argument("--fm", type=float, default=16e6)
     ap.add_argument("--periods", type=int, default=4, help="ripple periods in the window")
     ap.add_argument("--out", default="v(rfout)")
+    ap.add_argument("--lo-file", help="low-range record of the same carrier")
     a = ap.parse_args(argv)
     if a.periods < 1:
         raise rm.MeasError("--periods must be 1 or more")
@@ -43,6 +45,12 @@ def measure(argv=None):
             raise rm.MeasError(f"{rec.path}: column {name!r} is a current; rip16 reads node voltages")
         (amp,) = rm.dft_tones(t, rec.real(name), [a.fm], a.t0, tw, rec.path)
         figs.append((f"rip16_{rm.sanitise(name)}_mv", abs(amp) * 1e3))
+    if a.lo_file:
+        lo_rec = rm.read_wrdata(rm.data_path(rm.run_dir(a.dir), a.lo_file), min_rows=2)
+        if lo_rec.scale_name != "time":
+            raise rm.MeasError(f"{lo_rec.path}: scale is {lo_rec.scale_name!r}, not time")
+        worst_lo, _, _ = rm.sideband_dbc(lo_rec.scale, lo_rec.real(a.out), a.fc, a.fm, a.t0, tw, lo_rec.path)
+        figs.append(("sideband_lo_dbc", worst_lo))
     return figs
 
 

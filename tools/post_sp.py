@@ -3,7 +3,10 @@
 
 (a) sp.s2p, written by wrs2p after .sp from 0.1 to 10 GHz (the deck needs
     .csparam Rbase=50), read with scikit-rf: mu_min, the least mu-factor over 0.1 to
-    10 GHz, its frequency mu_fmin_ghz, and s21_db at 2.45 GHz (a point of the sweep).
+    10 GHz, its frequency mu_fmin_ghz, and s21_db at 2.45 GHz (a point of the sweep);
+    beside mu, Rollett's least K (k_min, k_fmin_ghz) and the largest |Delta| (delta_max).
+    A unilateral two-port (S12 S21 = 0 everywhere) has no finite K: it prints
+    unilateral = 1 in place of k_min.
 (b) s11.txt, an .ac sweep over 2.40 to 2.48 GHz with a 1 V AC EMF behind 50 ohm into
     rfin, rfout loaded by the mixer only; columns frequency and complex v(rfin):
     S11 = 2 v(rfin) / EMF - 1, built into a scikit-rf one-port; s11_db is the worst
@@ -63,8 +66,15 @@ def twoport(path, fmin=0.1e9, fmax=10e9, f21=2.45e9):
         raise rm.MeasError(f"{path}: no sweep point between 2.40 and 2.48 GHz")
     with np.errstate(divide="ignore"):
         s11_2port_db = max(float(np.max(ntw.s_db[rx, 0, 0])), S11_FLOOR_DB)
-    return [("mu_min", mu[i]), ("mu_fmin_ghz", f[band][i] / 1e9), ("s21_db", s21_db),
-            ("s11_2port_db", s11_2port_db)]
+    k, dmag = rm.rollett_k(s[band])
+    figs = [("mu_min", mu[i]), ("mu_fmin_ghz", f[band][i] / 1e9), ("s21_db", s21_db),
+            ("s11_2port_db", s11_2port_db), ("delta_max", float(np.max(dmag)))]
+    if np.all(np.isinf(k)):
+        figs.append(("unilateral", 1.0))
+    else:
+        j = int(np.argmin(k))
+        figs += [("k_min", k[j]), ("k_fmin_ghz", f[band][j] / 1e9)]
+    return figs
 
 
 def oneport(path, emf=1.0, flo=2.40e9, fhi=2.48e9, node="v(rfin)"):

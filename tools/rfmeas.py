@@ -384,3 +384,15 @@ def mu_factor(s):
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     return (1.0 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def rollett_k(s):
+    """Rollett's K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|) and |Delta|, shape (N,).
+    K is infinite where S12 S21 = 0 (a unilateral two-port)."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    num = 1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2
+    den = 2.0 * np.abs(s12 * s21)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = np.where(den > 0, num / np.where(den > 0, den, 1.0), np.inf)
+    return k, np.abs(delta)

@@ -1,0 +1,28 @@
+TULVAG core bench: the gain step through lna_core with its real neighbours
+* lna_core (extracted in signoff/lna_core.toml) inside the amplifier as dut.inc has it:
+* lna_casbias with its decaps on the cascode gates, the lumped input network, the tank
+* and mixer_gm on rfout. step_db = gain_hi_db - gain_lo_db at 2.45 GHz.
+.include dut.inc
+Vdd vdd 0 {vdd}
+Ven ens 0 {vdd}
+Ren ens en 1k
+Vrange rgs 0 {vdd}
+Rrange rgs range 1k
+Vs src 0 dc 0 ac 1
+Rs src rfin 50
+.control
+set num_threads=1
+op
+ac lin 3 2.44e9 2.46e9
+let ghi = db(v(rfout)/v(rfin))
+meas ac gain_hi_db find ghi at=2.45e9
+set ghi_keep = "$&gain_hi_db"
+alter vrange dc=0
+op
+ac lin 3 2.44e9 2.46e9
+let glo = db(v(rfout)/v(rfin))
+meas ac gain_lo_db find glo at=2.45e9
+let step_db = $ghi_keep - gain_lo_db
+print step_db
+.endc
+.end
