@@ -6,7 +6,7 @@
 *        generator), en (1 = on), range (1 = high gain).
 * Lg, Ls and Ltank are lumped ind_q10 models (Q = 10 at 2.45 GHz) outside the drawn
 * core; Cdc, Cex and Ctank are the kit's cap_mim_m3_1. Values from tools/size.py's
-* first cut, then tuned at tt on the ac and sp benches (docs/notes/match-tuning.md).
+* first cut, then tuned at tt on the ac and sp benches (doc/notes/match-tuning.md).
 .include lumped.spice
 .include lna_core.spice
 .include lna_casbias.spice

@@ -3,7 +3,7 @@
 
 Runs `signoff sim signoff/lna.toml sweep --corner CORNER` (schematic netlists), reads
 sweep_hi.txt and sweep_lo.txt from its run folder and writes
-docs/plots/gain_s11_CORNER.png. The plot's title names the run that made it.
+doc/plots/gain_s11_CORNER.png. The plot's title names the run that made it.
 """
 import subprocess
 import sys
@@ -43,7 +43,7 @@ def main(corner="tt"):
     fig.suptitle(f"TULVAG, schematic, {corner}: signoff sim signoff/lna.toml sweep --corner {corner}",
                  fontsize=9)
     fig.tight_layout()
-    out = ROOT / "docs/plots" / f"gain_s11_{corner}.png"
+    out = ROOT / "doc/plots" / f"gain_s11_{corner}.png"
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, dpi=80)
     print(out.relative_to(ROOT))

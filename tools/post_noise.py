@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Noise figure from the noise bench: reads noise.txt in the run folder.
 
-The deck (see docs/notes/meas-noise.md) runs, on the Sparse solver,
+The deck (see doc/notes/meas-noise.md) runs, on the Sparse solver,
     .noise v(rfout) Vsrc lin 1 2.45e9 2.45e9 1
 with the source resistor noiseless (noisy=0), and writes plot noise1 with
     setplot noise1

@@ -163,7 +163,7 @@ def main(argv=None):
     # Filters (R1): R1 Cf for Mc's gate; Rf (>= 20 kOhm, R10) into M1's gate, whose
     # capacitance to ground is mostly the input DC block Cdc through Lg (the source's
     # 50 ohm returns it): both poles <= 1 MHz, time constants <= 0.3 us
-    # (docs/notes/mirror-startup-cdc.md).
+    # (doc/notes/mirror-startup-cdc.md).
     r1, cf, rf, cdc = 100e3, 2e-12, 20e3, 10e-12
     print(f"filter, Mc: R1 = {r1/1e3:g} kOhm, Cf = {cf*1e12:g} pF: f_p = 1/(2 pi R1 Cf) = "
           f"{1/(2*math.pi*r1*cf)/1e3:.0f} kHz, tau = {r1*cf*1e6:.2f} us")

@@ -29,7 +29,7 @@ From the whole sign-off run `signoff run signoff/lna.toml` of 2026-12-23, corner
 (1.8 V, 27 C), on the **schematic** netlists (estimated wire loads and MIM bottom
 plates; no layout is drawn yet, so nothing here is extracted). The worst corner of
 the same run is beside it; every figure by bench and corner is in
-docs/results-schematic.md.
+doc/results-schematic.md.
 
 | row | limit | tt (schematic) | worst corner (schematic) |
 |---|---|---|---|
@@ -48,12 +48,12 @@ docs/results-schematic.md.
 Without mismatch the ac bench reads a step of 11.93 dB at tt.
 The datasheet's main curves, from `make plots` (schematic, tt):
 
-![gain and S11 at tt](docs/plots/gain_s11_tt.png)
+![gain and S11 at tt](doc/plots/gain_s11_tt.png)
 
 What is not met or not built yet is listed in `signoff/pending` (printed by CI): the
 Verilog-A model and its row, the drawn core, the planted layout and model faults and the
-datasheet. The design review's findings and their answers are in docs/review.md; each
-design failure met so far has a note in docs/notes/.
+datasheet. The design review's findings and their answers are in doc/review.md; each
+design failure met so far has a note in doc/notes/.
 
 ## Commands
 
@@ -83,5 +83,5 @@ ngspice sweeps), `make variants` (design-review variant runs R5, R6), `make plot
 `tools/` gm/ID tables, sizing, measurement post-scripts (`rfmeas.py` and `post_*.py`)
 and report scripts; `tests/` pytest with `tests/cases/` (inputs the project writes) and
 `tests/faults/` (planted faults, deliberate test bugs applied to a copy);
-`signoff/` the configuration, the locked limits copy and `pending`; `docs/` review
+`signoff/` the configuration, the locked limits copy and `pending`; `doc/` review
 table, results, design-failure notes and plots.

@@ -5,7 +5,7 @@ findings R1 to R12) and each case of the second review (issue 4), with the test 
 that answers it and what it showed. Figures come from the schematic netlists (estimated
 wire loads and MIM bottom plates, no layout yet) in the whole sign-off run
 `signoff run signoff/lna.toml` of 2026-12-23 unless another run is named; every figure
-by bench and corner is in docs/results-schematic.md (made by `make corner-table` from
+by bench and corner is in doc/results-schematic.md (made by `make corner-table` from
 that run). Nothing here comes from an extracted layout or from the model: neither exists yet.
 
 ## First review (R1 to R12)

@@ -1,0 +1,11 @@
+# A layout script rerun on its own output drew every shape twice
+
+**Seen** (layout/lna_core_in.tcl, second run): DRC errors at places whose geometry had
+already been moved in the script.
+
+**Cause.** The driver starts with `load lna_core_in`, which reads the .mag that the last
+run wrote, so the new drawing was painted over the old one and the generator's devices
+were placed a second time beside the old instances.
+
+**Fix.** The driver deletes lna_core_in.mag and the generated device cells in its output
+folder before loading, so each run draws the cell from nothing.
