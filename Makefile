@@ -9,7 +9,7 @@ CONFIG  := signoff/lna.toml
 CORE    := signoff/lna_core.toml
 BENCHES := ac sp_hi sp_lo noise iip3 ripple ripple_bias power func
 
-.PHONY: all tables size layout typical test pytest signoff headroom variants plots corner-table clean $(BENCHES:%=bench-%)
+.PHONY: all tables size layout layout-png typical test pytest signoff headroom variants plots corner-table clean $(BENCHES:%=bench-%)
 
 all: typical
 
@@ -21,13 +21,26 @@ tables:
 size:
 	$(PY) tools/size.py
 
-# the drawn core: Magic draws it from the kit's generators (GDS in build/layout, never committed)
-layout: build/layout/lna_core.gds
+# the drawn core: Magic draws it from the kit's generators, then the project's own
+# extraction with merged fingers (build/layout, never committed)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/lna_core.gds build/layout/lna_core.merged.spice
 
 build/layout/lna_core.gds: layout/lna_core.tcl
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lna_core.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
+
+build/layout/lna_core.merged.spice: build/layout/lna_core.gds layout/extract.tcl tools/merge_fingers.py
+	rm -rf build/layout/extract && mkdir -p build/layout/extract
+	cp build/layout/lna_core.gds build/layout/extract/
+	cd build/layout/extract && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	grep -q '^.subckt lna_core ' build/layout/extract/lna_core.flat.spice
+	$(PY) tools/merge_fingers.py build/layout/extract/lna_core.flat.spice $@
+
+# a PNG of the drawn core for the datasheet
+layout-png: build/layout/lna_core.gds
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/lna_core.gds doc/plots/lna_core_layout.png --width 900
 
 # one bench at typical: make bench-ac
 $(BENCHES:%=bench-%): bench-%: layout

@@ -14,28 +14,33 @@
 * Input DC block: 10 pF (6.5 ohm at 2.45 GHz, absorbed by Lg). 8 units of 25x25 um.
 * Top plate (c0) toward Lg; the bottom plate faces the pad side, rfin.
 XCdc n1 rfin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=8
-* Gate inductor: resonates Cgs + Cex with Ls at 2.45 GHz; <= 9.7 nH keeps its loss
-* within the 0.30 noise-factor line (R10).
-XLg n1 gx ind_q10 l=8n
-* Cex: gate-source capacitor; adds to Cgs so that Lg stays <= 9.7 nH, and after
-* layout it restores the real part of Zin (retuned then). 5.5 x 5.5 um = 60 fF.
-XCex gx s sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
-* Source degeneration: Re(Zin) = gm*Ls/Cgs_total = 50 ohm.
-XLs s vss ind_q10 l=0.4n
+* gate inductor: resonates Cgs, Cex and the drawn gate net with Ls at 2.45 GHz;
+* <= 9.7 nH keeps its loss within the 0.30 noise-factor line. 8 nH on the schematic,
+* 7.1 nH after extraction added 148 fF to g (doc/notes/match-retune-extracted.md)
+XLg n1 gx ind_q10 l=7.1n
+* Cex restores Re(Zin) = gm*Ls/Cgs_total: the drawn core brings 54 fF from g to s,
+* so 2.5 x 2.5 um (12.5 fF) replaces the schematic's 60 fF
+XCex gx s sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
+* source degeneration
+XLs s sw ind_q10 l=0.4n
 * estimated gate resistance of M1: the kit's models have rgatemod = 0
 *   Rg = (Rsq*Wf/(12*L) + Rcon/ncon)/nf = (48*2/(12*0.15) + 150/2)/176 = 0.73 ohm
 *   (unsilicided poly 48 ohm/sq, one licon with its poly contact 150 ohm at each end)
-Rg gx g 0.73
+Rg gx gm 0.73
+* metal resistance of the drawn core's g feed and s strap, estimated from the layout
+* (the extraction is capacitance only): g 0.3 ohm, s 0.27 ohm
+Rw_g gm g 0.3
+Rw_s sw vss 0.27
 Xcore g s x rfout vdd ibias icas cg_on cg_hi cg_lo enb vss lna_core
 Xcb vdd vss en range icas cg_on cg_hi cg_lo enb lna_casbias
 * Drain tank: Ltank from vdd, Ctank from rfout to vdd (rfout follows vdd ripple).
 * Rp = Q*w0*L = 154 ohm for 1.0 nH sets the high-range gain near 24 dB.
 XLt vdd rfout ind_q10 l=1.0n
 XCt rfout vdd sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5 m=2
-* Estimated wire loads (schematic only; they leave the core's nets once it is drawn).
+* estimated loads of the wires from the core's ports to the parts outside it
+* (x is inside the drawn core and extracted)
 Cw_g  g     vss 25f
 Cw_s  s     vss 15f
-Cw_x  x     vss 20f
 Cw_o  rfout vss 30f
 Cw_n1 n1    vss 10f
 * Estimated MIM bottom plates, 3 % of each capacitor (the kit's model has none).
