@@ -7,8 +7,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p 650n 399n 5p
-linearize v(rfout) v(xdut.g) v(xdut.xcore.xmir.f) v(xdut.x) v(xdut.cg_on)
-wrdata ripple.txt v(rfout) v(xdut.g) v(xdut.xcore.xmir.f) v(xdut.x) v(xdut.cg_on)
+linearize v(rfout) v(xdut.g) v(xdut.xcore.xmir_f) v(xdut.x) v(xdut.cg_on)
+wrdata ripple.txt v(rfout) v(xdut.g) v(xdut.xcore.xmir_f) v(xdut.x) v(xdut.cg_on)
 alter vrange dc=0
 tran 5p 650n 399n 5p
 linearize v(rfout)

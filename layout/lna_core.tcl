@@ -542,6 +542,14 @@ proc draw_lna_core {} {
     inmir::rect metal3 3.0 43.2 143.0 48.8
     inmir::rect metal2 0 0 2.0 [expr {$cas_y + 31.78}]
 
+    # the mirror's filter node and Mb's drain (tracks at y 26.75 and 27.75 um) keep the
+    # names that signoff's flat netlist gives them, so that the benches probe
+    # v(xdut.xcore.xmir_f) in either extraction
+    foreach {name y} {xmir_f 26.75 xmir_nb 27.75} {
+        inmir::rect metal1 60.0 [expr {$y - 0.25}] 60.5 [expr {$y + 0.25}]
+        label $name c metal1
+    }
+
     # ports in lna_core's order, on metal of this cell over the blocks' own
     set k 1
     foreach {net layer x1 y1 x2 y2} [list \
