@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Design-review variant runs at the typical corner, on the schematic (make variants).
+"""Design-review variant runs at the typical corner, on the netlists of signoff/lna.toml (make variants).
 
 R5: the gain step must move by less than 0.2 dB when the tank's Q moves by +-30 %
     and when every cascode-gate decap is halved (ac bench, no mismatch).
@@ -86,10 +86,10 @@ def main():
     r = run_variant(ac, "ac", "decaps_half", [("cells", DECAPS, halve_decaps)])
     rows.append(("R5", "ac", "cascode-gate decaps halved", r["step_db"], r["step_db"] - base["step_db"]))
     n0 = run_variant(noise, "noise", "nominal", [], post="tools/post_noise.py")
-    n1 = run_variant(noise, "noise", "no_rg", [("cells", r"^Rg gx g \S+", "Rg gx g 1e-3")], post="tools/post_noise.py")
+    n1 = run_variant(noise, "noise", "no_rg", [("deck", r"^Rg gx gm \S+", "Rg gx gm 1e-3")], post="tools/post_noise.py")
     rows.append(("R6", "noise", "NF with the estimated gate resistor", n0["nf_db"], None))
     rows.append(("R6", "noise", "NF without it (1 mohm)", n1["nf_db"], n1["nf_db"] - n0["nf_db"]))
-    print("| finding | bench | variant (tt, schematic) | figure | change |")
+    print("| finding | bench | variant (tt, extracted core) | figure | change |")
     print("|---|---|---|---|---|")
     for fid, bench, what, val, delta in rows:
         unit = "dB step" if bench == "ac" else "dB NF"

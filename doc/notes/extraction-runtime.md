@@ -1,0 +1,21 @@
+# Magic's flat extraction made the transients too slow for CI
+
+**Seen.** With lna_core's layout key set and signoff's own extraction (one MOS line a
+finger: 509 devices in the core against 16 in its schematic), `signoff sim signoff/lna.toml
+func --corner tt` was stopped by its 10-minute limit (a stand-in netlist with every finger
+written out gave the same), and the ripple bench ran 16 minutes before it was stopped,
+against 2.5 and 1.3 minutes on the schematic. Four corners of func, four more for the
+planted fault, two ripple benches and the two-level iip3 bench put the whole CI far past
+30 minutes.
+
+**Cause.** Every finger is its own BSIM4 instance with its own mismatch draw, so the
+transient solves 30 times as many devices.
+
+**Fix.** `make layout` extracts the core once more with Magic (layout/extract.tcl: the
+same options as signoff's, on the flattened cell) and tools/merge_fingers.py joins the
+fingers of each device into one line with m, its junctions the fingers' sum, and
+mult = m, so that the kit's mismatch term, which divides by sqrt(l w mult), is that of
+the whole area. signoff/lna.toml names it as `extracted`. func then took 193 s at tt;
+the ac bench reads 23.61 dB and a step of 11.613 dB on it against 23.58 dB and 11.613 dB
+on signoff's per-finger netlist (both at tt, the same layout). signoff/lna_core.toml keeps
+signoff's own extraction, since its only bench is a short .ac.
