@@ -1,7 +1,7 @@
 # Magic's flat extraction made the transients too slow for CI
 
 **Seen.** With lna_core's layout key set and signoff's own extraction (one MOS line a
-finger: 509 devices in the core against 16 in its schematic), `signoff sim signoff/lna.toml
+finger: 500 MOS lines in the core against 13 MOS in its schematic), `signoff sim signoff/lna.toml
 func --corner tt` was stopped by its 10-minute limit (a stand-in netlist with every finger
 written out gave the same), and the ripple bench ran 16 minutes before it was stopped,
 against 2.5 and 1.3 minutes on the schematic. Four corners of func, four more for the
