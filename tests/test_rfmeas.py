@@ -375,8 +375,8 @@ def test_func_gains_step_settle_min(tmp_path, capsys):
     assert figs["gain_hi_db"] == pytest.approx(hi, abs=0.01)
     assert figs["step_db"] == pytest.approx(hi - lo, abs=0.02)   # 20 log10(4) = 12.04
     settle = p["tau"] * math.log(p["dip"] / 5e-3) * 1e9          # 25.4 ns
-    assert figs["settle_r1_ns"] == pytest.approx(settle, abs=0.05)
-    assert figs["settle_r2_ns"] == pytest.approx(settle, abs=0.05)
+    assert figs["gate_settle_r1_ns"] == pytest.approx(settle, abs=0.05)
+    assert figs["gate_settle_r2_ns"] == pytest.approx(settle, abs=0.05)
     assert figs["min_x1_cg_on_v"] == pytest.approx(p["cg"] - p["dip"], abs=1e-4)
 
 
@@ -396,7 +396,7 @@ def test_func_cycle_mean_min_and_settle_under_carrier(tmp_path, capsys):
     figs = ok(post_func, argv, capsys)
     w = 4 / 2.45e9
     settle = p["tau"] * math.log(p["dip"] / 5e-3) * 1e9
-    assert figs["settle_r1_ns"] == pytest.approx(settle, abs=w * 1e9)
+    assert figs["gate_settle_r1_ns"] == pytest.approx(settle, abs=w * 1e9)
     least = p["cg"] - p["dip"] * p["tau"] / w * (1 - math.exp(-w / p["tau"]))
     assert figs["min_x1_cg_on_v"] == pytest.approx(least, abs=2e-4)
 
@@ -417,6 +417,105 @@ def test_func_step_picks_the_worse_window(tmp_path, capsys):
     figs = ok(post_func, argv, capsys)
     assert figs["step_db"] == pytest.approx(20 * math.log10(4 * 1.2), abs=0.02)
     assert figs["gain_hi_db"] == pytest.approx(20 * math.log10(10), abs=0.01)
+
+
+def _func_settle_expected(p, edge):
+    """Closed-form gain settle of func_record, ns. The sliding Hann DFT over W = 10 cycles reads
+    the Hann-weighted mean of g over its span, so the residual r e^(-t/tau) reads
+    k = sinh(a)/a * pi^2/(pi^2 + a^2) times larger, a = W/(2 tau); the reference is the window's
+    plain mean gain. hi -> lo: g = g_lo (1 + 3 e^(-t/tau)),
+    inside 0.1 dB once g = ref 10^(0.1/20); lo -> hi: g = g_hi (1 - 0.75 e^(-t/tau)), once
+    g = ref 10^(-0.1/20)."""
+    tau = p["tau"]
+    w = 10 / p["freq"]
+    a = w / (2 * tau)
+    k = math.sinh(a) / a * math.pi ** 2 / (math.pi ** 2 + a ** 2)
+    if edge == "hilo":
+        (t0, t1), te, r = p["wins"]["lo"], p["e1"], p["g_hi"] / p["g_lo"] - 1
+        tw = math.floor((t1 - t0) * p["freq"] * (1 + 1e-12)) / p["freq"]
+        ref = 1 + r * tau / tw * (math.exp(-(t0 - te) / tau) - math.exp(-(t0 + tw - te) / tau))
+        return 1e9 * tau * math.log(r * k / (ref * 10 ** (0.1 / 20) - 1))
+    (t0, t1), te, r = p["wins"]["hi2"], p["e2"], 1 - p["g_lo"] / p["g_hi"]
+    tw = math.floor((t1 - t0) * p["freq"] * (1 + 1e-12)) / p["freq"]
+    ref = 1 - r * tau / tw * (math.exp(-(t0 - te) / tau) - math.exp(-(t0 + tw - te) / tau))
+    return 1e9 * tau * math.log(r * k / (1 - ref * 10 ** (-0.1 / 20)))
+
+
+def _func_settle_argv(tmp_path, p):
+    argv = ["--dir", str(tmp_path)] + [f"--win={n}:{a}:{b}" for n, (a, b) in p["wins"].items()]
+    return argv + ["--settle", f"hilo:{p['e1']}:{p['wins']['lo'][1]}:lo",
+                   "--settle", f"lohi:{p['e2']}:{p['wins']['hi2'][1]}:hi2"]
+
+
+@pytest.mark.parametrize("tau", [4e-9, 8e-9])
+def test_func_gain_settle_both_edges(tmp_path, capsys, tau):
+    """The gain falls 4:1 and rises again with tau: within 0.1 dB after 5.56 tau (hi -> lo,
+    a residual of 3 against 1.16 %) and 4.18 tau (lo -> hi, 0.75 against 1.14 %), so a swapped
+    edge, a wrong band or a factor of 2 in time reads off by several ns."""
+    p = mc.func_record(str(tmp_path / "func.txt"), tau=tau)
+    figs = ok(post_func, _func_settle_argv(tmp_path, p), capsys)
+    hilo, lohi = _func_settle_expected(p, "hilo"), _func_settle_expected(p, "lohi")
+    assert hilo == pytest.approx(5.557 * tau * 1e9, rel=0.01)
+    assert lohi == pytest.approx(4.182 * tau * 1e9, rel=0.01)
+    assert figs["settle_hilo_ns"] == pytest.approx(hilo, abs=0.05)
+    assert figs["settle_lohi_ns"] == pytest.approx(lohi, abs=0.05)
+
+
+def test_func_gain_settle_ignores_dc_and_harmonic(tmp_path, capsys):
+    """A decaying 20 mV DC step on rfout at the edge and a second harmonic leave the envelope
+    alone."""
+    p = mc.func_record(str(tmp_path / "func.txt"))
+    rec = rm.read_wrdata(str(tmp_path / "func.txt"))
+    t = rec.scale
+    out = rec.real("v(rfout)") + 0.02 * (t >= p["e1"]) * np.exp(-np.clip(t - p["e1"], 0, None) / 10e-9)
+    out = out + 2e-3 * np.cos(2 * 2 * np.pi * p["freq"] * t + 0.4)
+    mc.write_wrdata(str(tmp_path / "func.txt"), ["time", "v(rfin)", "v(rfout)", "v(x1.cg_on)"],
+                    [t, rec.real("v(rfin)"), out, rec.real("v(x1.cg_on)")])
+    figs = ok(post_func, _func_settle_argv(tmp_path, p), capsys)
+    assert figs["settle_hilo_ns"] == pytest.approx(_func_settle_expected(p, "hilo"), abs=0.05)
+    assert figs["settle_lohi_ns"] == pytest.approx(_func_settle_expected(p, "lohi"), abs=0.05)
+
+
+def test_func_gain_unsettled_reads_whole_span(tmp_path, capsys):
+    """With tau = 60 ns the low gain is still 0.14 dB high at the end of the lo window
+    (3 e^(-150/60) = 24.6 % against a reference 4 % high): the settle time is the whole span."""
+    p = mc.func_record(str(tmp_path / "func.txt"), tau=60e-9)
+    figs = ok(post_func, _func_settle_argv(tmp_path, p), capsys)
+    assert figs["settle_hilo_ns"] == pytest.approx((p["wins"]["lo"][1] - p["e1"]) * 1e9, abs=0.05)
+
+
+def test_func_delta_without_round_trip(tmp_path, capsys):
+    """Windows of other names (the toggle bench): --delta is gain_a - gain_b, no step figures."""
+    p = mc.func_record(str(tmp_path / "func.txt"))
+    argv = ["--dir", str(tmp_path), "--win", "settled:300e-9:400e-9", "--win", "late:500e-9:600e-9",
+            "--delta", "toggle_error:late:settled", "--delta", "back:settled:late"]
+    figs = ok(post_func, argv, capsys)
+    assert figs["toggle_error_db"] == pytest.approx(20 * math.log10(4), abs=0.02)
+    assert figs["back_db"] == pytest.approx(-20 * math.log10(4), abs=0.02)
+    assert "gain_hi_db" not in figs and "step_db" not in figs
+
+
+@pytest.mark.parametrize("argv,why", [
+    (["--win", "hi1:100e-9:200e-9", "--win", "lo:300e-9:400e-9"], "go together"),
+    (["--win", "a:300e-9:400e-9", "--settle", "s:250e-9:400e-9:b"], "no --win b"),
+    (["--win", "a:300e-9:400e-9", "--settle", "s:250e-9:700e-9:a"], "does not cover"),
+    (["--win", "a:300e-9:400e-9", "--settle", "s:400e-9:250e-9:a"], "t_end must follow"),
+    (["--win", "a:300e-9:400e-9", "--delta", "d:a:c"], "no --win c"),
+    (["--settle", "s:250e-9:400e-9:a"], "no --win given"),
+])
+def test_func_refuses_bad_arguments(tmp_path, capsys, argv, why):
+    mc.func_record(str(tmp_path / "func.txt"))
+    refused(post_func, ["--dir", str(tmp_path)] + argv, capsys, why)
+
+
+def test_func_settle_refuses_missing_input_tone(tmp_path, capsys):
+    p = mc.func_record(str(tmp_path / "func.txt"))
+    rec = rm.read_wrdata(str(tmp_path / "func.txt"))
+    t = rec.scale
+    vin = np.where((t > 240e-9) & (t < 260e-9), 0.6, rec.real("v(rfin)"))
+    mc.write_wrdata(str(tmp_path / "func.txt"), ["time", "v(rfin)", "v(rfout)", "v(x1.cg_on)"],
+                    [t, vin, rec.real("v(rfout)"), rec.real("v(x1.cg_on)")])
+    refused(post_func, _func_settle_argv(tmp_path, p), capsys, "no input tone")
 
 
 # ================================================================ refusals, every script
