@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC   ?= magic
 CONFIG  := signoff/lna.toml
 CORE    := signoff/lna_core.toml
-BENCHES := ac sp_hi sp_lo noise iip3 ripple ripple_bias power func
+BENCHES := ac sp_hi sp_lo noise iip3 ripple ripple_bias power func toggle
 
 .PHONY: all tables size layout layout-png typical test pytest signoff headroom variants plots corner-table clean $(BENCHES:%=bench-%)
 
@@ -53,7 +53,7 @@ typical: layout
 	cat build/typical.md
 
 # design-review variant runs at tt (R5 step sensitivity, R6 gate resistor); results
-# are recorded in doc/review.md
+# are recorded in doc/design_review.rst
 variants:
 	$(PY) tools/variants.py | tee build/variants.md
 
@@ -76,7 +76,7 @@ headroom:
 crossings: layout
 	$(PY) tools/crossings.py
 
-plots:
+plots: layout-png
 	$(PY) tools/plots.py tt
 
 # every figure of the last whole sign-off run, by bench and corner (doc/results-extracted.md)

@@ -16,6 +16,7 @@ let hr_m1_mv = 1000*(v(xdut.x) - v(xdut.s) - @m.xdut.xcore.xin.xm1.msky130_fd_pr
 let hr_a_mv = 1000*(v(rfout) - v(xdut.x) - @m.xdut.xcore.xcas.xa.msky130_fd_pr__nfet_01v8[vdsat])
 let hr_c1_mv = 1000*(v(vdd) - v(xdut.x) - @m.xdut.xcore.xcas.xc1.msky130_fd_pr__nfet_01v8[vdsat])
 let id_m1_ma = 1000*@m.xdut.xcore.xin.xm1.msky130_fd_pr__nfet_01v8[id]
-print hr_m1_mv hr_a_mv hr_c1_mv id_m1_ma
+let id_mc_ua = 1e6*@m.xdut.xcore.xmir.xmc.msky130_fd_pr__nfet_01v8[id]
+print hr_m1_mv hr_a_mv hr_c1_mv id_m1_ma id_mc_ua
 .endc
 .end

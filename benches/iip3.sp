@@ -1,30 +1,32 @@
 TULVAG iip3 bench: low-range two-tone IIP3, tones at 2.43 and 2.47 GHz
-* Two tones of -30 dBm each, power available from the 50 ohm source: EMF peak
-* sqrt(8*50*1e-6) = 20 mV each. 300 ns of start-up (the slow settling after the tones start
-* leaves a leakage floor of -70 to -78 dBc before 200 ns), then a 100 ns window (10 MHz
-* bins: 2.39, 2.43, 2.47 and 2.51 GHz fall on exact bins). tools/post_iip3.py.
-* a second run at -33 dBm each (EMF peak 14.16 mV) gives the IM3 slope printed beside
-* the figure: a slope away from 3 dB/dB means the -30 dBm reading sits off the cubic law
+* Two tones of -27 dBm each, power available from the 50 ohm source: EMF peak
+* sqrt(8*50*2e-6) = 28.25 mV each. 400 ns of start-up (the slow settling after the tones
+* start leaves a floor of -74 dBc at 300 ns and about -77 dBc at 400 ns at ss_hot), then a
+* 100 ns window (10 MHz bins: 2.39, 2.43, 2.47 and 2.51 GHz fall on exact bins).
+* a second run at -24 dBm each (EMF peak 39.91 mV) gives the IM3 slope printed beside
+* the figure: a slope away from 3 dB/dB means the reading sits off the cubic law.
+* At -30 dBm the IM3 tone came within 20 dB of the measurement floor at ss_hot and
+* ss_cold (doc/notes/iip3-level.md), hence -27 and -24 dBm and the longer start-up
 .include dut.inc
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}
 Ren ens en 1k
 Vrange rgs 0 0
 Rrange rgs range 1k
-Vs1 src1 0 dc 0 sin(0 20m 2.43e9)
-Vs2 src src1 dc 0 sin(0 20m 2.47e9)
+Vs1 src1 0 dc 0 sin(0 28.251m 2.43e9)
+Vs2 src src1 dc 0 sin(0 28.251m 2.47e9)
 Rs src rfin 50
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 400n 299n 2p
+tran 2p 500n 399n 2p
 linearize v(rfin) v(rfout)
 wrdata iip3.txt v(rfin) v(rfout)
-alter @vs1[sin] = [ 0 14.159m 2.43e9 ]
-alter @vs2[sin] = [ 0 14.159m 2.47e9 ]
-tran 2p 400n 299n 2p
+alter @vs1[sin] = [ 0 39.905m 2.43e9 ]
+alter @vs2[sin] = [ 0 39.905m 2.47e9 ]
+tran 2p 500n 399n 2p
 linearize v(rfin) v(rfout)
-wrdata iip3_33.txt v(rfin) v(rfout)
+wrdata iip3_24.txt v(rfin) v(rfout)
 .endc
 .end

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots (make plots): gain and one-port S11 against frequency in both ranges.
 
-Runs `signoff sim signoff/lna.toml sweep --corner CORNER` (schematic netlists), reads
+Runs `signoff sim signoff/lna.toml sweep --corner CORNER` (lna_core extracted), reads
 sweep_hi.txt and sweep_lo.txt from its run folder and writes
 doc/plots/gain_s11_CORNER.png. The plot's title names the run that made it.
 """
@@ -40,7 +40,7 @@ def main(corner="tt"):
     ax2.set_ylabel("S11 (mixer load only), dB")
     ax2.axhline(-8, color="r", lw=0.8, ls="--")
     ax2.set_xlabel("frequency, GHz")
-    fig.suptitle(f"TULVAG, schematic, {corner}: signoff sim signoff/lna.toml sweep --corner {corner}",
+    fig.suptitle(f"TULVAG, extracted core, {corner}: signoff sim signoff/lna.toml sweep --corner {corner}",
                  fontsize=9)
     fig.tight_layout()
     out = ROOT / "doc/plots" / f"gain_s11_{corner}.png"

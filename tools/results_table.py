@@ -11,7 +11,7 @@ import csv
 import sys
 from pathlib import Path
 
-BENCHES = ["ac", "sp_hi", "sp_lo", "noise", "iip3", "ripple", "ripple_bias", "power", "func"]
+BENCHES = ["ac", "sp_hi", "sp_lo", "noise", "iip3", "ripple", "ripple_bias", "power", "func", "toggle"]
 
 
 def main(root):

@@ -7,10 +7,10 @@ runs from the 1.8 V digital supply (1.62 to 1.98 V, -40 to 85 C) and drives the 
 transconductor of the radio's single-balanced current-switching mixer.
 
 ```
- rfin ─Cdc─ Lg ──┬── g ─Rg(est)─┐                vdd ──┬──────┬──────────
-  (50 Ω)        Cex              │                     Ltank  Ctank
-                 │          ┌── M1 ── x ── split cascode ──┴─ rfout ──── mixer_gm (load)
-                 s ─────────┴── Ls ── vss     A: cg_on → out   B1..B3: cg_hi → out
+ rfin ─Cdc─ Lg ──┬── Rg(est) ── g ─┐             vdd ──┬──────┬──────────
+  (50 Ω)        Cex                │                   Ltank  Ctank
+                 │            ┌── M1 ── x ── split cascode ──┴─ rfout ──── mixer_gm (load)
+                 s ───────────┴── Ls ── vss   A: cg_on → out   B1..B3: cg_hi → out
  ibias ─ Rlvl ─ Mb      Rf ─ g                                 C1..C3: cg_lo → vdd
            ├─ R1 ─ f(Cf) ─ Mc ─ icas ─┐
  en, range ────────────────────── lna_casbias: Vcas stack, reservoir, drivers → cg_on cg_hi cg_lo, enb
@@ -19,69 +19,92 @@ transconductor of the radio's single-balanced current-switching mixer.
 High range: units A and B1..B3 carry M1's current to rfout. Low range: A alone does, and
 C1..C3 steer three quarters to vdd; four units conduct in both, so M1, x and the match
 stay, and the step is 20 log10(4) = 12.04 dB. One block a file in `cells/`: `lna_input`
-(M1 with its estimated gate resistor), `lna_cascode`, `lna_mirror`, `lna_core` (the
-three, the part to be drawn), `lna_casbias`, `mixer_gm` (the load), `lumped.spice`
-(`ind_q10`: Lg, Ls and Ltank as Q = 10 lumped models) and the top `lna.spice`.
+(M1), `lna_cascode`, `lna_mirror`, `lna_core` (the three, the drawn core), `lna_casbias`,
+`mixer_gm` (the load), `lumped.spice` (`ind_q10`: Lg, Ls and Ltank as Q = 10 lumped
+models) and the top `lna.spice` (the parts outside the core, with M1's estimated gate
+resistance and the wire estimates of the core's ports).
 
-## Results at typical
+The core is drawn by `layout/lna_core.tcl` with the kit's Magic generators: M1's 176
+fingers in one row with Mb's pairs at its ends and Mc beside, the mirror's resistors and
+Cf below, and the seven cascode units above in two rows of 77 finger pairs whose pattern
+is point-symmetric, so that the seven units share one centroid. g enters at the bottom
+edge and out leaves at the top, 77 um apart. The cell is 146.0 x 77.6 um.
 
-From the whole sign-off run `signoff run signoff/lna.toml` of 2026-12-23, corner tt
-(1.8 V, 27 C), on the **schematic** netlists (estimated wire loads and MIM bottom
-plates; no layout is drawn yet, so nothing here is extracted). The worst corner of
-the same run is beside it; every figure by bench and corner is in
-doc/results-schematic.md.
+![the drawn core](doc/plots/lna_core_layout.png)
 
-| row | limit | tt (schematic) | worst corner (schematic) |
+## Results
+
+From the whole sign-off runs of 2026-12-24: `signoff run signoff/lna_core.toml` (the
+drawn core alone) and `signoff run signoff/lna.toml`, in which lna_core is the
+**extracted** layout (the project's own extraction with merged fingers,
+doc/notes/extraction-runtime.md) and lna_casbias, mixer_gm and the parts of lna.spice
+are schematic. signoff's own table marks these rows "met on the schematic" because those
+blocks are not drawn. Every figure by bench and corner is in doc/results-extracted.md.
+
+| row | limit | tt (extracted core) | worst corner (extracted core) |
 |---|---|---|---|
-| gain_hi: high-range gain at 2.45 GHz | >= 12 dB | 24.46 dB | 21.80 dB, ss_hot |
-| step: gain step, 20 mismatch samples a corner | 10 to 14 dB | 11.87 to 12.00 dB | 11.30 dB, ss_cold sample 18 |
-| s11_hi / s11_lo (one-port, mixer load only) | <= -8 dB | -21.24 / -19.36 dB | -19.19 / -18.76 dB, ff_cold |
-| nf_hi (.noise, 290 K reference) | <= 5.0 dB | 2.14 dB | 2.67 dB, ss_hot |
-| iip3_lo (2.43 and 2.47 GHz, low range) | >= -12 dBm | -0.57 dBm | -1.53 dBm, ss_hot |
-| sideband_hi (20 mV 16 MHz on vdd) | <= -45 dBc | -62.4 dBc | -61.6 dBc, ff_cold |
-| power_tt (high range, bias included) | <= 12 mW | 8.70 mW | (tt only) |
-| mu_hi / mu_lo, least over 0.1 to 10 GHz | > 1 | 1.0013 / 1.0011 | 1.0011 ss_cold / 1.0009 ss_hot |
-| function_tt, function: gain after enable and a range round trip | >= 12 dB | 24.49 dB | 21.61 dB, ss_hot |
-| function_step_tt, function_step | 10 to 14 dB | 11.87 dB | 11.38 dB, ss_hot |
-| model_gain | <= 1 dB | not built (issue 3) | pending |
+| gain_hi: high-range gain at 2.45 GHz | >= 12 dB | 23.80 dB | 19.64 dB, ss_hot |
+| step: gain step, 20 mismatch samples a corner | 10 to 14 dB | 11.54 to 11.69 dB | 11.51 dB, ss_cold sample 15 |
+| step_core (lna_core.toml): through the extracted core, 20 samples a corner | 10 to 14 dB | @CORE_TT@ | @CORE_WORST@ |
+| s11_hi / s11_lo (one-port, mixer load only) | <= -8 dB | -17.19 / -16.97 dB | -15.82 dB ff_cold / -16.80 dB ss_hot |
+| nf_hi (.noise, 290 K reference) | <= 5.0 dB | 2.46 dB | 3.17 dB, ss_hot |
+| iip3_lo (2.43 and 2.47 GHz at -27 dBm each, low range) | >= -12 dBm | @IIP3_TT@ | @IIP3_WORST@ |
+| sideband_hi (20 mV 16 MHz on vdd) | <= -45 dBc | -62.5 dBc | -61.3 dBc, ff_cold |
+| power_tt (high range, bias included) | <= 12 mW | 8.53 mW | (tt only) |
+| mu_hi / mu_lo, least over 0.1 to 10 GHz | > 1 | 1.0003 / 1.0006 | 1.0002 ss_cold / 1.0005 ss_hot |
+| function_tt, function: gain after enable and a range round trip | >= 12 dB | 23.74 dB | 19.43 dB, ss_hot |
+| function_step_tt, function_step | 10 to 14 dB | 11.56 dB | 11.56 dB, tt |
+| model_gain | <= 1 dB | not built (issue 7) | pending |
 
-Without mismatch the ac bench reads a step of 11.93 dB at tt.
-The datasheet's main curves, from `make plots` (schematic, tt):
+The project's own rows, on the same run: the gain settles within 0.1 dB in 45 ns after a
+high-to-low edge and 41 ns after a low-to-high edge at tt (60 and 56 ns at worst, ss_cold
+and ss_hot; limit 100 ns); the dip of cg_on is under 3.6 mV (limit 20 mV); 20 range
+edges at 50 ns leave the low-range gain within 0.008 dB of its settled value (limit
+0.1 dB); the sideband with the ripple on the bias source alone is -73.1 dBc at tt
+(-70.2 dBc at ff_cold, limit -45 dBc). Stretch rows: NF 2.46 dB at tt (4.0 dB), S11 at
+every corner -15.8 dB at worst (-10 dB). The crossings of the ranges are in
+doc/crossings.md. The datasheet's gain and S11 curves, from `make plots` (extracted core,
+tt):
 
 ![gain and S11 at tt](doc/plots/gain_s11_tt.png)
 
 What is not met or not built yet is listed in `signoff/pending` (printed by CI): the
-Verilog-A model and its row, the drawn core, the planted layout and model faults and the
-datasheet. The design review's findings and their answers are in doc/review.md; each
-design failure met so far has a note in doc/notes/.
+Verilog-A model and its row, the planted model fault and the datasheet. The design
+reviews' findings and their answers are in doc/design_review.rst; each design failure
+met so far has a note in doc/notes/.
 
 ## Commands
 
 - Main job, every bench at the typical corner with the results table:
   `make typical` (runs `signoff sim signoff/lna.toml BENCH --corner tt` for each bench,
   then writes build/typical.md).
-- Tests: `make test` (pytest on the measurement code and the gm/ID tools, then the whole
-  `signoff run signoff/lna.toml`). `.ci/run` installs what the project uses and calls it.
+- Tests: `make test` (pytest on the measurement code, the gm/ID tools and the finger
+  merge, then `make layout` and the whole `signoff run` of signoff/lna_core.toml and of
+  signoff/lna.toml). `.ci/run` installs what the project uses and calls it.
 
-Other targets: `make tables` and `make size` (gm/ID tables and first-cut sizes from
-ngspice sweeps), `make variants` (design-review variant runs R5, R6), `make plots`,
-`make corner-table`, `make bench-NAME` (one bench at tt).
+Other targets: `make layout` (the GDS and the merged extraction in build/layout),
+`make tables` and `make size` (gm/ID tables and first-cut sizes from ngspice sweeps),
+`make variants` (design-review variant runs R5, R6), `make headroom` (saturation margins
+on the schematic), `make crossings` (the crossings of the ranges, outside CI),
+`make plots`, `make corner-table`, `make bench-NAME` (one bench at tt).
 
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command (on the machine image; `signoff help`). It
   runs the benches at the typical, slow and fast corners with fixed-seed mismatch and
-  holds every figure to the locked rows in signoff/lna.limits.toml. Its last line is the
-  verdict, and **only SIGNOFF PASS is signed off**: SIGNOFF OPEN means that everything
+  holds every figure to the locked rows in signoff/lna.limits.toml and
+  signoff/lna_core.limits.toml; for the drawn core it also runs Magic's and KLayout's DRC,
+  netgen LVS and the extraction. Its last line is the verdict, and **only SIGNOFF PASS is signed off**: SIGNOFF OPEN means that everything
   that failed is on signoff/pending, which is where this project stands today.
-- ngspice 45, the SKY130 kit under PDK_ROOT (sky130A), Python 3.11 with NumPy,
+- ngspice 45, Magic 8.3, the SKY130 kit under PDK_ROOT (sky130A), Python 3.11 with NumPy,
   scikit-rf, matplotlib and pytest (requirements.txt, installed by .ci/run), make and patch.
+  The layout PNG uses the klayout module of `$PYTHON_EXE`.
 
 ## Layout of the repository
 
-`cells/` blocks; `benches/` ngspice decks (dut.inc is what every bench sees);
+`cells/` blocks; `layout/` the core's Magic script and its own extraction; `benches/` ngspice decks (dut.inc is what every bench sees);
 `tools/` gm/ID tables, sizing, measurement post-scripts (`rfmeas.py` and `post_*.py`)
 and report scripts; `tests/` pytest with `tests/cases/` (inputs the project writes) and
 `tests/faults/` (planted faults, deliberate test bugs applied to a copy);
-`signoff/` the configuration, the locked limits copy and `pending`; `doc/` review
-table, results, design-failure notes and plots.
+`signoff/` the configurations, the locked limits copies and `pending`; `doc/` review
+table, results, crossings, design-failure notes and plots.

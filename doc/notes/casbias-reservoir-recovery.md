@@ -1,6 +1,6 @@
 # casbias: reservoir recovered too slowly after a range change
 
-What was run: build/helperB/func_tt.sp (stand-in core, tt, 1.8 V, 27 C), first cut of
+What was run: a scratch deck (func_tt) (stand-in core, tt, 1.8 V, 27 C), first cut of
 cells/lna_casbias.spice: the diode stack Dt on Db fed by MP2 (~47 uA) was the only source that
 recharged the 20 pF reservoir (vcas) after the rising gate net (3 x 0.5 pF) took its charge.
 

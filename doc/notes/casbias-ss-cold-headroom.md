@@ -1,6 +1,6 @@
 # casbias: at ss_cold the reservoir's current sources lose headroom (open)
 
-What was run: build/helperB/func_ss_cold.sp (ss, res and cap high, 1.62 V, -40 C), with the cell as
+What was run: a scratch deck (func_ss_cold) (ss, res and cap high, 1.62 V, -40 C), with the cell as
 handed back.
 
 Failure: Vcas = 1.49 V leaves 0.13 V across MP2 and MP3 (pfet, L = 0.5 um) on a 1.62 V supply; they

@@ -1,6 +1,6 @@
 # Single-finger nfets in lna_core_in failed met1 width, spacing and area
 
-**Seen** (first cuts of layout/lna_core_in.tcl, signoff drc): met1.1 slivers at the gate
+**Seen** (first cuts of the M1 and mirror part of layout/lna_core.tcl, signoff drc): met1.1 slivers at the gate
 pads of Mc, Sb, Sf and Sg; then met1.2 and met2.2 between the two via landings of each
 of them; and met1.6 on a pad that no wire touches.
 

@@ -1,6 +1,6 @@
 # A layout script rerun on its own output drew every shape twice
 
-**Seen** (layout/lna_core_in.tcl, second run): DRC errors at places whose geometry had
+**Seen** (the M1 and mirror part of layout/lna_core.tcl drawn standalone, second run): DRC errors at places whose geometry had
 already been moved in the script.
 
 **Cause.** The driver starts with `load lna_core_in`, which reads the .mag that the last

@@ -2,7 +2,7 @@
 
 What was run: `tests/cases/pad6db_noise.cir` (matched 6 dB T pad, noiseless source and load)
 through ngspice 45 at -40, 27 and 85 C, read by `tools/post_noise.py`; the kit probe deck of
-an nfet_01v8, a res_high_po_0p35 and a plain resistor in a subcircuit (build/helperC/probe/t2.cir).
+an nfet_01v8, a res_high_po_0p35 and a plain resistor in a subcircuit (a scratch deck).
 
 ## Findings
 - `noisy=0` on a resistor is honoured: the ngspice manual's resistor line has `<noisy=0|1>`

@@ -1,6 +1,6 @@
 # lna_mirror: a plain diode Mb left M1 23 % short of its current
 
-**Seen.** helperA's mirror bench (I_REF 100 uA with the bench's 200 kOhm || 1 pF from
+**Seen.** A scratch mirror bench (I_REF 100 uA with the bench's 200 kOhm || 1 pF from
 vdd, M1 stand-in 352/0.15 nf=176 with its drain at 0.45 V) with Mb as a plain diode
 (drain = gate = ibias): I_M1 = 3.57 mA at tt, 3.80 mA at ss 1.62 V 85 C, 3.25 mA at
 ff 1.98 V -40 C, against N x I_REF = 44 x 105 uA = 4.62 mA.

@@ -1,6 +1,6 @@
 # mixer_gm: first replica resistor gave twice the current
 
-What was run: build/helperB/mix_tt.sp (tt, 1.8 V, 27 C), first cut with RR = res_high_po w = 1, l = 18.
+What was run: a scratch deck (mix_tt) (tt, 1.8 V, 27 C), first cut with RR = res_high_po w = 1, l = 18.
 
 Failure: MR carried 133 uA and MG 3.6 mA (aim 1.5 to 2 mA); supply 3.8 mA.
 
