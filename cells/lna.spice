@@ -1,18 +1,12 @@
-* lna: TULVAG, a 2.45 GHz two-range LNA for a SKY130 low-IF Bluetooth receiver.
-* Inductively source-degenerated cascode; a split cascode gives two gain ranges
-* 12 dB apart without touching the input device or the match.
-* Ports: rfin (from the 50 ohm antenna side), rfout (to the mixer's transconductor),
-*        vdd (1.62 to 1.98 V), vss, ibias (sinks I_REF = 100 uA from the radio's bias
-*        generator), en (1 = on), range (1 = high gain).
-* Lg, Ls and Ltank are lumped ind_q10 models (Q = 10 at 2.45 GHz) outside the drawn
-* core; Cdc, Cex and Ctank are the kit's cap_mim_m3_1. Values from tools/size.py's
-* first cut, then tuned at tt on the ac and sp benches (doc/notes/match-tuning.md).
+* lna: the parts outside the drawn core
+* Lg, Ls and Ltank are ind_q10 models (Q = 10 at 2.45 GHz); values from tools/size.py's
+* first cut, tuned at tt on the schematic (doc/notes/match-tuning.md) and retuned on the
+* extracted core (doc/notes/match-retune-extracted.md)
 .include lumped.spice
 .include lna_core.spice
 .include lna_casbias.spice
 .subckt lna rfin rfout vdd vss ibias en range
-* Input DC block: 10 pF (6.5 ohm at 2.45 GHz, absorbed by Lg). 8 units of 25x25 um.
-* Top plate (c0) toward Lg; the bottom plate faces the pad side, rfin.
+* input DC block: 10 pF (6.5 ohm at 2.45 GHz, absorbed by Lg), top plate toward Lg
 XCdc n1 rfin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=8
 * gate inductor: resonates Cgs, Cex and the drawn gate net with Ls at 2.45 GHz;
 * <= 9.7 nH keeps its loss within the 0.30 noise-factor line. 8 nH on the schematic,
@@ -33,8 +27,8 @@ Rw_g gm g 0.3
 Rw_s sw vss 0.27
 Xcore g s x rfout vdd ibias icas cg_on cg_hi cg_lo enb vss lna_core
 Xcb vdd vss en range icas cg_on cg_hi cg_lo enb lna_casbias
-* Drain tank: Ltank from vdd, Ctank from rfout to vdd (rfout follows vdd ripple).
-* Rp = Q*w0*L = 154 ohm for 1.0 nH sets the high-range gain near 24 dB.
+* drain tank to vdd, so that rfout follows the supply's ripple; Rp = Q w0 L = 154 ohm
+* for 1.0 nH sets the high-range gain near 24 dB
 XLt vdd rfout ind_q10 l=1.0n
 XCt rfout vdd sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5 m=2
 * estimated loads of the wires from the core's ports to the parts outside it
@@ -43,8 +37,8 @@ Cw_g  g     vss 25f
 Cw_s  s     vss 15f
 Cw_o  rfout vss 30f
 Cw_n1 n1    vss 10f
-* Estimated MIM bottom plates, 3 % of each capacitor (the kit's model has none).
+* estimated MIM bottom plates, 3 % of each capacitor (the kit's model has none)
 Cbp_dc rfin vss 300f
-Cbp_ex s    vss 2f
+Cbp_ex s    vss 0.4f
 Cbp_t  vdd  vss 108f
 .ends lna

@@ -3,7 +3,7 @@ Design review table
 
 Each finding of the design reviews of TULVAG, with its fix and the test or run that
 answers it. Figures come from the whole sign-off run ``signoff run signoff/lna.toml`` of
-@RUNDATE@ on the extracted core (lna_core from its layout, with the fingers merged; the
+2026-12-24 on the extracted core (lna_core from its layout, with the fingers merged; the
 other blocks as schematic) unless another run is named. Every figure of that run by
 bench and corner is in doc/results-extracted.md (``make corner-table``). The crossings
 are in doc/crossings.md. Nothing here comes from the Verilog-A model, which is not built

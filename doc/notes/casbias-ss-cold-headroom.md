@@ -22,3 +22,8 @@ inside 100 ns, and cg_on stands within 0.2 mV of Vcas at 2.0 us after enable. Th
 itself is unchanged: Vcas is 1.527 V at ss_cold, so MP2 keeps under 0.1 V on 1.62 V; the
 16 MHz ripple at x is highest there (1.41 mV against 0.45 to 0.66 mV at the other corners;
 sideband still -62.5 dBc). The fix above (a lower V(x) at the cold corner) stays open.
+
+## Fixed with the range-change repair (2026-12-24)
+MP0, MP2 and MP3 are four times wider (weak inversion, Vdsat 69 mV at ss_cold) and the
+stack's upper diode 4/3 wider, so that vcas stays where it was: MP2 has 92 mV of Vds
+against 69 mV of Vdsat at ss_cold (doc/notes/casbias-range-settle.md).
