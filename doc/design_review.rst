@@ -175,7 +175,7 @@ Review of the first landing
      - IIP3 at -30 dBm sits in a mild expansion
      - figure
      - the IM3 slope printed beside the figure
-     - iip3 bench runs -30 and -33 dBm: @T5@
+     - iip3 bench runs -27 and -24 dBm each after 400 ns of start-up (doc/notes/iip3-level.md): IIP3 0.73 dBm at tt and -0.53 dBm at worst (ss_hot) from the -27 dBm record; the IM3 slope between -27 and -24 dBm is 2.67 to 2.88 dB/dB, printed as im3_slope_db_per_db beside it; the -24 dBm record reads 0.19 to 0.49 dB higher
      - answered
    * - T6
      - mu's margin is structural
@@ -237,7 +237,7 @@ Review of the layout and model plan
        node labelled xmir_f); the rows take the project's own extraction with merged
        fingers (doc/notes/extraction-runtime.md)
      - func on signoff's per-finger netlist passed its 10-minute limit at tt; on the
-       merged one it took 193 s. the whole CI run is timed in the closing note of issue 6
+       merged one it took 193 s. the whole .ci/run in a clean clone with an empty HOME took 16 min 43 s on 8 cores (both configurations whole, the two planted faults included)
      - answered
    * - L6
      - a missing contact is no planted fault
@@ -248,7 +248,7 @@ Review of the layout and model plan
      - a core bench with bench sources on the gates measures another circuit
      - benches/core.sp holds lna_core inside the amplifier, with lna_casbias and its
        decaps, the input network, the tank and mixer_gm
-     - step_core at every corner with 20 mismatch samples: @L7@
+     - step_core at every corner with 20 mismatch samples, on signoff's own per-finger extraction: 11.48 dB (ss_cold) to 12.26 dB (ff_cold), 11.50 to 11.63 dB at tt; DRC clean in Magic and KLayout, LVS match, SIGNOFF PASS for signoff/lna_core.toml
      - answered
    * - L8
      - mu is not the stability margin here

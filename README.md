@@ -45,10 +45,10 @@ blocks are not drawn. Every figure by bench and corner is in doc/results-extract
 |---|---|---|---|
 | gain_hi: high-range gain at 2.45 GHz | >= 12 dB | 23.80 dB | 19.64 dB, ss_hot |
 | step: gain step, 20 mismatch samples a corner | 10 to 14 dB | 11.54 to 11.69 dB | 11.51 dB, ss_cold sample 15 |
-| step_core (lna_core.toml): through the extracted core, 20 samples a corner | 10 to 14 dB | @CORE_TT@ | @CORE_WORST@ |
+| step_core (lna_core.toml): through the extracted core, 20 samples a corner | 10 to 14 dB | 11.50 to 11.63 dB | 11.48 dB, ss_cold sample 1 (12.26 dB greatest, ff_cold) |
 | s11_hi / s11_lo (one-port, mixer load only) | <= -8 dB | -17.19 / -16.97 dB | -15.82 dB ff_cold / -16.80 dB ss_hot |
 | nf_hi (.noise, 290 K reference) | <= 5.0 dB | 2.46 dB | 3.17 dB, ss_hot |
-| iip3_lo (2.43 and 2.47 GHz at -27 dBm each, low range) | >= -12 dBm | @IIP3_TT@ | @IIP3_WORST@ |
+| iip3_lo (2.43 and 2.47 GHz at -27 dBm each, low range) | >= -12 dBm | 0.73 dBm | -0.53 dBm, ss_hot |
 | sideband_hi (20 mV 16 MHz on vdd) | <= -45 dBc | -62.5 dBc | -61.3 dBc, ff_cold |
 | power_tt (high range, bias included) | <= 12 mW | 8.53 mW | (tt only) |
 | mu_hi / mu_lo, least over 0.1 to 10 GHz | > 1 | 1.0003 / 1.0006 | 1.0002 ss_cold / 1.0005 ss_hot |
