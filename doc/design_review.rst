@@ -126,7 +126,7 @@ Second review of the plan
    * - S2
      - S11 judged with port 2's 50 ohm across the output
      - s11_db from a one-port run with rfout loaded by mixer_gm alone
-     - sp benches print both: high range -17.19 dB one-port and -17.59 dB two-port at tt, -15.82 and -17.67 dB at ff_cold
+     - sp benches print both: high range -17.19 dB one-port and -17.59 dB two-port at tt, -15.81 and -17.67 dB at ff_cold
      - answered
 
 Review of the first landing
@@ -189,7 +189,7 @@ Review of the first landing
      - g at the bottom of the core, out at its top, two blocks apart; Cex and Lg
        retuned after extraction (doc/notes/match-retune-extracted.md)
      - extracted coupling from g: 0 fF to out, 29.4 fF to x, 53.9 fF to s,
-       61.2 fF to vss; after the retune S11 is -17.19 dB (high) and -16.97 dB (low) at tt, -15.82 dB at worst
+       61.2 fF to vss; after the retune S11 is -17.19 dB (high) and -16.97 dB (low) at tt, -15.81 dB at worst
      - answered
    * - T8
      - a resistor's temp= gives its noise at the wrong temperature
@@ -237,7 +237,7 @@ Review of the layout and model plan
        node labelled xmir_f); the rows take the project's own extraction with merged
        fingers (doc/notes/extraction-runtime.md)
      - func on signoff's per-finger netlist passed its 10-minute limit at tt; on the
-       merged one it took 193 s. the whole .ci/run in a clean clone with an empty HOME took 16 min 43 s on 8 cores (both configurations whole, the two planted faults included)
+       merged one it took 193 s. The whole .ci/run in a clean clone with an empty HOME took 15 min 5 s on 8 cores (both configurations whole, the two planted faults included)
      - answered
    * - L6
      - a missing contact is no planted fault
@@ -248,7 +248,7 @@ Review of the layout and model plan
      - a core bench with bench sources on the gates measures another circuit
      - benches/core.sp holds lna_core inside the amplifier, with lna_casbias and its
        decaps, the input network, the tank and mixer_gm
-     - step_core at every corner with 20 mismatch samples, on signoff's own per-finger extraction: 11.48 dB (ss_cold) to 12.26 dB (ff_cold), 11.50 to 11.63 dB at tt; DRC clean in Magic and KLayout, LVS match, SIGNOFF PASS for signoff/lna_core.toml
+     - step_core at every corner with 20 mismatch samples on the merged extraction: 11.51 dB (ss_cold) to 12.29 dB (ff_cold), 11.54 to 11.69 dB at tt (11.50 to 11.63 dB at tt on signoff's per-finger netlist); DRC clean in Magic and KLayout, LVS match of the layout and of the merged netlist, SIGNOFF PASS for signoff/lna_core.toml
      - answered
    * - L8
      - mu is not the stability margin here

@@ -34,19 +34,20 @@ edge and out leaves at the top, 77 um apart. The cell is 146.0 x 77.6 um.
 
 ## Results
 
-From the whole sign-off runs of 2026-12-24: `signoff run signoff/lna_core.toml` (the
-drawn core alone) and `signoff run signoff/lna.toml`, in which lna_core is the
-**extracted** layout (the project's own extraction with merged fingers,
-doc/notes/extraction-runtime.md) and lna_casbias, mixer_gm and the parts of lna.spice
-are schematic. signoff's own table marks these rows "met on the schematic" because those
+From the whole sign-off runs of 2026-12-24 in `.ci/run`: `signoff run
+signoff/lna_core.toml` (DRC, LVS and the gain step of the drawn core) and `signoff run
+signoff/lna.toml`. In both, lna_core is the **extracted** layout (the project's own
+extraction with merged fingers, which lna_core.toml holds to the schematic and to Magic's
+capacitance; doc/notes/extraction-runtime.md), and lna_casbias, mixer_gm and the parts of
+lna.spice are schematic. signoff's own table marks these rows "met on the schematic" because those
 blocks are not drawn. Every figure by bench and corner is in doc/results-extracted.md.
 
 | row | limit | tt (extracted core) | worst corner (extracted core) |
 |---|---|---|---|
 | gain_hi: high-range gain at 2.45 GHz | >= 12 dB | 23.80 dB | 19.64 dB, ss_hot |
 | step: gain step, 20 mismatch samples a corner | 10 to 14 dB | 11.54 to 11.69 dB | 11.51 dB, ss_cold sample 15 |
-| step_core (lna_core.toml): through the extracted core, 20 samples a corner | 10 to 14 dB | 11.50 to 11.63 dB | 11.48 dB, ss_cold sample 1 (12.26 dB greatest, ff_cold) |
-| s11_hi / s11_lo (one-port, mixer load only) | <= -8 dB | -17.19 / -16.97 dB | -15.82 dB ff_cold / -16.80 dB ss_hot |
+| step_core (lna_core.toml): through the extracted core, 20 samples a corner | 10 to 14 dB | 11.54 to 11.69 dB | 11.51 dB, ss_cold sample 15 (12.29 dB greatest, ff_cold) |
+| s11_hi / s11_lo (one-port, mixer load only) | <= -8 dB | -17.19 / -16.97 dB | -15.81 dB ff_cold / -16.80 dB ss_hot |
 | nf_hi (.noise, 290 K reference) | <= 5.0 dB | 2.46 dB | 3.17 dB, ss_hot |
 | iip3_lo (2.43 and 2.47 GHz at -27 dBm each, low range) | >= -12 dBm | 0.73 dBm | -0.53 dBm, ss_hot |
 | sideband_hi (20 mV 16 MHz on vdd) | <= -45 dBc | -62.5 dBc | -61.3 dBc, ff_cold |

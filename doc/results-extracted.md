@@ -10,8 +10,8 @@ Figures printed by each bench in the sign-off run under build/signoff/lna/spec (
 | vx | 0.4949 | 0.4599 | 0.556 | 0.5178 |
 | vout_dc | 1.793 | 1.613 | 1.613 | 1.973 |
 | vds_m1_mv | 490.9 | 455.9 | 552 | 513.9 |
-| gain_hi_db | 23.8 | 19.64 | 21.03 | 22.46 |
-| gain_lo_db | 12.21 | 8 | 9.452 | 10.27 |
+| gain_hi_db | 23.8 | 19.64 | 21.03 | 22.47 |
+| gain_lo_db | 12.21 | 8.001 | 9.453 | 10.27 |
 | step_db | 11.59 | 11.64 | 11.58 | 12.2 |
 
 Mismatch samples, step_db: ss_hot: 20 samples, 11.587 to 11.739 dB; tt: 20 samples, 11.539 to 11.692 dB; ss_cold: 20 samples, 11.515 to 11.705 dB; ff_cold: 20 samples, 12.122 to 12.292 dB
@@ -21,7 +21,7 @@ Mismatch samples, step_db: ss_hot: 20 samples, 11.587 to 11.739 dB; tt: 20 sampl
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | gain_hi1_db | 23.74 | 19.43 | 20.83 | 22.57 |
-| gain_lo_db | 12.18 | 7.798 | 9.254 | 10.39 |
+| gain_lo_db | 12.18 | 7.798 | 9.255 | 10.39 |
 | gain_hi2_db | 23.75 | 19.45 | 20.84 | 22.57 |
 | gain_hi_db | 23.74 | 19.43 | 20.83 | 22.57 |
 | step_db | 11.56 | 11.63 | 11.58 | 12.18 |
@@ -32,38 +32,38 @@ Mismatch samples, step_db: ss_hot: 20 samples, 11.587 to 11.739 dB; tt: 20 sampl
 | gate_settle_hilo_ns | 38.84 | 58.47 | 72.51 | 34.29 |
 | gate_settle_lohi_ns | 38.83 | 59.78 | 68.43 | 26.2 |
 | min_xdut_cg_on_v | 1.409 | 1.375 | 1.529 | 1.432 |
-| dip_xdut_cg_on_mv | 0.05457 | -3.32e-06 | 3.537 | 2.731 |
+| dip_xdut_cg_on_mv | 0.05458 | -3.327e-06 | 3.537 | 2.731 |
 
 ### iip3
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| iip3_dbm | 0.7276 | -0.5345 | -0.444 | 0.1928 |
-| iip3_lower_dbm | 0.7276 | -0.5345 | -0.444 | 1.069 |
-| iip3_upper_dbm | 0.9065 | 0.9745 | 1.118 | 0.1928 |
+| iip3_dbm | 0.7284 | -0.5346 | -0.4427 | 0.1945 |
+| iip3_lower_dbm | 0.7284 | -0.5346 | -0.4427 | 1.071 |
+| iip3_upper_dbm | 0.9075 | 0.9743 | 1.118 | 0.1945 |
 | fund_out_dbv | -29.02 | -32.44 | -30.77 | -30.21 |
-| im3_out_dbv | -84.48 | -85.37 | -83.88 | -84.59 |
+| im3_out_dbv | -84.48 | -85.37 | -83.88 | -84.6 |
 | fund_in_dbv | -41.21 | -41.25 | -41.01 | -41.19 |
-| im3_margin_db | 26.16 | 25.71 | 27.07 | 32.4 |
-| iip3_also_dbm | 1.122 | -0.3483 | -0.02283 | 0.6819 |
-| im3_slope_db_per_db | 2.725 | 2.877 | 2.716 | 2.666 |
+| im3_margin_db | 26.23 | 25.74 | 27.12 | 32.35 |
+| iip3_also_dbm | 1.123 | -0.3481 | -0.02091 | 0.6835 |
+| im3_slope_db_per_db | 2.725 | 2.877 | 2.715 | 2.666 |
 
 ### noise
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| nf_db | 2.46 | 3.167 | 1.86 | 1.768 |
+| nf_db | 2.459 | 3.167 | 1.86 | 1.768 |
 | noise_factor | 1.762 | 2.073 | 1.535 | 1.502 |
 | share_xdut_xlg_r1 | 0.2396 | 0.2858 | 0.1861 | 0.1862 |
-| share_xdut_xcore_x3 | 0.1994 | 0.2889 | 0.1396 | 0.1237 |
-| share_xdut_xcore_x2 | 0.1643 | 0.2699 | 0.102 | 0.08958 |
-| share_xdut_xcore_x5 | 0.05476 | 0.08997 | 0.03399 | 0.02986 |
-| share_xdut_xlt_r1 | 0.05436 | 0.08171 | 0.03564 | 0.03298 |
+| share_xdut_xcore_x3 | 0.1994 | 0.289 | 0.1396 | 0.1237 |
+| share_xdut_xcore_x2 | 0.1643 | 0.2699 | 0.102 | 0.08957 |
+| share_xdut_xcore_x5 | 0.05476 | 0.08997 | 0.03399 | 0.02985 |
+| share_xdut_xlt_r1 | 0.05436 | 0.0817 | 0.03564 | 0.03298 |
 | share_xdut_rg | 0.01535 | 0.01815 | 0.01182 | 0.01202 |
 | share_xdut_xcore_x71 | 0.01304 | 0.01383 | 0.00956 | 0.01165 |
-| share_xdut_xls_r1 | 0.007144 | 0.008637 | 0.005657 | 0.005469 |
+| share_xdut_xls_r1 | 0.007141 | 0.008635 | 0.005655 | 0.005468 |
 | share_xdut_rw_g | 0.006308 | 0.007461 | 0.004857 | 0.004938 |
-| share_xdut_rw_s | 0.003132 | 0.003787 | 0.002481 | 0.002398 |
+| share_xdut_rw_s | 0.003131 | 0.003786 | 0.00248 | 0.002398 |
 
 ### power
 
@@ -91,8 +91,8 @@ Mismatch samples, step_db: ss_hot: 20 samples, 11.587 to 11.739 dB; tt: 20 sampl
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| sideband_dbc | -73.06 | -73.83 | -73.73 | -70.18 |
-| sideband_lower_dbc | -73.2 | -73.83 | -73.73 | -71.26 |
+| sideband_dbc | -73.06 | -73.83 | -73.72 | -70.18 |
+| sideband_lower_dbc | -73.2 | -73.83 | -73.72 | -71.26 |
 | sideband_upper_dbc | -73.06 | -74.82 | -74.69 | -70.18 |
 | rip16_xdut_g_mv | 0.08206 | 0.07352 | 0.06519 | 0.09323 |
 | rip16_xdut_xcore_xmir_f_mv | 0.08273 | 0.07351 | 0.06548 | 0.09403 |
@@ -106,14 +106,14 @@ Mismatch samples, step_db: ss_hot: 20 samples, 11.587 to 11.739 dB; tt: 20 sampl
 | vout_dc | 1.793 | 1.613 | 1.613 | 1.973 |
 | ip2_ua | 0 | 0 | 0 | 0 |
 | vout_dc_sp | 1.793 | 1.613 | 1.613 | 1.973 |
-| s11_db | -17.19 | -19.37 | -22.2 | -15.82 |
+| s11_db | -17.19 | -19.37 | -22.2 | -15.81 |
 | s11_fworst_ghz | 2.4 | 2.4 | 2.4 | 2.48 |
 | mu_min | 1 | 1 | 1 | 1 |
 | mu_fmin_ghz | 10 | 10 | 10 | 10 |
 | s21_db | 11.31 | 10.01 | 11.73 | 12.1 |
 | s11_2port_db | -17.59 | -17.19 | -18.95 | -17.67 |
 | delta_max | 0.9897 | 0.9896 | 0.9901 | 0.9898 |
-| k_min | 2.717 | 3.773 | 2.624 | 1.955 |
+| k_min | 2.72 | 3.776 | 2.626 | 1.958 |
 | k_fmin_ghz | 10 | 10 | 10 | 10 |
 
 ### sp_lo
@@ -127,10 +127,10 @@ Mismatch samples, step_db: ss_hot: 20 samples, 11.587 to 11.739 dB; tt: 20 sampl
 | s11_fworst_ghz | 2.4 | 2.4 | 2.4 | 2.4 |
 | mu_min | 1.001 | 1 | 1.001 | 1.001 |
 | mu_fmin_ghz | 10 | 10 | 10 | 10 |
-| s21_db | -0.7305 | -2.025 | -0.3073 | 0.04844 |
-| s11_2port_db | -17.13 | -16.63 | -18.18 | -17.44 |
+| s21_db | -0.7302 | -2.025 | -0.307 | 0.04879 |
+| s11_2port_db | -17.12 | -16.62 | -18.18 | -17.44 |
 | delta_max | 0.9893 | 0.9894 | 0.9898 | 0.9892 |
-| k_min | 20.5 | 25.87 | 21.02 | 16.53 |
+| k_min | 20.51 | 25.89 | 21.03 | 16.54 |
 | k_fmin_ghz | 10 | 10 | 10 | 10 |
 
 ### toggle
@@ -138,9 +138,9 @@ Mismatch samples, step_db: ss_hot: 20 samples, 11.587 to 11.739 dB; tt: 20 sampl
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | gain_lo_settled_db | 12.18 | 7.802 | 9.257 | 10.39 |
-| gain_lo_toggled_db | 12.17 | 7.795 | 9.249 | 10.39 |
-| toggle_error_db | -0.005083 | -0.006779 | -0.00786 | -0.003458 |
+| gain_lo_toggled_db | 12.18 | 7.795 | 9.249 | 10.39 |
+| toggle_error_db | -0.005088 | -0.006784 | -0.007859 | -0.003464 |
 | settle_toggle_ns | 38.92 | 44.89 | 49.83 | 32.75 |
 | min_xdut_cg_on_v | 1.407 | 1.376 | 1.528 | 1.431 |
-| dip_xdut_cg_on_mv | 2.036 | 0.05009 | 4.339 | 3.968 |
+| dip_xdut_cg_on_mv | 2.036 | 0.05008 | 4.339 | 3.968 |
 

@@ -17,5 +17,8 @@ fingers of each device into one line with m, its junctions the fingers' sum, and
 mult = m, so that the kit's mismatch term, which divides by sqrt(l w mult), is that of
 the whole area. signoff/lna.toml names it as `extracted`. func then took 193 s at tt;
 the ac bench reads 23.61 dB and a step of 11.613 dB on it against 23.58 dB and 11.613 dB
-on signoff's per-finger netlist (both at tt, the same layout). signoff/lna_core.toml keeps
-signoff's own extraction, since its only bench is a short .ac.
+on signoff's per-finger netlist (both at tt, the same layout). signoff/lna_core.toml
+simulates the same netlist, so that its run holds it to the schematic (netgen: the circuits match uniquely) and to Magic's capacitance (1032 fF, the
+same as signoff's own extraction). step_core at tt with 20 mismatch samples reads 11.54
+to 11.69 dB on it and 11.50 to 11.63 dB on signoff's per-finger netlist, with the same
+spread (sigma 0.037 dB), so mult carries the mismatch of the whole area.
