@@ -22,7 +22,7 @@ W0 = 2 * math.pi * F0        # w = 2 pi f0
 RS = 50.0                    # source resistance (ohm)
 L1 = 0.15                    # M1 length (um), the kit's least: highest fT for the current
 WF = 2.0                     # finger width (um) of M1, Mb, Mc (R6)
-I_M1_MAX = 4.8e-3            # power budget of M1 (architecture.md, Budgets)
+I_M1_MAX = 4.8e-3            # power budget of M1 (the plan, Budgets)
 I_REF = 100e-6               # the radio's bias current into ibias
 LG_MAX = 9.7e-9              # R10: Lg loss <= 0.30 in F
 Q_IND = 10.0                 # every inductor's Q at 2.45 GHz (lumped.spice)
@@ -98,7 +98,7 @@ def main(argv=None):
     nf1 = round(w_tab / WF)
     w1 = nf1 * WF
     print(f"M1: nf = round(W_opt(b)/{WF:g} um) = {nf1} fingers, W1 = {w1:g} um "
-          f"(lead's choice: 176 x 2 um = 352 um)")
+          f"(chosen: 176 x 2 um = 352 um)")
 
     # ---- M1 current: power budget and mirror ratio ----
     # I_M1 = I_REF * nf1/nfb <= 4.8 mA with Mb a whole number of the same 2 um fingers:

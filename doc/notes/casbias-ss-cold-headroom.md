@@ -14,7 +14,7 @@ than the 0.23 V that M1 needs), so the stack sits close to vdd.
 Fix (not yet done): lower V(x) at ss_cold (a bottom element with less threshold spread than Db, or a
 lower density in Dt), and widen MP2/MP3 for a smaller Vdsat; rerun func at all four corners.
 
-## In the whole circuit (lead, after integration)
+## In the whole circuit, after integration
 Run: the whole sign-off run of 2026-12-23 (func bench, schematic), with Ron lowered to
 100 kOhm (casbias-cg-on-startup.md) and the mirror's Rf fed from Mb's gate node
 (mirror-startup-cdc.md). At ss_cold the gates settle in 58 ns (hi->lo) and 66 ns (lo->hi),

@@ -36,8 +36,8 @@ up to F - 1; the ten largest and every element whose own name holds `rg`). A dec
 points-per-summary argument is refused unless `--no-shares`.
 
 ## Design failure: the plan's pad test could only pass with a wrong formula
-Cause: architecture.md (Benches, R4 row of design-review.md) says a 6 dB pad reads 6.00 ± 0.05 dB at
+Cause: the plan (its Benches section, and finding R4 of its design review) said that a 6 dB pad reads 6.00 ± 0.05 dB at
 two temperatures. The pad's own resistors sit at the simulation temperature, so its noise factor is
 1 + (L - 1) T/290 K: 5.31 dB at -40 C, 6.11 dB at 27 C, 6.70 dB at 85 C; 6.00 dB holds only at 290 K.
 Fix: the test expects 10 log10(1 + 2.981 T/290 K) at -40, 27 and 85 C (all three pass within
-0.05 dB). The two files are the lead's to correct.
+0.05 dB). The plan and the review have since been corrected to 5.31, 6.11 and 6.70 dB.
