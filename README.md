@@ -39,8 +39,8 @@ signoff/lna_core.toml` (DRC, LVS and the gain step of the drawn core) and `signo
 signoff/lna.toml`. In both, lna_core is the **extracted** layout (the project's own
 extraction with merged fingers, which lna_core.toml holds to the schematic and to Magic's
 capacitance; doc/notes/extraction-runtime.md), and lna_casbias, mixer_gm and the parts of
-lna.spice are schematic. signoff's own table marks these rows "met on the schematic" because those
-blocks are not drawn. Every figure by bench and corner is in doc/results-extracted.md.
+lna.spice are schematic. signoff's own table marks these rows "met on the schematic", although its run folders
+hold the extracted lna_core. Every figure by bench and corner is in doc/results-extracted.md.
 
 | row | limit | tt (extracted core) | worst corner (extracted core) |
 |---|---|---|---|
