@@ -4,8 +4,9 @@
 Every MOS line whose model, gate, bulk, width and length match another's, and whose
 drain and source are the same pair of nets in either order, joins one line with
 m = the number of fingers. Its ad, as, pd and ps are the group's means (a finger's drain
-side counted with the first finger's drain), so that m times them is the drawn total, and mult = m gives the mismatch of the whole area (the kit's
-models divide the mismatch by sqrt(l*w*mult); m alone would keep one finger's).
+side counted with the first finger's drain), so that m times them is the drawn total,
+and mult = m gives the mismatch of the whole area (the kit's models divide the mismatch
+by sqrt(l*w*mult); m alone would keep one finger's).
 Capacitors, resistors and every other line pass unchanged.
 """
 import re

@@ -168,9 +168,7 @@ def measure(argv=None):
     if given and len(given) != len(STEP_WINDOWS):
         missing = ", ".join(w for w in STEP_WINDOWS if w not in wins)
         raise rm.MeasError(f"windows {', '.join(STEP_WINDOWS)} go together: --win {missing} is missing")
-    rec = rm.read_wrdata(rm.data_path(rm.run_dir(a.dir), a.file), min_rows=2)
-    if rec.scale_name != "time":
-        raise rm.MeasError(f"{rec.path}: scale is {rec.scale_name!r}, not time")
+    rec = rm.read_transient(a.dir, a.file)
     t = rec.scale
     vin, vout = rec.real(a.inp), rec.real(a.out)
     gains, inputs = {}, {}

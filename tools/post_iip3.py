@@ -33,9 +33,7 @@ def measure(argv=None):
     ap.add_argument("--inp", default="v(rfin)")
     ap.add_argument("--also", help="FILE:PIN, a second record at PIN dBm each")
     a = ap.parse_args(argv)
-    rec = rm.read_wrdata(rm.data_path(rm.run_dir(a.dir), a.file), min_rows=2)
-    if rec.scale_name != "time":
-        raise rm.MeasError(f"{rec.path}: scale is {rec.scale_name!r}, not time")
+    rec = rm.read_transient(a.dir, a.file)
     t = rec.scale
     sides, worse, floor = rm.iip3_two_tone(t, rec.real(a.out), a.f1, a.f2, a.t0, a.pin_dbm, a.tw, rec.path)
     (vin_f1,) = rm.dft_tones(t, rec.real(a.inp), [a.f1], a.t0, a.tw, rec.path)
@@ -56,9 +54,7 @@ def measure(argv=None):
             raise rm.MeasError(f"--also {a.also!r}: {parts[1]!r} is not a number") from None
         if abs(pin2 - a.pin_dbm) < 1.0:
             raise rm.MeasError(f"--also level {pin2:g} dBm is within 1 dB of --pin-dbm: no slope")
-        rec2 = rm.read_wrdata(rm.data_path(rm.run_dir(a.dir), parts[0]), min_rows=2)
-        if rec2.scale_name != "time":
-            raise rm.MeasError(f"{rec2.path}: scale is {rec2.scale_name!r}, not time")
+        rec2 = rm.read_transient(a.dir, parts[0])
         sides2, worse2, _ = rm.iip3_two_tone(rec2.scale, rec2.real(a.out), a.f1, a.f2, a.t0, pin2, a.tw, rec2.path)
         slope = (rm.db20(sides[worse][2]) - rm.db20(sides2[worse][2])) / (a.pin_dbm - pin2)
         figs += [("iip3_also_dbm", sides2[worse2][0]), ("im3_slope_db_per_db", slope)]

@@ -29,9 +29,7 @@ def measure(argv=None):
     a = ap.parse_args(argv)
     if a.periods < 1:
         raise rm.MeasError("--periods must be 1 or more")
-    rec = rm.read_wrdata(rm.data_path(rm.run_dir(a.dir), a.file), min_rows=2)
-    if rec.scale_name != "time":
-        raise rm.MeasError(f"{rec.path}: scale is {rec.scale_name!r}, not time")
+    rec = rm.read_transient(a.dir, a.file)
     t = rec.scale
     tw = a.periods / a.fm
     worst, lo, hi = rm.sideband_dbc(t, rec.real(a.out), a.fc, a.fm, a.t0, tw, rec.path)
@@ -46,9 +44,7 @@ def measure(argv=None):
         (amp,) = rm.dft_tones(t, rec.real(name), [a.fm], a.t0, tw, rec.path)
         figs.append((f"rip16_{rm.sanitise(name)}_mv", abs(amp) * 1e3))
     if a.lo_file:
-        lo_rec = rm.read_wrdata(rm.data_path(rm.run_dir(a.dir), a.lo_file), min_rows=2)
-        if lo_rec.scale_name != "time":
-            raise rm.MeasError(f"{lo_rec.path}: scale is {lo_rec.scale_name!r}, not time")
+        lo_rec = rm.read_transient(a.dir, a.lo_file)
         worst_lo, _, _ = rm.sideband_dbc(lo_rec.scale, lo_rec.real(a.out), a.fc, a.fm, a.t0, tw, lo_rec.path)
         figs.append(("sideband_lo_dbc", worst_lo))
     return figs

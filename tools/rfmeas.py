@@ -156,6 +156,14 @@ def read_wrdata(path, min_rows=1):
     return Record(path, scale_name, scale, vectors)
 
 
+
+def read_transient(folder, name):
+    """A wrdata record of a transient in a run folder (at least two rows, scale time)."""
+    rec = read_wrdata(data_path(run_dir(folder), name), min_rows=2)
+    if rec.scale_name != "time":
+        raise MeasError(f"{rec.path}: scale is {rec.scale_name!r}, not time")
+    return rec
+
 # ---------------------------------------------------------------- output
 
 def sanitise(name):
