@@ -9,7 +9,7 @@ CONFIG  := signoff/lna.toml
 CORE    := signoff/lna_core.toml
 BENCHES := ac sp_hi sp_lo noise iip3 ripple ripple_bias power func toggle
 
-.PHONY: all tables size layout layout-png typical test pytest signoff headroom variants plots corner-table clean $(BENCHES:%=bench-%)
+.PHONY: all tables size layout layout-png typical test pytest signoff headroom crossings variants plots corner-table clean $(BENCHES:%=bench-%)
 
 all: typical
 
@@ -72,7 +72,6 @@ headroom:
 
 # each block's shortest bench at the crossings of the ranges, func and toggle where
 # the margin is least; outside CI, the table is recorded in doc/crossings.md
-.PHONY: crossings
 crossings: layout
 	$(PY) tools/crossings.py
 
