@@ -1,7 +1,6 @@
 TULVAG core bench: the gain step through lna_core with its real neighbours
-* lna_core (extracted in signoff/lna_core.toml) inside the amplifier as dut.inc has it:
-* lna_casbias with its decaps on the cascode gates, the lumped input network, the tank
-* and mixer_gm on rfout. step_db = gain_hi_db - gain_lo_db at 2.45 GHz.
+* lna_core sits inside the whole amplifier of dut.inc, so that its cascode gates see
+* lna_casbias and its decaps rather than bench sources, and rfout sees the tank and mixer_gm
 .include dut.inc
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}

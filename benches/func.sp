@@ -1,9 +1,8 @@
 TULVAG func bench: the whole circuit in a transient, enable start-up and a range round trip
-* en rises at 20 ns, range falls at 2.15 us and rises at 2.60 us, with a 2.45 GHz tone
-* at -40 dBm (EMF peak 6.32 mV) throughout
-* gain windows of 100 ns: hi1 at 2.00 us, after the 2 us that the enable is allowed, then
-* lo and hi2 each 300 ns after their edge, so that they hold the settled gain that the
-* settle times are measured against
+* en rises at 20 ns, range falls at 2.15 us and rises at 2.60 us, with a 2.45 GHz tone at
+* -40 dBm (EMF peak 6.32 mV) throughout
+* the 100 ns gain windows start at 2.00 us (hi1, after the 2 us allowed for the enable) and
+* 300 ns after each edge (lo, hi2), so that they hold the settled gain
 .include dut.inc
 Vdd vdd 0 {vdd}
 Ven ens 0 pwl(0 0 20n 0 20.1n {vdd})

@@ -1,6 +1,6 @@
 TULVAG headroom bench: saturation margins of M1 and a cascode unit, schematic only
-* device figures of the schematic's instances, so it runs with --schematic (make headroom);
-* no row reads it
+* it reads device figures of the schematic's instances, so it runs with --schematic
+* (make headroom); no row reads it
 .include dut.inc
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}

@@ -1,12 +1,12 @@
 TULVAG iip3 bench: low-range two-tone IIP3, tones at 2.43 and 2.47 GHz
-* Two tones of -27 dBm each, power available from the 50 ohm source: EMF peak
-* sqrt(8*50*2e-6) = 28.25 mV each. 400 ns of start-up (the slow settling after the tones
-* start leaves a floor of -74 dBc at 300 ns and about -77 dBc at 400 ns at ss_hot), then a
-* 100 ns window (10 MHz bins: 2.39, 2.43, 2.47 and 2.51 GHz fall on exact bins).
-* a second run at -24 dBm each (EMF peak 39.91 mV) gives the IM3 slope printed beside
-* the figure: a slope away from 3 dB/dB means the reading sits off the cubic law.
-* At -30 dBm the IM3 tone came within 20 dB of the measurement floor at ss_hot and
-* ss_cold (doc/notes/iip3-level.md), hence -27 and -24 dBm and the longer start-up
+* two tones of -27 dBm available each (EMF peak sqrt(8*50*2e-6) = 28.25 mV), because at
+* -30 dBm the IM3 tone came within 20 dB of the measurement floor at ss_hot and ss_cold
+* (doc/notes/iip3-level.md)
+* 400 ns of start-up, because the settling after the tones start leaves a floor of -74 dBc
+* at 300 ns and about -77 dBc at 400 ns at ss_hot; the 100 ns window has 10 MHz bins, on
+* which 2.39, 2.43, 2.47 and 2.51 GHz fall
+* the second run at -24 dBm each (EMF peak 39.91 mV) gives the IM3 slope, which sits away
+* from 3 dB/dB when the reading is off the cubic law
 .include dut.inc
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}

@@ -1,8 +1,7 @@
 TULVAG noise bench: high-range NF at 2.45 GHz from .noise
-* The source resistor is noiseless (noisy=0), so the input-referred noise is the
-* circuit's alone and F = 1 + inoise^2/(4 k 290 K 50 ohm) at any corner temperature
-* (R4); tools/post_noise.py makes nf_db and each element's share from noise.txt.
-* Sparse solver: KLU breaks .noise in this ngspice (R4).
+* the source resistor is noiseless (noisy=0), so the input-referred noise is the circuit's
+* alone and F = 1 + inoise^2/(4 k 290 K 50 ohm) at any corner temperature
+* sparse solver, because KLU breaks .noise in this ngspice
 .options sparse
 .include dut.inc
 Vdd vdd 0 {vdd}

@@ -1,9 +1,8 @@
 TULVAG power bench: supply power at typical, high range, bias included
-* p_mw = vdd * (|LNA pin current| + |measured I_REF current|), magnitudes (R11):
-* ngspice gives a supply's current as negative. The LNA's current is Vdd's less the
-* mixer's (read through Vmix) and less the bias generator's (read through Vbref,
-* which is the measured reference current, 200 kOhm share included). Averaged over
-* 20 ns of a transient with a -40 dBm carrier.
+* p_mw = vdd (|LNA pin current| + |measured reference current|) in magnitudes, because
+* ngspice gives a supply's current as negative; the LNA's current is Vdd's less the
+* mixer's (Vmix) and less the bias generator's (Vbref, the measured reference current
+* with its 200 kOhm share), averaged over 20 ns with a -40 dBm carrier
 .include dut.inc
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}

@@ -1,10 +1,6 @@
-* sp.inc: body of the S-parameter benches sp_hi and sp_lo; the deck sets the
-* parameter rlevel (the range pin's level) before including it.
-* 1) One-port S11 with rfout loaded only by mixer_gm (second review, case 2): .ac
-*    from a 1 V EMF behind 50 ohm; S11 = 2*v(rfin)/1 V - 1, worst over 2.40 to 2.48 GHz.
-* 2) Two-port .sp from 0.1 to 10 GHz for the mu-factor: port 1 on rfin, port 2 on
-*    rfout through a bench DC block (R9), so that port 2's 50 ohm carries no DC and
-*    the bias is the ac bench's. Touchstone from wrs2p, read with scikit-rf.
+* the deck sets rlevel, the range pin's level, before the include
+* S11 comes from a one-port .ac with rfout loaded by mixer_gm alone (S11 = 2*v(rfin)/1 V - 1),
+* because port 2's 50 ohm would hide the match; mu comes from a two-port .sp
 .include dut.inc
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}
@@ -14,7 +10,8 @@ Rrange rgs range 1k
 * port 1: the 50 ohm source (EMF 1 V in .ac)
 Vp1 src 0 dc 0 ac 1 portnum 1 z0 50
 Rwire1 src rfin 1m
-* port 2 behind a bench DC block; the block is opened (1 aF) for the one-port run
+* port 2 behind a bench DC block, so that its 50 ohm carries no DC and the bias is the ac
+* bench's; the block is opened (1 aF) for the one-port run
 Cblk rfout p2 1u
 Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 * wrs2p needs the reference resistance as a control-section parameter

@@ -1,8 +1,7 @@
 TULVAG toggle bench: the range toggled every 50 ns for 1 us, then the low-range gain
 * enabled from the operating point in the low range, 20 edges from 250 ns to 1.20 us with
 * the last one to the low range, and a 2.45 GHz tone at -40 dBm (EMF peak 6.32 mV)
-* the gain 100 to 150 ns after the last edge is compared with the settled gain at
-* 100 to 200 ns
+* the gain 100 to 150 ns after the last edge is compared with the settled gain at 100 to 200 ns
 .include dut.inc
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}

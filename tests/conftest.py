@@ -1,4 +1,3 @@
-"""pytest set-up for the measurement tests: tools/ and tests/cases/ on the import path."""
 import os
 import shutil
 import sys
@@ -14,7 +13,7 @@ for sub in ("tools", os.path.join("tests", "cases")):
 
 @pytest.fixture(scope="session")
 def ngspice():
-    """The ngspice binary; a test that needs it fails (never skips) when it is missing."""
+    # a test that needs ngspice fails, never skips, when it is missing
     exe = shutil.which("ngspice")
     assert exe, "ngspice is not on PATH: the ngspice-backed known-answer tests can't run"
     return exe

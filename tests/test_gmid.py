@@ -1,11 +1,9 @@
-"""Tests of tools/gmid.py: wrong names stop before any run; a quick table is physical.
-
-Run: python3 -m pytest tests/test_gmid.py   (about 10 s: one short ngspice run)
-"""
 import csv
 import subprocess
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 GMID = ROOT / "tools" / "gmid.py"
@@ -16,24 +14,15 @@ def run_gmid(*args, tmp):
                           capture_output=True, text=True, timeout=60)
 
 
-def test_wrong_corner_stops(tmp_path):
-    r = run_gmid("--corner", "nokit", tmp=tmp_path)
+@pytest.mark.parametrize("option,name,message", [
+    ("--corner", "nokit", "corner 'nokit'"),
+    ("--kit", "nokit", "kit 'nokit' not found"),
+    ("--device", "nfet_nokit", "device 'nfet_nokit'"),
+])
+def test_wrong_name_stops(tmp_path, option, name, message):
+    r = run_gmid(option, name, tmp=tmp_path)
     assert r.returncode != 0
-    assert "corner 'nokit'" in r.stderr
-    assert not list(tmp_path.glob("*.csv"))
-
-
-def test_wrong_kit_stops(tmp_path):
-    r = run_gmid("--kit", "nokit", tmp=tmp_path)
-    assert r.returncode != 0
-    assert "kit 'nokit' not found" in r.stderr
-    assert not list(tmp_path.glob("*.csv"))
-
-
-def test_wrong_device_stops(tmp_path):
-    r = run_gmid("--device", "nfet_nokit", tmp=tmp_path)
-    assert r.returncode != 0
-    assert "device 'nfet_nokit'" in r.stderr
+    assert message in r.stderr
     assert not list(tmp_path.glob("*.csv"))
 
 
@@ -45,8 +34,8 @@ def read(path):
 
 
 def test_quick_table_gmid_monotonic(tmp_path):
-    """nfet_01v8, L = 0.15, 50 mV steps: gm/ID positive and falling from weak to strong
-    inversion (Vgs 0.3 to 1.2 V), near 1/(n UT) in weak inversion, a few /V in strong."""
+    # nfet_01v8, L = 0.15, 50 mV steps: gm/ID positive and falling from weak to strong
+    # inversion (Vgs 0.3 to 1.2 V), near 1/(n UT) in weak inversion, a few /V in strong
     r = run_gmid("--device", "nfet_01v8", "--l", "0.15", "--step", "0.05", tmp=tmp_path)
     assert r.returncode == 0, r.stderr
     out = list(tmp_path.glob("nfet_01v8_L0.15_tt_27C_vds0.4.csv"))
@@ -67,7 +56,7 @@ def test_quick_table_gmid_monotonic(tmp_path):
 
 
 def test_size_without_model_fails(tmp_path):
-    """A length that the kit has no bin for: ngspice's error makes the command fail."""
+    # a length that the kit has no bin for
     r = run_gmid("--device", "nfet_01v8", "--l", "0.01", "--step", "0.1", tmp=tmp_path)
     assert r.returncode != 0
     assert "could not find a valid modelname" in r.stderr

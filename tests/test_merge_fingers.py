@@ -1,4 +1,3 @@
-"""Known-answer tests of tools/merge_fingers.py on tests/cases/fingers.spice."""
 import os
 import re
 
@@ -22,8 +21,8 @@ def params(line):
 
 
 def test_fingers_join_with_junctions_summed(tmp_path):
-    """X0..X3 join as X0 with m = mult = 4; X1 and X3 are turned round, so their ad adds to
-    the drain side: ad = (0.29 + 0.29 + 0.29 + 1160) / 4, as = (0.58 + 0.58 + 0.29 + 0.29) / 4."""
+    # X0..X3 join as X0 with m = mult = 4; X1 and X3 are turned round, so their ad adds to
+    # the drain side: ad = (0.29 + 0.29 + 0.29 + 1160) / 4, as = (0.58 + 0.58 + 0.29 + 0.29) / 4
     lines = merged(tmp_path)
     x0 = [l for l in lines if l.startswith("X0 ")]
     assert len(x0) == 1 and not any(l.startswith(("X1 ", "X2 ", "X3 ")) for l in lines)

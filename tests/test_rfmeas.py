@@ -1,9 +1,3 @@
-"""Known-answer tests of the measurement code (tools/rfmeas.py and tools/post_*.py).
-
-Inputs: small ngspice decks and Touchstone files in tests/cases/, and transient records
-written into each test's temporary folder by tests/cases/make_cases.py. Each answer is in
-closed form in the case's text. A case that fails stays in, marked xfail with its reason.
-"""
 import math
 import os
 import re
@@ -28,7 +22,7 @@ K_LOSS = 10 ** (6 / 10)  # power ratio of the 6 dB pad, 3.981
 
 
 def run_post(mod, argv, capsys):
-    """Run a post-script's main in-process: (exit code, {figure: value}, stderr)."""
+    # main in-process: (exit code, {figure: value}, stderr)
     rc = mod.main(argv)
     out, err = capsys.readouterr()
     figs = {}
@@ -71,10 +65,10 @@ def deck(name, **subs):
     return text
 
 
-# ================================================================ noise figure
+# noise figure
 
 def nf_pad_db(temp_c):
-    """F = 1 + (K^2 - 1) T / 290 K for the matched pad with noiseless source and load."""
+    # matched pad with noiseless source and load: F = 1 + (K^2 - 1) T / 290 K
     return 10 * math.log10(1 + (K_LOSS - 1) * (temp_c + 273.15) / 290.0)
 
 
@@ -91,8 +85,8 @@ def test_nf_pad_through_ngspice(ngspice, tmp_path, capsys, temp_c, expect_db):
 
 
 def test_nf_noisy_zero_is_honoured(ngspice, tmp_path, capsys):
-    """With the source resistor noisy, F reads 1 + 3.981 T/290 K; with noisy=0, 1 + 2.981 T/290 K;
-    and with noisy=0 the source resistor has no vector of its own."""
+    # F = 1 + 3.981 T/290 K with the source resistor noisy, 1 + 2.981 T/290 K with noisy=0,
+    # and with noisy=0 the source resistor has no vector of its own
     t = 300.15
     got = {}
     for noisy in (0, 1):
@@ -107,8 +101,8 @@ def test_nf_noisy_zero_is_honoured(ngspice, tmp_path, capsys):
 
 
 def test_nf_element_names_of_kit_like_vectors(tmp_path, capsys):
-    """Vector names as ngspice 45 writes them for the kit's devices in subcircuits (seen in a
-    probe run of nfet_01v8, res_high_po_0p35 and a plain resistor inside a subcircuit)."""
+    # vector names as ngspice 45 writes them for the kit's devices in subcircuits (a probe run
+    # of nfet_01v8, res_high_po_0p35 and a plain resistor inside a subcircuit)
     names = ["inoise_spectrum", "onoise_spectrum",
              "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8", "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.id",
              "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.rg", "onoise_r.xa.rg_est",
@@ -135,8 +129,8 @@ def test_nf_element_names_of_kit_like_vectors(tmp_path, capsys):
 
 
 def test_nf_refuses_totals_only(ngspice, tmp_path, capsys):
-    """A deck without the points-per-summary argument has no per-device vectors: refused unless
-    --no-shares, which prints nf_db alone."""
+    # without the points-per-summary argument there are no per-device vectors: refused
+    # unless --no-shares
     text = deck("pad6db_noise.cir", TEMP=27, NOISY=0).replace("2.45e9 2.45e9 1", "2.45e9 2.45e9")
     ngspice_run(ngspice, text, str(tmp_path))
     refused(post_noise, ["--dir", str(tmp_path)], capsys, "points-per-summary")
@@ -144,13 +138,13 @@ def test_nf_refuses_totals_only(ngspice, tmp_path, capsys):
     assert abs(figs["nf_db"] - nf_pad_db(27)) < 0.05 and set(figs) == {"nf_db", "noise_factor"}
 
 
-# ================================================================ IIP3
+# IIP3
 
 @pytest.mark.parametrize("iip3,gain,offset", [(0.0, 1.0, 0.0), (-5.0, 0.5, 0.9), (6.0, 3.0, 1.2)])
 def test_iip3_known_cubic(tmp_path, capsys, iip3, gain, offset):
-    """y = offset + gain (a1 x + a3 x^3), two tones of -30 dBm each; IIP3 = 10 log10((4/3)|a1/a3|
-    / (2 * 50 ohm) / 1 mW) whatever the gain after the cubic. The compression term 9/4 a3 A^3 in the
-    fundamental moves the reading by under 0.05 dB at these levels."""
+    # y = offset + gain (a1 x + a3 x^3), two tones of -30 dBm each: IIP3 = 10 log10((4/3)|a1/a3|
+    # / (2 * 50 ohm) / 1 mW) whatever the gain; the compression term 9/4 a3 A^3 in the
+    # fundamental moves the reading by under 0.05 dB at these levels
     a1 = 4.0
     a3 = mc.a3_for_iip3(a1, iip3)
     assert mc.iip3_known_dbm(a1, a3) == pytest.approx(iip3, abs=1e-9)
@@ -168,7 +162,7 @@ def test_iip3_known_cubic(tmp_path, capsys, iip3, gain, offset):
 
 
 def test_iip3_cubic_through_ngspice(ngspice, tmp_path, capsys):
-    """The same cubic as a B-source in ngspice's own transient (uneven steps up to 2 ps): 0 dBm."""
+    # the same cubic as a B-source in ngspice's own transient (uneven steps up to 2 ps): 0 dBm
     a3 = mc.a3_for_iip3(4.0, 0.0)
     ngspice_run(ngspice, deck("cubic_iip3.cir", A3=repr(a3)), str(tmp_path))
     figs = ok(post_iip3, ["--dir", str(tmp_path), "--pin-dbm", "-30", "--t0", "25e-9"], capsys)
@@ -178,9 +172,8 @@ def test_iip3_cubic_through_ngspice(ngspice, tmp_path, capsys):
 
 @pytest.mark.parametrize("pin2,shift_db", [(-33.0, 0.0), (-33.0, 0.6), (-27.0, 0.6)])
 def test_iip3_slope_from_a_second_level(tmp_path, capsys, pin2, shift_db):
-    """The main record at -30 dBm, a second at pin2 whose cubic term is shift_db weaker: the IM3
-    tones differ by 3 (Pin - pin2) + shift_db dB, so the slope is 3 + shift_db / (Pin - pin2)
-    (3.2 dB/dB with the second level below, 2.8 above); iip3_also_dbm is that record's own."""
+    # a second record at pin2 whose cubic term is shift_db weaker: the IM3 tones differ by
+    # 3 (Pin - pin2) + shift_db dB, so the slope is 3 + shift_db / (Pin - pin2)
     a3 = mc.a3_for_iip3(4.0, 0.0)
     mc.two_tone_record(str(tmp_path / "iip3.txt"), 4.0, a3, -30.0)
     a3b = a3 * 10 ** (-shift_db / 20)
@@ -201,22 +194,22 @@ def test_iip3_second_level_garbled(tmp_path, capsys):
 
 
 def test_iip3_linear_record_is_not_a_pass(tmp_path, capsys):
-    """A known gain and no third-order term: no IM3 to measure, so no IIP3 (never a huge pass)."""
+    # a known gain and no third-order term: no IIP3, never a huge pass
     mc.two_tone_record(str(tmp_path / "iip3.txt"), 4.0, 0.0, -30.0, gain=1.0, offset=0.9)
     refused(post_iip3, ["--dir", str(tmp_path), "--pin-dbm", "-30", "--t0", "25e-9"], capsys, "measurement floor")
 
 
 def test_iip3_input_level_convention():
-    """-30 dBm available at a matched port is a 10 mV amplitude (EMF 20 mV): 10 uW = A^2 / 100 ohm."""
+    # -30 dBm available at a matched port is a 10 mV amplitude (EMF 20 mV): 10 uW = A^2 / 100 ohm
     assert rm.amp_from_dbm(-30) == pytest.approx(0.01, rel=1e-12)
     assert rm.dbm_available(0.01) == pytest.approx(-30, abs=1e-12)
 
 
-# ================================================================ ripple sideband
+# ripple sideband
 
 @pytest.mark.parametrize("m,beta", [(0.02, 0.0), (0.004, 0.0), (0.0, 0.01), (0.0, 0.002)])
 def test_sideband_am_or_pm(tmp_path, capsys, m, beta):
-    """AM index m: both sidebands -20 log10(2/m) dBc; PM index beta: 20 log10(J1(beta)/J0(beta))."""
+    # AM index m: both sidebands -20 log10(2/m) dBc; PM index beta: 20 log10(J1(beta)/J0(beta))
     mc.am_pm_record(str(tmp_path / "ripple.txt"), m=m, beta=beta,
                     probes=[("v(x1.g)", 0.75, 0.003), ("v(x1.cg_on)", 1.1, 0.0005)])
     figs = ok(post_ripple, ["--dir", str(tmp_path), "--t0", "30e-9", "--fc", "2.448e9", "--fm", "16e6"], capsys)
@@ -228,7 +221,7 @@ def test_sideband_am_or_pm(tmp_path, capsys, m, beta):
 
 
 def test_sideband_am_through_ngspice(ngspice, tmp_path, capsys):
-    """AM index 0.02 from a B-source in ngspice's own transient: -40.00 dBc, probe g 3 mV."""
+    # AM index 0.02 from a B-source in ngspice's own transient: -40.00 dBc, probe g 3 mV
     ngspice_run(ngspice, deck("am_ripple.cir", M=0.02), str(tmp_path))
     figs = ok(post_ripple, ["--dir", str(tmp_path), "--t0", "30e-9"], capsys)
     assert abs(figs["sideband_dbc"] - (-20 * math.log10(2 / 0.02))) < 0.1
@@ -236,7 +229,7 @@ def test_sideband_am_through_ngspice(ngspice, tmp_path, capsys):
 
 
 def test_sideband_am_and_pm_worse_side(tmp_path, capsys):
-    """AM in cos and PM in sin add on the upper side and cancel on the lower: upper (m + beta)/2."""
+    # AM in cos and PM in sin add on the upper side and cancel on the lower: upper (m + beta)/2
     m = beta = 0.01
     mc.am_pm_record(str(tmp_path / "ripple.txt"), m=m, beta=beta)
     figs = ok(post_ripple, ["--dir", str(tmp_path), "--t0", "30e-9"], capsys)
@@ -247,8 +240,7 @@ def test_sideband_am_and_pm_worse_side(tmp_path, capsys):
 
 @pytest.mark.parametrize("m_hi,m_lo", [(0.002, 0.02), (0.02, 0.002)])
 def test_sideband_low_range_record_apart(tmp_path, capsys, m_hi, m_lo):
-    """Two records, high range in ripple.txt and low range in ripple_lo.txt, with unequal AM in
-    both orders: each sideband is read from its own file, -20 log10(2 / m) dBc."""
+    # unequal AM in both orders: each sideband comes from its own file, -20 log10(2 / m) dBc
     mc.am_pm_record(str(tmp_path / "ripple.txt"), m=m_hi)
     mc.am_pm_record(str(tmp_path / "ripple_lo.txt"), m=m_lo, seed=5)
     figs = ok(post_ripple, ["--dir", str(tmp_path), "--t0", "30e-9", "--lo-file", "ripple_lo.txt"], capsys)
@@ -261,10 +253,10 @@ def test_sideband_low_range_record_missing(tmp_path, capsys):
     refused(post_ripple, ["--dir", str(tmp_path), "--t0", "30e-9", "--lo-file", "ripple_lo.txt"], capsys, "missing|no such|not found")
 
 
-# ================================================================ mu, S21, S11
+# mu, S21, S11
 
 def test_mu_matched_pad(tmp_path, capsys):
-    """Matched 6 dB pad: mu = K^2 = 3.981 at every frequency; S21 = -6.00 dB."""
+    # matched 6 dB pad: mu = K^2 = 3.981 at every frequency, S21 = -6.00 dB
     figs = ok(post_sp, ["--dir", CASES, "--s2p", "pad6db.s2p", "--only", "twoport"], capsys)
     assert figs["mu_min"] == pytest.approx(K_LOSS, rel=1e-5)
     assert figs["s21_db"] == pytest.approx(-6.0, abs=1e-6)
@@ -275,7 +267,7 @@ def test_mu_matched_pad(tmp_path, capsys):
 
 
 def test_mu_tee_written_by_ngspice(ngspice, tmp_path, capsys):
-    """50 ohm series, 200 ohm shunt, through ngspice's .sp and wrs2p: mu = 5/3 by hand."""
+    # 50 ohm series, 200 ohm shunt, through ngspice's .sp and wrs2p: mu = 5/3
     ngspice_run(ngspice, deck("tee_sp.cir"), str(tmp_path))
     figs = ok(post_sp, ["--dir", str(tmp_path), "--only", "twoport"], capsys)
     assert figs["mu_min"] == pytest.approx(5 / 3, rel=1e-5)
@@ -286,7 +278,7 @@ def test_mu_tee_written_by_ngspice(ngspice, tmp_path, capsys):
 
 
 def test_mu_unilateral(capsys):
-    """S12 = 0: mu = 1/|S22|; |S22| peaks at 0.9 at 3.0 GHz, so mu_min = 1.1111 there."""
+    # S12 = 0: mu = 1/|S22|, and |S22| peaks at 0.9 at 3.0 GHz
     figs = ok(post_sp, ["--dir", CASES, "--s2p", "unilateral.s2p", "--only", "twoport"], capsys)
     assert figs["mu_min"] == pytest.approx(1 / 0.9, rel=1e-5)
     assert figs["mu_fmin_ghz"] == pytest.approx(3.0, abs=1e-9)
@@ -296,8 +288,8 @@ def test_mu_unilateral(capsys):
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_k_least_in_either_order(tmp_path, capsys, rising):
-    """A matched attenuator whose loss a(f) runs one way or the other: K = (1 + a^4) / (2 a^2)
-    falls as a rises toward 1, so k_min sits at the least loss, whichever end that is."""
+    # matched attenuator with a sloping loss: K = (1 + a^4) / (2 a^2) falls as a rises toward 1,
+    # so k_min sits at the least loss, whichever end that is
     f = mc.F_SP
     a = np.linspace(0.3, 0.8, len(f)) if rising else np.linspace(0.8, 0.3, len(f))
     s = np.zeros((len(f), 2, 2), complex)
@@ -310,7 +302,7 @@ def test_k_least_in_either_order(tmp_path, capsys, rising):
 
 
 def test_mu_unilateral_unstable_is_printed(capsys):
-    """|S22| = 1.25: mu = 0.8 is a figure (the row fails on it), not a crash."""
+    # |S22| = 1.25: mu = 0.8 is a figure (the row fails on it), not a crash
     figs = ok(post_sp, ["--dir", CASES, "--s2p", "unilateral_unstable.s2p", "--only", "twoport"], capsys)
     assert figs["mu_min"] == pytest.approx(0.8, rel=1e-5)
 
@@ -353,10 +345,18 @@ def test_s11_refuses_real_vector(tmp_path, capsys):
     refused(post_sp, ["--dir", str(tmp_path), "--only", "oneport"], capsys, "real")
 
 
-# ================================================================ function bench
+# function bench
+
+FUNC_VECTORS = ["v(rfin)", "v(rfout)", "v(x1.cg_on)"]
+
+
+def rewrite_func(path, record, replaced):
+    columns = [replaced.get(n, record.real(n)) for n in FUNC_VECTORS]
+    mc.write_wrdata(path, ["time"] + FUNC_VECTORS, [record.scale] + columns)
+
 
 @pytest.mark.xfail(strict=True, reason=(
-    "listed miss: post_func now reads gates through a 4-cycle moving mean (the carrier on the "
+    "listed miss: post_func reads gates through a 4-cycle moving mean (the carrier on the "
     "cascode gates held a settled gate outside the 5 mV band); this case's instantaneous 20 mV "
     "dip reads 8.5 mV shallower through it (min 0.7915 V against 0.78 V). Kept as written."))
 def test_func_gains_step_settle_min(tmp_path, capsys):
@@ -381,15 +381,14 @@ def test_func_gains_step_settle_min(tmp_path, capsys):
 
 
 def test_func_cycle_mean_min_and_settle_under_carrier(tmp_path, capsys):
-    """The same record with a 6 mV carrier added on the gate: through the 4-cycle mean the
-    settle time is the carrier-free one, and the least value is the mean of the
-    exponential dip over its first 4 cycles, cg - dip * tau/W * (1 - exp(-W/tau))."""
+    # a 6 mV carrier on the gate: through the 4-cycle mean the settle time is the carrier-free
+    # one, and the least value is the mean of the dip over its first 4 cycles,
+    # cg - dip * tau/W * (1 - exp(-W/tau))
     p = mc.func_record(str(tmp_path / "func.txt"))
     rec = rm.read_wrdata(str(tmp_path / "func.txt"))
-    t = rec.scale
-    cg = rec.real("v(x1.cg_on)") + 3e-3 * np.cos(2 * np.pi * p["freq"] * t + 0.3)
-    mc.write_wrdata(str(tmp_path / "func.txt"), ["time", "v(rfin)", "v(rfout)", "v(x1.cg_on)"],
-                    [t, rec.real("v(rfin)"), rec.real("v(rfout)"), cg])
+    cg = rec.real("v(x1.cg_on)") + 3e-3 * np.cos(2 * np.pi * p["freq"] * rec.scale + 0.3)
+    rewrite_func(str(tmp_path / "func.txt"), rec, {"v(x1.cg_on)": cg})
+
     argv = ["--dir", str(tmp_path), "--freq", "2.45e9"]
     argv += [f"--win={n}:{a}:{b}" for n, (a, b) in p["wins"].items()]
     argv += ["--edge", f"r1:{p['e1']}:v(x1.cg_on)", "--min", f"v(x1.cg_on):{p['e1'] - 10e-9}"]
@@ -402,17 +401,16 @@ def test_func_cycle_mean_min_and_settle_under_carrier(tmp_path, capsys):
 
 
 def test_func_step_picks_the_worse_window(tmp_path, capsys):
-    """hi2 gain 12 (vs 10): steps 12.04 and 13.62 dB; step_db is the one further from 12.04."""
+    # hi2 gain 12 against 10: steps 12.04 and 13.62 dB, and step_db is the one further from 12.04
     p = mc.func_record(str(tmp_path / "func.txt"))
-    t = None
+
     # rescale the hi2 part of v(rfout) about its DC level
     rec = rm.read_wrdata(str(tmp_path / "func.txt"))
-    t = rec.scale
     out = rec.real("v(rfout)").copy()
-    sel = t >= p["e2"]
+    sel = rec.scale >= p["e2"]
     out[sel] = 1.2 + (out[sel] - 1.2) * 1.2
-    mc.write_wrdata(str(tmp_path / "func.txt"), ["time", "v(rfin)", "v(rfout)", "v(x1.cg_on)"],
-                    [t, rec.real("v(rfin)"), out, rec.real("v(x1.cg_on)")])
+    rewrite_func(str(tmp_path / "func.txt"), rec, {"v(rfout)": out})
+
     argv = ["--dir", str(tmp_path)] + [f"--win={n}:{a}:{b}" for n, (a, b) in p["wins"].items()]
     figs = ok(post_func, argv, capsys)
     assert figs["step_db"] == pytest.approx(20 * math.log10(4 * 1.2), abs=0.02)
@@ -420,12 +418,10 @@ def test_func_step_picks_the_worse_window(tmp_path, capsys):
 
 
 def _func_settle_expected(p, edge):
-    """Closed-form gain settle of func_record, ns. The sliding Hann DFT over W = 10 cycles reads
-    the Hann-weighted mean of g over its span, so the residual r e^(-t/tau) reads
-    k = sinh(a)/a * pi^2/(pi^2 + a^2) times larger, a = W/(2 tau); the reference is the window's
-    plain mean gain. hi -> lo: g = g_lo (1 + 3 e^(-t/tau)),
-    inside 0.1 dB once g = ref 10^(0.1/20); lo -> hi: g = g_hi (1 - 0.75 e^(-t/tau)), once
-    g = ref 10^(-0.1/20)."""
+    # closed-form gain settle of func_record, ns: the sliding Hann DFT over W = 10 cycles reads
+    # the residual r e^(-t/tau) k = sinh(a)/a * pi^2/(pi^2 + a^2) times larger, a = W/(2 tau),
+    # against the window's plain mean gain; hi -> lo g = g_lo (1 + 3 e^(-t/tau)) is inside 0.1 dB
+    # at ref 10^(0.1/20), lo -> hi g = g_hi (1 - 0.75 e^(-t/tau)) at ref 10^(-0.1/20)
     tau = p["tau"]
     w = 10 / p["freq"]
     a = w / (2 * tau)
@@ -449,9 +445,8 @@ def _func_settle_argv(tmp_path, p):
 
 @pytest.mark.parametrize("tau", [4e-9, 8e-9])
 def test_func_gain_settle_both_edges(tmp_path, capsys, tau):
-    """The gain falls 4:1 and rises again with tau: within 0.1 dB after 5.56 tau (hi -> lo,
-    a residual of 3 against 1.16 %) and 4.18 tau (lo -> hi, 0.75 against 1.14 %), so a swapped
-    edge, a wrong band or a factor of 2 in time reads off by several ns."""
+    # the gain falls 4:1 and rises again with tau: within 0.1 dB after 5.56 tau (hi -> lo) and
+    # 4.18 tau (lo -> hi), so a swapped edge, a wrong band or a factor of 2 reads off by several ns
     p = mc.func_record(str(tmp_path / "func.txt"), tau=tau)
     figs = ok(post_func, _func_settle_argv(tmp_path, p), capsys)
     hilo, lohi = _func_settle_expected(p, "hilo"), _func_settle_expected(p, "lohi")
@@ -462,30 +457,29 @@ def test_func_gain_settle_both_edges(tmp_path, capsys, tau):
 
 
 def test_func_gain_settle_ignores_dc_and_harmonic(tmp_path, capsys):
-    """A decaying 20 mV DC step on rfout at the edge and a second harmonic leave the envelope
-    alone."""
+    # a decaying 20 mV DC step on rfout at the edge and a second harmonic leave the envelope alone
     p = mc.func_record(str(tmp_path / "func.txt"))
     rec = rm.read_wrdata(str(tmp_path / "func.txt"))
     t = rec.scale
     out = rec.real("v(rfout)") + 0.02 * (t >= p["e1"]) * np.exp(-np.clip(t - p["e1"], 0, None) / 10e-9)
     out = out + 2e-3 * np.cos(2 * 2 * np.pi * p["freq"] * t + 0.4)
-    mc.write_wrdata(str(tmp_path / "func.txt"), ["time", "v(rfin)", "v(rfout)", "v(x1.cg_on)"],
-                    [t, rec.real("v(rfin)"), out, rec.real("v(x1.cg_on)")])
+    rewrite_func(str(tmp_path / "func.txt"), rec, {"v(rfout)": out})
+
     figs = ok(post_func, _func_settle_argv(tmp_path, p), capsys)
     assert figs["settle_hilo_ns"] == pytest.approx(_func_settle_expected(p, "hilo"), abs=0.05)
     assert figs["settle_lohi_ns"] == pytest.approx(_func_settle_expected(p, "lohi"), abs=0.05)
 
 
 def test_func_gain_unsettled_reads_whole_span(tmp_path, capsys):
-    """With tau = 60 ns the low gain is still 0.14 dB high at the end of the lo window
-    (3 e^(-150/60) = 24.6 % against a reference 4 % high): the settle time is the whole span."""
+    # tau = 60 ns: the low gain is still 0.14 dB high at the end of the lo window (3 e^(-150/60)
+    # = 24.6 % against a reference 4 % high), so the settle time is the whole span
     p = mc.func_record(str(tmp_path / "func.txt"), tau=60e-9)
     figs = ok(post_func, _func_settle_argv(tmp_path, p), capsys)
     assert figs["settle_hilo_ns"] == pytest.approx((p["wins"]["lo"][1] - p["e1"]) * 1e9, abs=0.05)
 
 
 def test_func_delta_without_round_trip(tmp_path, capsys):
-    """Windows of other names (the toggle bench): --delta is gain_a - gain_b, no step figures."""
+    # windows of other names (the toggle bench): --delta only, no step figures
     p = mc.func_record(str(tmp_path / "func.txt"))
     argv = ["--dir", str(tmp_path), "--win", "settled:300e-9:400e-9", "--win", "late:500e-9:600e-9",
             "--delta", "toggle_error:late:settled", "--delta", "back:settled:late"]
@@ -513,15 +507,14 @@ def test_func_settle_refuses_missing_input_tone(tmp_path, capsys):
     rec = rm.read_wrdata(str(tmp_path / "func.txt"))
     t = rec.scale
     vin = np.where((t > 240e-9) & (t < 260e-9), 0.6, rec.real("v(rfin)"))
-    mc.write_wrdata(str(tmp_path / "func.txt"), ["time", "v(rfin)", "v(rfout)", "v(x1.cg_on)"],
-                    [t, vin, rec.real("v(rfout)"), rec.real("v(x1.cg_on)")])
+    rewrite_func(str(tmp_path / "func.txt"), rec, {"v(rfin)": vin})
     refused(post_func, _func_settle_argv(tmp_path, p), capsys, "no input tone")
 
 
-# ================================================================ refusals, every script
+# refusals, every script
 
 def _good_inputs(tmp_path, which):
-    """A valid run folder for one script, with the module, its file and the argv that reads it."""
+    # a valid run folder for one script: its module, its file and the argv that reads it
     (tmp_path / which).mkdir()
     d = tmp_path / which
     if which == "noise":   # a noise1 record with one resistor
@@ -553,45 +546,43 @@ def test_refuse_missing_file(tmp_path, capsys, which):
     refused(mod, ["--dir", str(tmp_path / which)] + extra, capsys, "missing file")
 
 
-@pytest.mark.parametrize("which", SCRIPTS)
-def test_refuse_unparsed_line(tmp_path, capsys, which):
-    mod, fname, extra = _good_inputs(tmp_path, which)
-    path = tmp_path / which / fname
-    lines = path.read_text().splitlines()
+def _unparsed_line(lines, which):
     k = min(len(lines) - 1, 2)
     lines[k] = lines[k].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    refused(mod, ["--dir", str(tmp_path / which)] + extra, capsys, "unparsed|fields")
+    return lines
 
 
-@pytest.mark.parametrize("which", SCRIPTS)
-def test_refuse_nan(tmp_path, capsys, which):
-    mod, fname, extra = _good_inputs(tmp_path, which)
-    path = tmp_path / which / fname
-    lines = path.read_text().splitlines()
-    toks = lines[1].split()
-    toks[-1] = "nan"
-    lines[1] = " " + " ".join(toks)
-    path.write_text("\n".join(lines) + "\n")
-    refused(mod, ["--dir", str(tmp_path / which)] + extra, capsys, "non-finite")
+def _nan(lines, which):
+    tokens = lines[1].split()
+    tokens[-1] = "nan"
+    lines[1] = " " + " ".join(tokens)
+    return lines
 
 
-@pytest.mark.parametrize("which", SCRIPTS)
-def test_refuse_short_record(tmp_path, capsys, which):
-    mod, fname, extra = _good_inputs(tmp_path, which)
-    path = tmp_path / which / fname
-    lines = path.read_text().splitlines()
+def _short_record(lines, which):
     if which == "noise":
-        keep = lines[:1]                        # header and no row
-    else:
-        keep = lines[: max(2, len(lines) * 2 // 3)]   # the record stops before its window ends
-    path.write_text("\n".join(keep) + "\n")
-    refused(mod, ["--dir", str(tmp_path / which)] + extra, capsys, "short|data row|does not cover|ends at")
+        return lines[:1]                          # header and no row
+    return lines[: max(2, len(lines) * 2 // 3)]   # the record stops before its window ends
+
+
+GARBLED = {"unparsed_line": (_unparsed_line, "unparsed|fields"),
+           "nan": (_nan, "non-finite"),
+           "short_record": (_short_record, "short|data row|does not cover|ends at")}
+
+
+@pytest.mark.parametrize("which", SCRIPTS)
+@pytest.mark.parametrize("garble", list(GARBLED))
+def test_refuse_garbled(tmp_path, capsys, garble, which):
+    change, why = GARBLED[garble]
+    mod, fname, extra = _good_inputs(tmp_path, which)
+    path = tmp_path / which / fname
+    path.write_text("\n".join(change(path.read_text().splitlines(), which)) + "\n")
+    refused(mod, ["--dir", str(tmp_path / which)] + extra, capsys, why)
 
 
 @pytest.mark.parametrize("script", ["post_noise.py", "post_sp.py", "post_iip3.py", "post_ripple.py", "post_func.py"])
 def test_scripts_exit_nonzero_as_processes(tmp_path, script):
-    """Run as the benches run them: no run folder and no file gives a non-zero exit and no figure."""
+    # as the benches run them: no file gives a non-zero exit and no figure
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     args = {"post_iip3.py": ["--pin-dbm", "-30", "--t0", "0"], "post_ripple.py": ["--t0", "0"],
             "post_func.py": ["--win=hi1:0:1e-9", "--win=lo:2e-9:3e-9", "--win=hi2:4e-9:5e-9"]}.get(script, [])

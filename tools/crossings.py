@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""The short benches at the crossings of the specification's ranges, outside CI (make crossings).
-
-Writes build/crossings/crossings.toml: the locked limits (signoff/lna.limits.toml, whose
-corners stay) with the benches, cells and rows of signoff/lna.toml, plus one [[corner]] a
-crossing. Runs, through `signoff sim`, the ac bench (the shortest whole-circuit bench, so
-every block at once) and the schematic headroom bench at every crossing, then func and
-toggle at the two crossings with the least margin on the ac rows and at the two that the
-design review names for the range change. Every figure goes into build/crossings/table.md,
-with each row's status as signoff printed it; a run that gives no figure is printed as
-'none' and makes the exit status non-zero, as does any row that is not met.
-"""
+"""The short benches at the crossings of the specification's ranges, outside CI (make crossings)."""
 import argparse
 import datetime
 import subprocess
@@ -19,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from corner_table import figures  # noqa: E402
+from corner_table import figure_table, figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/lna.toml"  # --config replaces it
@@ -40,7 +30,7 @@ CROSSINGS = {
 }
 SHORT = [("ac", False), ("headroom", True)]
 LONG = ["func", "toggle"]
-REVIEW_FUNC = ["ss_lv_cold_low", "ff_lv_hot_high"]  # the range change's cases in the review
+RANGE_CHANGE = ["ss_lv_cold_low", "ff_lv_hot_high"]  # func and toggle always run here
 
 
 def toml_value(v):
@@ -58,13 +48,15 @@ def toml_value(v):
 
 
 def write_config(path):
-    """The crossing configuration: the locked limits, lna.toml's benches and rows, the crossings."""
+    # the locked limits (whose corners stay), lna.toml's benches, cells and rows, and one
+    # corner a crossing
     cfg = tomllib.loads(CONFIG.read_text())
     if cfg.get("include") != LIMITS:
         raise SystemExit(f"crossings: {CONFIG} no longer includes {LIMITS}; update this script")
     lines = [f"# written by tools/crossings.py from {CONFIG.relative_to(ROOT)}; do not edit",
              f'include = "{LIMITS}"', 'name = "crossings"', ""]
-    # every table but the planted faults (a crossing run judges the design, not its tests)
+
+    # every table but the planted faults: a crossing run judges the design, not its tests
     for key, val in cfg.items():
         if key in ("include", "name", "fault"):
             continue
@@ -80,6 +72,7 @@ def write_config(path):
         else:
             raise SystemExit(f"crossings: top-level key {key!r} of {CONFIG} is not copied; "
                              "update this script")
+
     have = {c.get("name") for c in cfg.get("corner", [])}
     for name, (process, vdd, temp, rc, _) in CROSSINGS.items():
         if name in have:
@@ -89,6 +82,7 @@ def write_config(path):
         if rc:
             lines += [f'res = "{rc}"', f'cap = "{rc}"']
         lines.append("")
+
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
     names = {b["name"] for b in cfg.get("bench", [])}
@@ -98,7 +92,7 @@ def write_config(path):
 
 
 def sim(config, bench, corner, schematic):
-    """One bench at one crossing; its own output folder. Returns (bench, corner, folder, rows)."""
+    # one bench at one crossing, in its own output folder
     out = OUT / "runs" / f"{bench}_{corner}"
     cmd = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
            "--samples", "0", "--out", str(out.relative_to(ROOT))]
@@ -112,7 +106,7 @@ def sim(config, bench, corner, schematic):
 
 
 def margins(config):
-    """Least margin of each crossing on the ac bench's rows, in the rows' unit (dB)."""
+    # least margin of each crossing on the ac bench's rows, dB
     limits = tomllib.loads((ROOT / LIMITS).read_text())
     own = tomllib.loads(CONFIG.read_text())
     rows = [r for r in limits.get("spec", []) + own.get("spec", [])
@@ -142,6 +136,8 @@ def table(results, least, picked):
     drawn = [c["name"] for c in cfg.get("cell", []) if "layout" in c or "extracted" in c]
     netlists = (f"{', '.join(drawn)} extracted, the other blocks schematic" if drawn
                 else "schematic netlists")
+
+    # crossings
     out = [f"Crossings run of {date} ({netlists}; headroom always on the schematic), by "
            f"tools/crossings.py on tree {rev}.", ""]
     out += ["| crossing | process | vdd (V) | temp (C) | res, cap | why | least ac margin (dB) |",
@@ -150,6 +146,8 @@ def table(results, least, picked):
         out.append(f"| {name} | {process} | {vdd} | {temp} | {rc or 'typical'} | {why} | "
                    f"{least.get(name, float('nan')):.3g} |")
     out += ["", f"func and toggle ran at {', '.join(picked)}.", ""]
+
+    # one table a bench; a run without figures or a row not met counts as bad
     bad = 0
     for bench in [b for b, _ in SHORT] + LONG:
         per = {c: r for (b, c), r in results.items() if b == bench}
@@ -157,14 +155,7 @@ def table(results, least, picked):
             continue
         corners = [c for c in CROSSINGS if c in per]
         figs = {c: figures(per[c][0]) for c in corners}
-        names = []
-        for f in figs.values():
-            names += [n for n in f if n not in names]
-        out += [f"### {bench}", "", "| figure | " + " | ".join(corners) + " |",
-                "|---|" + "---|" * len(corners)]
-        for n in names:
-            out.append(f"| {n} | " + " | ".join(f"{figs[c][n]:.4g}" if n in figs[c] else "none"
-                                                 for c in corners) + " |")
+        out += [f"### {bench}", ""] + figure_table(figs)
         for c in corners:
             if not figs[c] or per[c][2] != 0:
                 bad += 1
@@ -181,37 +172,40 @@ def table(results, least, picked):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", type=int, default=3, help="simulations at once (one thread each)")
-    ap.add_argument("--only", help="crossings, comma-separated (default: all)")
-    ap.add_argument("--config", help="the configuration whose benches and rows to use "
-                    "(default signoff/lna.toml)")
-    a = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("-j", type=int, default=3, help="simulations at once (one thread each)")
+    parser.add_argument("--only", help="crossings, comma-separated (default: all)")
+    parser.add_argument("--config", help="the configuration whose benches and rows to use "
+                        "(default signoff/lna.toml)")
+    args = parser.parse_args(argv)
     global CONFIG
-    if a.config:
-        CONFIG = (ROOT / a.config).resolve()
-    if a.only:
-        unknown = [c for c in a.only.split(",") if c not in CROSSINGS]
+    if args.config:
+        CONFIG = (ROOT / args.config).resolve()
+    if args.only:
+        unknown = [c for c in args.only.split(",") if c not in CROSSINGS]
         if unknown:
             raise SystemExit(f"crossings: no crossing {', '.join(unknown)}")
         for c in list(CROSSINGS):
-            if c not in a.only.split(","):
+            if c not in args.only.split(","):
                 del CROSSINGS[c]
     config = OUT / "crossings.toml"
     write_config(config)
+
+    # short benches at every crossing, then func and toggle at the two least ac margins
     results = {}
-    with ThreadPoolExecutor(max_workers=a.j) as pool:
+    with ThreadPoolExecutor(max_workers=args.j) as pool:
         jobs = [pool.submit(sim, config, b, c, s) for c in CROSSINGS for b, s in SHORT]
         for j in jobs:
             b, c, folder, rows, rc = j.result()
             results[(b, c)] = (folder, rows, rc)
         least = margins(config)
         by_margin = sorted(CROSSINGS, key=lambda c: least[c])[:2]
-        picked = by_margin + [c for c in REVIEW_FUNC if c in CROSSINGS and c not in by_margin]
+        picked = by_margin + [c for c in RANGE_CHANGE if c in CROSSINGS and c not in by_margin]
         jobs = [pool.submit(sim, config, b, c, False) for c in picked for b in LONG]
         for j in jobs:
             b, c, folder, rows, rc = j.result()
             results[(b, c)] = (folder, rows, rc)
+
     text, bad = table(results, least, picked)
     (OUT / "table.md").write_text(text + "\n")
     print(text)

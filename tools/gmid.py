@@ -1,36 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables for TULVAG from ngspice DC sweeps on the SKY130 kit under PDK_ROOT.
-
-One ngspice run a table: one device at one length, Vgs stepped from 0 to 1.8 V at a
-fixed Vds, source and bulk at 0 (magnitudes for the pfet). Each point is an operating
-point whose small-signal values are read from the BSIM4 instance inside the kit's
-subcircuit (@m.xm1.msky130_fd_pr__<device>[gm] and so on):
-
-    gm, id, gds            conductances and current
-    cggi                   intrinsic gate capacitance, the op's cgg
-    cgso, cgdo             overlap capacitances (not in the op's cgg)
-    cgg = cggi + cgso + cgdo + cgbo      total gate capacitance (what an .ac sees)
-    cgs = -dQg/dVs + cgso  gate-source capacitance (the op's cgs is negative)
-    cgd = -dQg/dVd + cgdo  gate-drain capacitance
-    cbd (capbd)            drain junction capacitance, from ad/pd of the table device
-    fT = gm / (2 pi cgg)   with the total cgg
-
-Widths are normalised to the total width W = nf * Wf (Wf = 2 um, M1's finger width):
-id_w in A/um, cgg_w, cgs_w, cgd_w, cbd_w, cggi_w, cgso_w, cgdo_w in F/um.
-
-ngspice runs with the kit's start-up lines (set ngbehavior=hsa) in a .spiceinit of
-its run folder, as signoff does: without them a multi-finger device is binned by its
-total width.
-
-The kit, corner and device are checked against the kit's files before any run;
-a wrong name stops with a message and exit code 2.
-
-    python3 tools/gmid.py                          # the four default tables at tt, 27 C
-    python3 tools/gmid.py --corner ss --temp 85
-    python3 tools/gmid.py --device nfet_01v8 --l 0.15 --step 0.05
-
-Output: build/gmid/<device>_L<l>_<corner>_<temp>C_vds<vds>.csv (generated, not committed).
-"""
+"""gm/ID tables of the kit's MOS devices under PDK_ROOT, from ngspice operating points."""
 import argparse
 import concurrent.futures
 import csv
@@ -44,16 +13,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_OUT = ROOT / "build" / "gmid"
-# The four tables of the project: nfet at M1's and the cascode's lengths, pfet at
-# the least length and at the mirror/diode length of lna_casbias.
+# nfet at M1's and the cascode's lengths, pfet at the least length and at lna_casbias's mirror length
 DEFAULT_TABLES = [("nfet_01v8", 0.15), ("nfet_01v8", 0.3),
                   ("pfet_01v8", 0.15), ("pfet_01v8", 0.5)]
+# magnitudes, the _w columns per um of the total width nf * wf; cgg_w, cgs_w and cgd_w hold
+# the overlaps, cggi_w the op's intrinsic cgg alone, and ft uses the total cgg
 COLUMNS = ["vgs", "id", "gm", "gds", "gmid", "id_w", "cgg_w", "cgs_w", "cgd_w",
            "cbd_w", "ft", "vth", "vdsat", "gm_gds", "cggi_w", "cgso_w", "cgdo_w"]
-# The kit's ngspice start-up lines ($PDK_ROOT/sky130A/libs.tech/ngspice/spinit).
+# the kit's ngspice start-up lines ($PDK_ROOT/sky130A/libs.tech/ngspice/spinit)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
-# Diffusion length of a contacted source/drain strip (um), as in cells/lna_input.spice.
-SD_LEN = 0.29
+SD_LEN = 0.29  # um, a contacted source/drain strip, as in cells/lna_input.spice
 
 
 class KitError(Exception):
@@ -69,7 +38,7 @@ def lib_file(kit):
 
 
 def check_names(kit, corner, devices):
-    """Check kit, corner and devices against the kit's files; return the .lib path."""
+    # every name is checked against the kit's files before any run
     lib = lib_file(kit)
     if not lib.is_file():
         raise KitError(f"kit '{kit}' not found: no {lib} (PDK_ROOT={pdk_root()})")
@@ -105,21 +74,20 @@ PARAMS = ["gm", "id", "gds", "cgg", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo",
 
 
 def deck_text(lib, device, l, corner, temp, vds, wf, nf, step, vmax):
-    """The ngspice deck of one table.
-
-    A loop of operating points, not a .dc sweep: the overlap capacitances (cgso,
-    cgdo, cgbo) are instance values that a .dc sweep does not save, and the op's
-    cgg/cgs/cgd/cgb are the intrinsic part only (an .ac run at Vgs = 0.8 V gave
-    24.8 fF = cgg 15.05 fF + cgso + cgdo 2 x 4.93 fF for W = 20 um, L = 0.15 um).
-    """
+    # a loop of operating points, not a .dc sweep: a .dc sweep does not save the overlap
+    # capacitances cgso, cgdo and cgbo, and the op's cgg, cgs, cgd and cgb are the intrinsic
+    # part only (an .ac run at Vgs = 0.8 V gave 24.8 fF = cgg 15.05 fF + cgso + cgdo
+    # 2 x 4.93 fF for W = 20 um, L = 0.15 um)
     w = wf * nf
     sgn = 1.0 if device.startswith("nfet") else -1.0
-    # Junctions: nf fingers share nf+1 strips of Wf x SD_LEN, drain gets nf/2 of them.
+
+    # nf fingers share nf + 1 strips of wf x SD_LEN, nf/2 of them drain
     nd = nf / 2.0
     ad = nd * wf * SD_LEN
     pd = nd * 2 * (wf + SD_LEN)
     as_ = (nd + 1) * wf * SD_LEN                # source: nf/2 + 1 strips
     ps = (nd + 1) * 2 * (wf + SD_LEN)
+
     inst = f"@m.xm1.msky130_fd_pr__{device}"
     npts = int(round(vmax / step)) + 1
     takes = "\n".join(f"  let s_{p} = {inst}[{p}]" for p in PARAMS)
@@ -150,7 +118,7 @@ echo GMID_DONE
 
 
 def parse_rows(log):
-    """Read the deck's GMROW lines (Vg, then PARAMS) into rows of COLUMNS."""
+    # GMROW lines: vg, then PARAMS
     rows = []
     for line in log.splitlines():
         if not line.startswith("GMROW"):
@@ -163,13 +131,12 @@ def parse_rows(log):
 
 
 def derive(v, w):
-    """One table row from one operating point."""
     p = dict(zip(["vg"] + PARAMS, v))
     i_d = abs(p["id"])
     gm = abs(p["gm"])
     gds = abs(p["gds"])
     cgso, cgdo, cgbo = abs(p["cgso"]), abs(p["cgdo"]), abs(p["cgbo"])
-    cgg = p["cgg"] + cgso + cgdo + cgbo       # total gate capacitance
+    cgg = p["cgg"] + cgso + cgdo + cgbo       # total, what an .ac sees
     cgs = -p["cgs"] + cgso                    # op cgs = dQg/dVs < 0
     cgd = -p["cgd"] + cgdo
     gmid = gm / i_d if i_d > 0 else float("nan")
@@ -181,22 +148,21 @@ def derive(v, w):
 
 def build_table(device, l, corner="tt", temp=27.0, vds=0.4, kit="sky130A", wf=2.0,
                 nf=10, step=0.01, vmax=1.8, out=DEFAULT_OUT, quiet=False):
-    """Run one sweep and write its CSV; return the CSV's path. Raises on any failure."""
     lib = check_names(kit, corner, [device])
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     dest = table_path(out, device, l, corner, temp, vds)
     w = wf * nf
     with tempfile.TemporaryDirectory(dir=out, prefix="run_") as run:
-        # The kit's start-up file: ngbehavior=hsa bins a multi-finger device by W/nf.
-        # Without it ngspice bins by the total W, and a 10 x 2 um device takes the
-        # 20 um bin (a 2 um finger at Vgs = 0.79 V: 10.0 uA/um with it, 13.0 without).
-        # signoff writes the same line into its own .spiceinit.
+        # ngbehavior=hsa bins a multi-finger device by W/nf, as signoff's own .spiceinit does;
+        # without it a 10 x 2 um device takes the 20 um bin (a 2 um finger at Vgs = 0.79 V
+        # reads 10.0 uA/um with it, 13.0 without)
         (Path(run) / ".spiceinit").write_text(SPICEINIT)
         deck = Path(run) / "table.sp"
         deck.write_text(deck_text(lib, device, l, corner, temp, vds, wf, nf, step, vmax))
         proc = subprocess.run(["ngspice", "-b", "table.sp"], cwd=run, text=True,
                               capture_output=True, timeout=120)
+
         log = proc.stdout + proc.stderr
         (out / (dest.stem + ".log")).write_text(log)
         bad = [ln for ln in log.splitlines()
@@ -205,9 +171,11 @@ def build_table(device, l, corner="tt", temp=27.0, vds=0.4, kit="sky130A", wf=2.
             raise RuntimeError(f"ngspice failed on {device} L={l} {corner}: "
                                f"rc={proc.returncode} {bad[:3]} (log {out / (dest.stem + '.log')})")
         rows = [derive(v, w) for v in parse_rows(log)]
+
     npts = int(round(vmax / step)) + 1
     if len(rows) != npts:
         raise RuntimeError(f"{device} L={l}: {len(rows)} points, expected {npts}")
+
     with open(dest, "w", newline="") as fh:
         fh.write(f"# kit={kit} corner={corner} temp={temp:g} device=sky130_fd_pr__{device} "
                  f"L={l:g}um Wf={wf:g}um nf={nf} W={w:g}um vds={vds:g} ngbehavior=hsa "
@@ -222,7 +190,7 @@ def build_table(device, l, corner="tt", temp=27.0, vds=0.4, kit="sky130A", wf=2.
 
 
 def load_table(path):
-    """Read a CSV written by build_table into a dict of lists of floats (and its header)."""
+    # columns as lists of floats, and the first line under _header
     with open(path) as fh:
         head = fh.readline().strip()
         rd = csv.DictReader(fh)
@@ -236,7 +204,7 @@ def load_table(path):
 
 def ensure_table(device, l, corner="tt", temp=27.0, vds=0.4, kit="sky130A",
                  out=DEFAULT_OUT, **kw):
-    """Path of an existing table, or build it."""
+    # a table built without ngbehavior=hsa is built again
     p = table_path(out, device, l, corner, temp, vds)
     if p.is_file() and "ngbehavior=hsa" in p.open().readline():
         return p
@@ -244,41 +212,42 @@ def ensure_table(device, l, corner="tt", temp=27.0, vds=0.4, kit="sky130A",
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--kit", default="sky130A", help="kit under PDK_ROOT (sky130A)")
-    ap.add_argument("--corner", default="tt", help="a .lib section of the kit: tt, ss, ff, sf, fs, ...")
-    ap.add_argument("--temp", type=float, default=27.0)
-    ap.add_argument("--device", nargs="*", help="nfet_01v8, pfet_01v8 (default: both)")
-    ap.add_argument("--l", type=float, nargs="*", help="lengths in um (default: nfet 0.15 0.3, pfet 0.15 0.5)")
-    ap.add_argument("--vds", type=float, default=0.4, help="|Vds| of the sweep (V)")
-    ap.add_argument("--nf", type=int, default=10, help="fingers of the table device")
-    ap.add_argument("--wf", type=float, default=2.0, help="finger width (um)")
-    ap.add_argument("--step", type=float, default=0.01, help="Vgs step (V)")
-    ap.add_argument("--out", default=str(DEFAULT_OUT))
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (at most 2)")
-    a = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--kit", default="sky130A", help="kit under PDK_ROOT (sky130A)")
+    parser.add_argument("--corner", default="tt", help="a .lib section of the kit: tt, ss, ff, sf, fs, ...")
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--device", nargs="*", help="nfet_01v8, pfet_01v8 (default: both)")
+    parser.add_argument("--l", type=float, nargs="*", help="lengths in um (default: nfet 0.15 0.3, pfet 0.15 0.5)")
+    parser.add_argument("--vds", type=float, default=0.4, help="|Vds| of the sweep (V)")
+    parser.add_argument("--nf", type=int, default=10, help="fingers of the table device")
+    parser.add_argument("--wf", type=float, default=2.0, help="finger width (um)")
+    parser.add_argument("--step", type=float, default=0.01, help="Vgs step (V)")
+    parser.add_argument("--out", default=str(DEFAULT_OUT))
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (at most 2)")
+    args = parser.parse_args(argv)
 
-    if a.device:
-        tables = [(d, l) for d in a.device
-                  for l in (a.l or [l for dd, l in DEFAULT_TABLES if dd == d] or [0.15])]
+    if args.device:
+        tables = [(d, l) for d in args.device
+                  for l in (args.l or [l for dd, l in DEFAULT_TABLES if dd == d] or [0.15])]
     else:
-        tables = [(d, l) for d, l in DEFAULT_TABLES if not a.l or l in a.l]
+        tables = [(d, l) for d, l in DEFAULT_TABLES if not args.l or l in args.l]
     try:
-        check_names(a.kit, a.corner, sorted({d for d, _ in tables}))
+        check_names(args.kit, args.corner, sorted({d for d, _ in tables}))
     except KitError as e:
         print(f"gmid.py: error: {e}", file=sys.stderr)
         return 2
-    jobs = max(1, min(2, a.jobs))
+
+    jobs = max(1, min(2, args.jobs))
     fails = 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(build_table, d, l, a.corner, a.temp, a.vds, a.kit, a.wf, a.nf,
-                          a.step, 1.8, a.out): (d, l) for d, l in tables}
-        for f in concurrent.futures.as_completed(futs):
+        pending = {ex.submit(build_table, d, l, args.corner, args.temp, args.vds, args.kit, args.wf,
+                             args.nf, args.step, 1.8, args.out): (d, l) for d, l in tables}
+        for f in concurrent.futures.as_completed(pending):
             try:
                 f.result()
             except Exception as e:  # a table that can't be built fails the command
                 fails += 1
-                print(f"gmid.py: error: {futs[f]}: {e}", file=sys.stderr)
+                print(f"gmid.py: error: {pending[f]}: {e}", file=sys.stderr)
     return 1 if fails else 0
 
 

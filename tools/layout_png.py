@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""PNG of a drawn cell for the datasheet: python tools/layout_png.py GDS PNG [--width PX]."""
+"""PNG of a drawn cell for the datasheet."""
 import argparse
 import os
 import sys
@@ -12,29 +12,32 @@ except ImportError:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("gds")
-    ap.add_argument("png")
-    ap.add_argument("--width", type=int, default=900)
-    ap.add_argument("--layers", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                                     "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    a = ap.parse_args(argv)
-    if not os.path.isfile(a.gds):
-        sys.exit(f"layout_png: no file {a.gds} (make layout first)")
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--layers", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                                         "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    args = parser.parse_args(argv)
+    if not os.path.isfile(args.gds):
+        sys.exit(f"layout_png: no file {args.gds} (make layout first)")
+
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(a.gds, True)
-    if os.path.isfile(a.layers):
-        view.load_layer_props(a.layers)
+    view.load_layout(args.gds, True)
+    if os.path.isfile(args.layers):
+        view.load_layer_props(args.layers)
     view.max_hier()
+
+    # image as wide as asked, as tall as the cell's aspect gives
     layout = view.cellview(0).layout()
     box = layout.top_cell().dbbox()
-    height = max(1, int(a.width * box.height() / max(box.width(), 1e-9)))
-    view.resize(a.width, height)
+    height = max(1, int(args.width * box.height() / max(box.width(), 1e-9)))
+    view.resize(args.width, height)
     view.zoom_box(box.enlarged(0.5, 0.5))
-    view.save_image(a.png, a.width, height)
-    print(f"layout_png: {a.png} ({a.width} x {height} px, {box.width():.1f} x {box.height():.1f} um)")
+    view.save_image(args.png, args.width, height)
+    print(f"layout_png: {args.png} ({args.width} x {height} px, {box.width():.1f} x {box.height():.1f} um)")
     return 0
 
 

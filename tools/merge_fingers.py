@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of a flat Magic extraction: python tools/merge_fingers.py IN OUT.
-
-Every MOS line whose model, gate, bulk, width and length match another's, and whose
-drain and source are the same pair of nets in either order, joins one line with
-m = the number of fingers. Its ad, as, pd and ps are the group's means (a finger's drain
-side counted with the first finger's drain), so that m times them is the drawn total,
-and mult = m gives the mismatch of the whole area (the kit's models divide the mismatch
-by sqrt(l*w*mult); m alone would keep one finger's).
-Capacitors, resistors and every other line pass unchanged.
-"""
 import re
 import sys
 from collections import OrderedDict
@@ -27,6 +17,8 @@ def number(text):
 
 
 def merge(lines):
+    # fingers join when model, gate, bulk, w and l match and drain and source are the same
+    # pair of nets in either order; every other line passes unchanged
     out, groups = [], OrderedDict()
     for line in lines:
         fields = line.split()
@@ -46,29 +38,34 @@ def merge(lines):
         for k in ("w", "l") + JUNCTIONS:
             if k not in params:
                 raise ValueError(f"no {k} in: {line.strip()}")
+
         key = (model, g, b, tuple(sorted((d, s))), params["w"], params["l"])
         if key not in groups:
             groups[key] = {"name": name, "d": d, "s": s, "params": params, "sums": dict.fromkeys(JUNCTIONS, 0.0), "n": 0}
             out.append(("mos", key))
-        grp = groups[key]
-        swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"} if (d, s) != (grp["d"], grp["s"]) else {}
+        group = groups[key]
+        # a finger drawn the other way round adds its drain to the first finger's drain side
+        swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"} if (d, s) != (group["d"], group["s"]) else {}
         for k in JUNCTIONS:
-            grp["sums"][swap.get(k, k)] += number(params[k])
-        grp["n"] += 1
+            group["sums"][swap.get(k, k)] += number(params[k])
+        group["n"] += 1
+
     text = []
     for kind, item in out:
         if kind == "line":
             text.append(item)
             continue
-        grp = groups[item]
+        group = groups[item]
         model, g, b = item[0], item[1], item[2]
-        n = grp["n"]
-        params = OrderedDict(grp["params"])
+        n = group["n"]
+        params = OrderedDict(group["params"])
+        # junctions are the group's means, so that m times them is the drawn total; mult = m
+        # because the kit's mismatch term divides by sqrt(l w mult) and m alone keeps one finger's
         for k in JUNCTIONS:
-            params[k] = f"{grp['sums'][k] / n:.6g}"
+            params[k] = f"{group['sums'][k] / n:.6g}"
         tail = " ".join(f"{k}={v}" for k, v in params.items())
         mult = f" m={n} mult={n}" if n > 1 else ""
-        text.append(f"{grp['name']} {grp['d']} {g} {grp['s']} {b} {model} {tail}{mult}\n")
+        text.append(f"{group['name']} {group['d']} {g} {group['s']} {b} {model} {tail}{mult}\n")
     return text, sum(g["n"] for g in groups.values()), len(groups)
 
 

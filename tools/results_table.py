@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Results table of the main job (`make typical`).
-
-Reads what `signoff sim CONFIG BENCH --corner tt` left for each bench,
-build/signoff/lna.sim.BENCH/spec/values.csv (row, where, value, unit, netlist),
-and prints one Markdown table of every row measured, with the bench that made
-it and signoff's word for the netlist, followed by the blocks that signoff/lna.toml
-simulates from their extraction. A bench
-whose values.csv is missing is printed as such and makes the exit status 1.
-"""
 import csv
 import sys
 import tomllib
@@ -17,6 +8,7 @@ BENCHES = ["ac", "sp_hi", "sp_lo", "noise", "iip3", "ripple", "ripple_bias", "po
 
 
 def main(root):
+    # one row a figure that signoff sim left in values.csv, at tt
     root = Path(root)
     lines = ["| row | value | unit | corner | bench run | netlist |", "|---|---|---|---|---|---|"]
     missing = []
@@ -30,6 +22,8 @@ def main(root):
                 lines.append(f"| {rec['row']} | {rec['value']} | {rec['unit']} | {rec['where']} "
                              f"| signoff sim {bench} --corner tt | {rec['netlist']} |")
     print("\n".join(lines))
+
+    # blocks simulated from their extraction, then the benches that left no values
     config = Path(__file__).resolve().parent.parent / "signoff" / "lna.toml"
     drawn = [c["name"] for c in tomllib.loads(config.read_text()).get("cell", []) if "extracted" in c or "layout" in c]
     if drawn:

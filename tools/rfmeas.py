@@ -1,26 +1,4 @@
-"""TULVAG measurement library: reads what the benches write and reduces it to figures.
-
-Each bench writes its data with
-    set wr_singlescale
-    set wr_vecnames
-    wrdata <file> <vectors>
-which gives one header line of vector names, then rows of numbers: the scale (time or
-frequency) first, then one column per real vector or two (real, imaginary) per complex
-vector. ngspice 45 writes a complex vector's name twice in the header, for example
-"frequency v(rfin) v(rfin)"; a vector that is also the scale (wrdata ... all) is written
-again after it. Numbers are printed with 9 significant digits.
-
-Every reader here is strict: a missing file, an unparsed line, a short record, a nan or
-an inf raises MeasError, and the post-scripts turn it into a non-zero exit with the
-reason on stderr. No figure is ever replaced by a zero.
-
-Conventions used by every script:
-  * amplitudes are peak values of a single-sided spectrum (a cosine of amplitude A reads A);
-  * dBm is the power available from the 50 ohm source: a port matched to 50 ohm sees
-    half the source EMF, so an input amplitude A at a matched port is A^2 / (2 * 50 ohm);
-  * dBV is the RMS value relative to 1 V (a cosine of amplitude A reads 20 log10(A / sqrt 2)).
-"""
-
+import argparse
 import math
 import os
 import re
@@ -36,43 +14,48 @@ class MeasError(Exception):
     """A figure can't be measured; the message says why."""
 
 
-# ---------------------------------------------------------------- run folder and files
-
 def run_dir(arg_dir):
-    """The bench's run folder: --dir if given, else $SIGNOFF_DIR; neither is an error."""
-    d = arg_dir if arg_dir else os.environ.get("SIGNOFF_DIR", "")
-    if not d:
+    folder = arg_dir if arg_dir else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
         raise MeasError("no run folder: pass --dir or set SIGNOFF_DIR")
-    if not os.path.isdir(d):
-        raise MeasError(f"run folder {d!r} does not exist")
-    return d
+    if not os.path.isdir(folder):
+        raise MeasError(f"run folder {folder!r} does not exist")
+    return folder
 
 
 def data_path(folder, name):
-    p = os.path.join(folder, name)
-    if not os.path.isfile(p):
-        raise MeasError(f"missing file {p}")
-    return p
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise MeasError(f"missing file {path}")
+    return path
+
+
+def run_parser(description, data_file=None):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    if data_file:
+        parser.add_argument("--file", default=data_file)
+    return parser
 
 
 class Record:
-    """One wrdata file: scale name and values, and each vector (real or complex)."""
+    """One wrdata file: the scale and each vector by name (float or complex arrays)."""
 
     def __init__(self, path, scale_name, scale, vectors):
         self.path = path
         self.scale_name = scale_name
         self.scale = scale
-        self.vectors = vectors  # dict name -> np.ndarray (float or complex)
+        self.vectors = vectors
 
     def names(self):
         return list(self.vectors)
 
     def find(self, name):
-        """A vector by name, case-insensitive; a bare node name also matches v(node)."""
+        # case-insensitive; a bare node name also matches v(node)
         key = name.strip().lower()
-        for cand in (key, f"v({key})"):
-            if cand in self.vectors:
-                return self.vectors[cand]
+        for candidate in (key, f"v({key})"):
+            if candidate in self.vectors:
+                return self.vectors[candidate]
         if key.startswith("v(") and key.endswith(")") and key[2:-1] in self.vectors:
             return self.vectors[key[2:-1]]
         raise MeasError(f"{self.path}: no vector {name!r}; header has {', '.join(self.vectors)}")
@@ -92,59 +75,66 @@ class Record:
 
 
 def read_wrdata(path, min_rows=1):
-    """Parse a wrdata file written with wr_singlescale and wr_vecnames (see the module text)."""
+    """A file written by wrdata with wr_singlescale and wr_vecnames set."""
     if not os.path.isfile(path):
         raise MeasError(f"missing file {path}")
     with open(path, "r", encoding="ascii", errors="strict") as fh:
         lines = fh.read().splitlines()
-    # trailing blank lines are normal; a blank line inside means a second block (a sweep
-    # or an appended run), which these scripts do not read
+
+    # a blank line inside the data starts a second block (a sweep or an appended run),
+    # which is not read; trailing blank lines are normal
     while lines and not lines[-1].strip():
         lines.pop()
     if not lines:
         raise MeasError(f"{path}: empty file")
+
+    # header
     header = lines[0].split()
     if len(header) < 2:
         raise MeasError(f"{path}: header line has {len(header)} name(s); need a scale and a vector")
-    for tok in header:
+    for token in header:
         try:
-            float(tok)
+            float(token)
             raise MeasError(f"{path}: first line is numbers, not vector names (set wr_vecnames)")
         except ValueError:
             pass
-    ncol = len(header)
+
+    # rows
+    columns = len(header)
     rows = []
     for i, line in enumerate(lines[1:], start=2):
-        toks = line.split()
-        if len(toks) != ncol:
-            raise MeasError(f"{path}:{i}: {len(toks)} fields where the header has {ncol}: {line[:80]!r}")
+        tokens = line.split()
+        if len(tokens) != columns:
+            raise MeasError(f"{path}:{i}: {len(tokens)} fields where the header has {columns}: {line[:80]!r}")
         try:
-            vals = [float(t) for t in toks]
+            values = [float(t) for t in tokens]
         except ValueError:
             raise MeasError(f"{path}:{i}: unparsed line {line[:80]!r}") from None
-        rows.append(vals)
+        rows.append(values)
     if len(rows) < min_rows:
         raise MeasError(f"{path}: {len(rows)} data row(s), need at least {min_rows}")
     data = np.array(rows, dtype=float)
     if not np.all(np.isfinite(data)):
         r, c = np.argwhere(~np.isfinite(data))[0]
         raise MeasError(f"{path}:{r + 2}: non-finite value in column {header[c]!r}")
+
+    # vectors
     names = [h.lower() for h in header]
     scale_name = names[0]
     scale = data[:, 0]
     vectors = {}
     j = 1
-    while j < ncol:
+    while j < columns:
         name = names[j]
-        if j + 1 < ncol and names[j + 1] == name:
-            # a complex vector: real column then imaginary column
+        if j + 1 < columns and names[j + 1] == name:
+            # ngspice 45 names a complex vector twice: real column, then imaginary
             vec = data[:, j] + 1j * data[:, j + 1]
             j += 2
         else:
             vec = data[:, j]
             j += 1
         if name == scale_name:
-            # the scale written again as a vector (wrdata ... all): it must equal the scale
+            # wrdata ... all writes the scale again as a vector
             if not np.allclose(np.real(vec), scale, rtol=1e-7, atol=0):
                 raise MeasError(f"{path}: column {name!r} repeats the scale's name with other values")
             continue
@@ -156,15 +146,16 @@ def read_wrdata(path, min_rows=1):
     return Record(path, scale_name, scale, vectors)
 
 
+def read_record(path, scale_name, min_rows=1):
+    record = read_wrdata(path, min_rows=min_rows)
+    if record.scale_name != scale_name:
+        raise MeasError(f"{record.path}: scale is {record.scale_name!r}, not {scale_name}")
+    return record
+
 
 def read_transient(folder, name):
-    """A wrdata record of a transient in a run folder (at least two rows, scale time)."""
-    rec = read_wrdata(data_path(run_dir(folder), name), min_rows=2)
-    if rec.scale_name != "time":
-        raise MeasError(f"{rec.path}: scale is {rec.scale_name!r}, not time")
-    return rec
+    return read_record(data_path(run_dir(folder), name), "time", min_rows=2)
 
-# ---------------------------------------------------------------- output
 
 def sanitise(name):
     """A vector or element name as a figure-name fragment: v(x1.cg_on) -> x1_cg_on."""
@@ -179,7 +170,7 @@ def sanitise(name):
 
 
 def emit(figures):
-    """Print `name = number` lines; every value is checked first, so a bad one prints nothing."""
+    # every value is checked before the first line prints, so a bad one prints nothing
     for name, val in figures:
         if not re.fullmatch(r"[a-z0-9_]+", name):
             raise MeasError(f"figure name {name!r} is not of [a-z0-9_]")
@@ -190,7 +181,6 @@ def emit(figures):
 
 
 def run_main(fn, argv=None, prog=None):
-    """Call fn(argv) -> list of (name, value); print them, or the reason and return 2."""
     prog = prog or os.path.basename(sys.argv[0] or "post")
     try:
         figures = fn(argv)
@@ -201,11 +191,8 @@ def run_main(fn, argv=None, prog=None):
     return 0
 
 
-# ---------------------------------------------------------------- noise
-
 def noise_factor(inoise_v_rthz, rs=50.0):
-    """F = 1 + inoise^2 / (4 k T0 Rs): inoise is the input-referred noise density (V/rtHz)
-    of a deck whose source resistor is noiseless (noisy=0), T0 = 290 K always."""
+    # the deck's source resistor is noiseless (noisy=0), so inoise is the circuit's alone
     return 1.0 + inoise_v_rthz ** 2 / (4.0 * K_BOLTZMANN * T0_NOISE * rs)
 
 
@@ -213,38 +200,37 @@ _PART_UNDERSCORE = {"thermal", "1overf", "shot", "flicker"}
 
 
 def noise_elements(names):
-    """From noise1 vector names, the per-device totals: {vector name: element name}.
-
-    ngspice 45 with a points-per-summary argument on .noise writes, besides
-    inoise_spectrum and onoise_spectrum, one total per device and its parts:
-      onoise_rb, onoise_rb_thermal, onoise_rb_1overf             (top-level resistor)
-      onoise_r.xa.rg, onoise_r.xa.rg_thermal, ...                (resistor in a subcircuit)
-      onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8, ... .id, .rg ...  (BSIM4 inside the kit's wrapper)
-    A vector is a part when another vector's name followed by '.' and one token, or by '_'
-    and a known part name, gives it. The element name drops the kit's inner instances:
-    the model instance m... of a MOS wrapper and rbody, rhead (and x0) of a poly resistor.
-    """
-    cands = [n for n in names if n.startswith("onoise") and n != "onoise_spectrum"]
-    cset = set(cands)
+    """Per-device total noise vectors of a noise1 plot: {vector name: element name}."""
+    # ngspice 45 with a points-per-summary argument on .noise writes one total per device
+    # and its parts, for example
+    #   onoise_rb, onoise_rb_thermal                    top-level resistor
+    #   onoise_r.xa.rg, onoise_r.xa.rg_thermal          resistor in a subcircuit
+    #   onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8, ...id BSIM4 inside the kit's wrapper
+    # a part is another vector's name followed by '.' and one token, or by '_' and a part name
+    candidates = [n for n in names if n.startswith("onoise") and n != "onoise_spectrum"]
+    known = set(candidates)
     totals = {}
-    for n in cands:
+    for n in candidates:
         part = False
         i = n.rfind(".")
-        if i > len("onoise") and n[:i] in cset:
+        if i > len("onoise") and n[:i] in known:
             part = True
         i = n.rfind("_")
-        if i > len("onoise") and n[i + 1:] in _PART_UNDERSCORE and n[:i] in cset:
+        if i > len("onoise") and n[i + 1:] in _PART_UNDERSCORE and n[:i] in known:
             part = True
         if part:
             continue
-        inst = n[len("onoise") + 1:]          # drop 'onoise' and its separator
-        toks = inst.split(".")
-        if len(toks) > 1 and len(toks[0]) == 1:
-            kind, path = toks[0], toks[1:]    # flattened subcircuit element: type.path...
+
+        instance = n[len("onoise") + 1:]
+        tokens = instance.split(".")
+        if len(tokens) > 1 and len(tokens[0]) == 1:
+            kind, path = tokens[0], tokens[1:]    # flattened subcircuit element: type.path...
         else:
-            kind, path = inst[:1], toks
+            kind, path = instance[:1], tokens
+
+        # drop the kit's inner instances: a MOS wrapper's model, a poly resistor's rbody, rhead, x0
         if kind == "m" and len(path) > 1 and path[-1].startswith("m"):
-            path = path[:-1]                  # the kit wrapper's inner model instance
+            path = path[:-1]
         if kind == "r" and len(path) > 1 and path[-1] in ("rbody", "rhead"):
             path = path[:-1]
             if len(path) > 1 and re.fullmatch(r"x\d+", path[-1]):
@@ -253,32 +239,30 @@ def noise_elements(names):
     return totals
 
 
-def noise_shares(rec, row, rs=50.0):
-    """Each element's share of F (they add up to F - 1), from one row of a noise1 record."""
-    inoise = rec.real("inoise_spectrum")[row]
-    onoise = rec.real("onoise_spectrum")[row]
+def noise_shares(record, row, rs=50.0):
+    """Each element's share of F from one row of a noise1 record; the shares add up to F - 1."""
+    inoise = record.real("inoise_spectrum")[row]
+    onoise = record.real("onoise_spectrum")[row]
     if not (inoise > 0 and onoise > 0):
-        raise MeasError(f"{rec.path}: inoise {inoise} or onoise {onoise} is not positive")
-    totals = noise_elements(rec.names())
+        raise MeasError(f"{record.path}: inoise {inoise} or onoise {onoise} is not positive")
+    totals = noise_elements(record.names())
     if not totals:
-        raise MeasError(f"{rec.path}: no per-device noise vectors; the deck's .noise line needs a "
+        raise MeasError(f"{record.path}: no per-device noise vectors; the deck's .noise line needs a "
                         "points-per-summary argument (… 2.45e9 2.45e9 1) and wrdata … all in plot noise1")
+
     gain2 = (onoise / inoise) ** 2          # |H|^2 from the source to the output
     groups = {}
-    for vec, elem in totals.items():
-        groups[elem] = groups.get(elem, 0.0) + rec.real(vec)[row] ** 2
+    for vec, element in totals.items():
+        groups[element] = groups.get(element, 0.0) + record.real(vec)[row] ** 2
     total2 = sum(groups.values())
     if abs(total2 / onoise ** 2 - 1.0) > 0.01:
-        raise MeasError(f"{rec.path}: per-device noise adds to {math.sqrt(total2):.4g} V/rtHz, "
+        raise MeasError(f"{record.path}: per-device noise adds to {math.sqrt(total2):.4g} V/rtHz, "
                         f"onoise_spectrum is {onoise:.4g}: the vectors were not all read")
     den = gain2 * 4.0 * K_BOLTZMANN * T0_NOISE * rs
     return {e: v / den for e, v in groups.items()}
 
 
-# ---------------------------------------------------------------- transient spectra
-
 def check_uniform_window(t, t0, tw, fmax, path):
-    """The record must cover [t0, t0 + tw] and be fine enough for fmax."""
     if np.any(np.diff(t) < 0):
         raise MeasError(f"{path}: time goes backwards (two runs in one file?)")
     tol = tw * 1e-6
@@ -290,7 +274,8 @@ def check_uniform_window(t, t0, tw, fmax, path):
     inside = (t >= t0 - tol) & (t <= t0 + tw + tol)
     if np.count_nonzero(inside) < 2:
         raise MeasError(f"{path}: fewer than two points in the window")
-    # include the steps that straddle the window's ends
+
+    # the steps that straddle the window's ends count too
     lo = max(np.argmax(inside) - 1, 0)
     hi = min(len(t) - 1, len(t) - 1 - np.argmax(inside[::-1]) + 1)
     hmax = np.max(np.diff(t[lo:hi + 1]))
@@ -300,36 +285,33 @@ def check_uniform_window(t, t0, tw, fmax, path):
 
 
 def dft_tones(t, x, freqs, t0, tw, path="record", dt=1e-12, exact=True):
-    """Complex peak amplitudes of x at freqs, over the window [t0, t0 + tw).
-
-    The record is resampled uniformly (np.interp) with N = round(tw / dt) points and the
-    DFT sum is taken at each frequency; with f * tw an integer (an exact bin) a steady
-    tone reads its amplitude exactly and the DC and other bins add nothing.
-    """
+    """Complex peak amplitudes of x at freqs over [t0, t0 + tw), resampled every dt."""
+    # with f * tw an integer a steady tone reads its amplitude exactly, and DC and the
+    # other bins add nothing
     freqs = [float(f) for f in freqs]
     if tw <= 0:
         raise MeasError(f"window length {tw} s is not positive")
     for f in freqs:
-        cyc = f * tw
-        if exact and abs(cyc - round(cyc)) > 1e-6 * max(1.0, cyc):
-            raise MeasError(f"{f:.6g} Hz is not on a bin of a {tw:.6g} s window ({cyc:.6f} cycles)")
+        cycles = f * tw
+        if exact and abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+            raise MeasError(f"{f:.6g} Hz is not on a bin of a {tw:.6g} s window ({cycles:.6f} cycles)")
     check_uniform_window(t, t0, tw, max(freqs), path)
+
     n = int(round(tw / dt))
     if n < 16:
         raise MeasError(f"window of {tw} s holds fewer than 16 samples of {dt} s")
     tn = t0 + np.arange(n) * (tw / n)
     xn = np.interp(tn, t, x)
-    ph = 2.0 * np.pi * (tn - t0)
-    return [2.0 / n * np.sum(xn * np.exp(-1j * f * ph)) for f in freqs]
+    phase = 2.0 * np.pi * (tn - t0)
+    return [2.0 / n * np.sum(xn * np.exp(-1j * f * phase)) for f in freqs]
 
 
 def dbm_available(amp, rs=50.0):
-    """dBm of the power available from a source seen as amplitude amp at a matched port."""
+    # a port matched to the source sees half its EMF: P = amp^2 / (2 rs)
     return 10.0 * math.log10(amp ** 2 / (2.0 * rs) / 1e-3)
 
 
 def amp_from_dbm(p_dbm, rs=50.0):
-    """Amplitude at a matched port (EMF / 2) of a source with p_dbm available."""
     return math.sqrt(2.0 * rs * 1e-3 * 10.0 ** (p_dbm / 10.0))
 
 
@@ -345,17 +327,12 @@ def dbv_rms(amp):
 
 
 def iip3_two_tone(t, vout, f1, f2, t0, pin_dbm, tw=100e-9, path="record", margin_db=20.0):
-    """IIP3 (dBm available) from a two-tone record, both sides and the worse one.
-
-    lower side: Pin + (P(f1) - P(2 f1 - f2)) / 2; upper side: Pin + (P(f2) - P(2 f2 - f1)) / 2.
-    The measurement's own floor (resampling across uneven steps, a start-up not yet gone,
-    the simulator's tolerances) is read on the empty bins between 2 f1 - f2 and 2 f2 - f1,
-    those on which no product of any order falls (f1 + k (f2 - f1) holds them all). An IM3
-    tone less than margin_db above that floor is an error, never a large IIP3.
-    Returns ({side: (iip3, fund, im3)}, worse side, floor amplitude).
-    """
+    """IIP3 of each side, the worse side and the floor: ({side: (iip3, fund, im3)}, side, floor)."""
     fl, fu = 2 * f1 - f2, 2 * f2 - f1
     df = f2 - f1
+
+    # measurement floor on the empty bins from 2 f1 - f2 to 2 f2 - f1, where no product
+    # of any order falls (they all sit on f1 + k (f2 - f1))
     kb = [k for k in range(int(math.ceil(fl * tw - 1e-6)), int(math.floor(fu * tw + 1e-6)) + 1)]
     empty = [k / tw for k in kb if abs((k / tw - f1) / df - round((k / tw - f1) / df)) > 1e-6]
     if not empty:
@@ -364,6 +341,8 @@ def iip3_two_tone(t, vout, f1, f2, t0, pin_dbm, tw=100e-9, path="record", margin
     amps = [abs(a) for a in dft_tones(t, vout, [f1, f2, fl, fu] + empty, t0, tw, path)]
     a1, a2, al, au = amps[:4]
     floor = max(amps[4:])
+
+    # an IM3 tone near the floor is refused, never read as a large IIP3
     out = {}
     for side, fund, im3 in (("lower", a1, al), ("upper", a2, au)):
         if not im3 > floor * 10 ** (margin_db / 20):
@@ -376,27 +355,22 @@ def iip3_two_tone(t, vout, f1, f2, t0, pin_dbm, tw=100e-9, path="record", margin
 
 
 def sideband_dbc(t, v, fc, fm, t0, tw, path="record"):
-    """Worse of the two sidebands at fc -+ fm relative to the carrier, dBc; and each one."""
+    """The worse sideband at fc -+ fm in dBc, then the lower and the upper one."""
     c, lo, hi = (abs(a) for a in dft_tones(t, v, [fc, fc - fm, fc + fm], t0, tw, path))
     lo_dbc = db20(lo) - db20(c) if lo > 0 else -math.inf
     hi_dbc = db20(hi) - db20(c) if hi > 0 else -math.inf
     return max(lo_dbc, hi_dbc), lo_dbc, hi_dbc
 
 
-# ---------------------------------------------------------------- two-port and one-port
-
 def mu_factor(s):
-    """Edwards-Sinsky mu (distance from the source-plane centre to the unstable region):
-    mu = (1 - |S11|^2) / (|S22 - Delta * conj(S11)| + |S12 S21|), Delta = S11 S22 - S12 S21.
-    s has shape (N, 2, 2); mu > 1 at every frequency means unconditionally stable."""
+    # edwards-sinsky mu; s has shape (N, 2, 2)
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     return (1.0 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
 def rollett_k(s):
-    """Rollett's K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|) and |Delta|, shape (N,).
-    K is infinite where S12 S21 = 0 (a unilateral two-port)."""
+    # K is infinite where S12 S21 = 0 (a unilateral two-port); returns K and |Delta|
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     num = 1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2

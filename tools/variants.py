@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""Design-review variant runs at the typical corner, on the netlists of signoff/lna.toml (make variants).
-
-R5: the gain step must move by less than 0.2 dB when the tank's Q moves by +-30 %
-    and when every cascode-gate decap is halved (ac bench, no mismatch).
-R6: NF with and without M1's estimated gate resistor (noise bench).
-
-Each variant starts from the deck and cells that `signoff sim CONFIG BENCH --corner tt`
-just wrote (so models, corner and cells are signoff's own), edits one thing in a
-copy, runs ngspice on it in its own folder under build/variants/, and reads the
-bench's figures ('name = number' lines; the noise figure through tools/post_noise.py).
-A variant whose edit finds nothing to change, or whose run fails, stops the script
-with a non-zero exit: it is never printed as a result.
-"""
 import os
 import re
 import subprocess
@@ -26,7 +13,7 @@ CONFIG = "signoff/lna.toml"
 
 
 def nominal(bench):
-    """Run the bench at tt through signoff; return the folder holding run.sp and cells.spice."""
+    # the deck and cells that signoff writes at tt, so that models, corner and cells are its own
     subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"],
                    cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
     return ROOT / f"build/signoff/lna.sim.{bench}"
@@ -40,7 +27,7 @@ def edit(text, pattern, repl):
 
 
 def run_variant(base, bench, name, edits, post=None):
-    """One variant of the run that signoff left in base (a nominal() folder)."""
+    # a copy of the nominal run with one edit, in its own folder under build/variants/
     src = base / "spec" / bench / "tt"
     deck = (src / "run.sp").read_text()
     cells = (src / "cells.spice").read_text()
@@ -49,15 +36,18 @@ def run_variant(base, bench, name, edits, post=None):
             cells = edit(cells, pattern, repl)
         else:
             deck = edit(deck, pattern, repl)
+
     out = ROOT / "build" / "variants" / f"{bench}_{name}"
     out.mkdir(parents=True, exist_ok=True)
     (out / "cells.spice").write_text(cells)
     (out / "run.sp").write_text(deck)
+
     env = dict(os.environ, SPICE_USERINIT_DIR=str(base / "spice"))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, env=env, capture_output=True, text=True)
     (out / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", done.stdout, re.M):
         sys.exit(f"variants: ngspice failed for {bench}/{name}; see {out / 'run.log'}")
+
     text = done.stdout
     if post:
         p = subprocess.run([sys.executable, str(ROOT / post), "--dir", str(out)], capture_output=True, text=True)
@@ -71,6 +61,7 @@ DECAPS = r"^(XC(?:H|L)\d|XCON) (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=
 
 
 def halve_decaps(m):
+    # half the area: each side over sqrt 2
     side = float(m.group(4)) / 2 ** 0.5
     return f"{m.group(1)} {m.group(2)} {m.group(3)} sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}"
 
@@ -78,6 +69,8 @@ def halve_decaps(m):
 def main():
     ac, noise = nominal("ac"), nominal("noise")
     rows = []
+
+    # gain step against the tank's Q and the cascode-gate decaps
     base = run_variant(ac, "ac", "nominal", [])
     rows.append(("R5", "ac", "nominal (tank Q 10, decaps as drawn)", base["step_db"], None))
     for q in (7, 13):
@@ -85,10 +78,13 @@ def main():
         rows.append(("R5", "ac", f"tank Q {q}", r["step_db"], r["step_db"] - base["step_db"]))
     r = run_variant(ac, "ac", "decaps_half", [("cells", DECAPS, halve_decaps)])
     rows.append(("R5", "ac", "cascode-gate decaps halved", r["step_db"], r["step_db"] - base["step_db"]))
+
+    # nf with and without M1's estimated gate resistor
     n0 = run_variant(noise, "noise", "nominal", [], post="tools/post_noise.py")
     n1 = run_variant(noise, "noise", "no_rg", [("deck", r"^Rg gx gm \S+", "Rg gx gm 1e-3")], post="tools/post_noise.py")
     rows.append(("R6", "noise", "NF with the estimated gate resistor", n0["nf_db"], None))
     rows.append(("R6", "noise", "NF without it (1 mohm)", n1["nf_db"], n1["nf_db"] - n0["nf_db"]))
+
     print("| finding | bench | variant (tt, extracted core) | figure | change |")
     print("|---|---|---|---|---|")
     for fid, bench, what, val, delta in rows:

@@ -1,7 +1,7 @@
 # A layout script rerun on its own output drew every shape twice
 
-**Seen** (the M1 and mirror part of layout/lna_core.tcl drawn standalone, second run): DRC errors at places whose geometry had
-already been moved in the script.
+**Seen.** On its second run, the M1 and mirror part of layout/lna_core.tcl, drawn
+standalone, gave DRC errors at places whose geometry the script had already moved.
 
 **Cause.** The driver starts with `load lna_core_in`, which reads the .mag that the last
 run wrote, so the new drawing was painted over the old one and the generator's devices
