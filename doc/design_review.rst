@@ -69,8 +69,15 @@ Review of the plan
        schematic core). Tank Q 7 moves the step by +0.107 dB and Q 13 by -0.098 dB.
        Halving every cascode-gate decap moves it by -0.453 dB, which misses the target
        of under 0.2 dB (0.174 dB on the schematic core). The rows step and step_core
-       hold with at least 1.5 dB of margin.
-     - targets missed after extraction, open (signoff/pending)
+       hold with at least 1.5 dB of margin. The model bench's blocks show the cause. The
+       current that reaches rfout in the low range is 0.2494 to 0.2497 of the high
+       range's at the four corners, and v(rfout) per volt of EMF steps 11.98 dB at tt
+       (11.96 to 12.13 dB over the corners). The range moves Zin from 41.9 + j7.7 to
+       39.3 + j3.5 ohm, so v(rfin) is 0.39 dB lower in the low range, and the step of
+       v(rfout)/v(rfin) shrinks by that much. With the decaps halved, 0.27 dB of the
+       0.45 dB comes from the output's split and 0.18 dB from v(rfin) (ac variant at tt,
+       extracted core).
+     - targets missed after extraction, cause found, open (signoff/pending)
    * - R6
      - M1's gate resistance is in no simulation
      - NF unseen
