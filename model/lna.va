@@ -1,4 +1,3 @@
-// TULVAG behavioural model: one range, parameters fitted by tools/model_bench.py
 `include "constants.vams"
 `include "disciplines.vams"
 

@@ -1,4 +1,3 @@
-"""Known-answer tests of tools/compression.py on synthetic compress bench records."""
 import math
 import os
 import re

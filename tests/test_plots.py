@@ -1,4 +1,3 @@
-"""Known-answer tests of the datasheet's record readers (tools/plots.py)."""
 import json
 
 import numpy as np

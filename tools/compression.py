@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Single-tone compression at 2.45 GHz from the compress bench's run folders, both ranges."""
 import argparse
 import datetime
 import math
@@ -180,7 +179,7 @@ def write_md(path, result, problems, a, date):
 
 
 def measure(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Single-tone compression at 2.45 GHz from the compress bench's run folders, both ranges.")
     ap.add_argument("runs", help="folder holding one run folder a level and range (spec/compress)")
     ap.add_argument("--csv", help="record of every level")
     ap.add_argument("--md", help="table of the figures")

@@ -19,7 +19,7 @@ def printed(text):
 
 def figures(folder):
     out = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         p = folder / name
         if p.is_file():
             out.update(printed(p.read_text(errors="replace")))

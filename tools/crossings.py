@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The short benches at the crossings of the specification's ranges, outside CI (make crossings)."""
 import argparse
 import datetime
 import subprocess
@@ -172,7 +171,7 @@ def table(results, least, picked):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="The short benches at the crossings of the specification's ranges, outside CI (make crossings).")
     parser.add_argument("-j", type=int, default=3, help="simulations at once (one thread each)")
     parser.add_argument("--only", help="crossings, comma-separated (default: all)")
     parser.add_argument("--config", help="the configuration whose benches and rows to use "

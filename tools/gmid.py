@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the kit's MOS devices under PDK_ROOT, from ngspice operating points."""
 import argparse
 import concurrent.futures
 import csv
@@ -212,7 +211,7 @@ def ensure_table(device, l, corner="tt", temp=27.0, vds=0.4, kit="sky130A",
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="gm/ID tables of the kit's MOS devices under PDK_ROOT, from ngspice operating points.")
     parser.add_argument("--kit", default="sky130A", help="kit under PDK_ROOT (sky130A)")
     parser.add_argument("--corner", default="tt", help="a .lib section of the kit: tt, ss, ff, sf, fs, ...")
     parser.add_argument("--temp", type=float, default=27.0)

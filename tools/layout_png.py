@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""PNG of a drawn cell for the datasheet."""
 import argparse
 import os
 import sys
@@ -12,7 +11,7 @@ except ImportError:
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="PNG of a drawn cell for the datasheet.")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=900)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: block simulations at one corner, fitted into model/lna.va and compared."""
 import argparse
 import json
 import os
@@ -393,7 +392,7 @@ def sweep_table(run, vdd):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description="Model bench: block simulations at one corner, fitted into model/lna.va and compared.")
     ap.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     a = ap.parse_args(argv)
     run = Path(rm.run_dir(a.dir)).resolve()

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Record of the model's compression sweeps against the transistors' run (make model-sweep)."""
 import argparse
 import csv
 import datetime
@@ -71,7 +70,7 @@ def write_md(path, rows, model_run, transistor_run):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description="Record of the model's compression sweeps against the transistors' run (make model-sweep).")
     ap.add_argument("model_csv")
     ap.add_argument("transistor_csv")
     ap.add_argument("--md", required=True)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet plots (make plots): gain, S11, NF, the gain step over corners and compression."""
 import argparse
 import csv
 import json
@@ -335,7 +334,7 @@ def plot_compression(plt, records, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Datasheet plots (make plots): gain, S11, NF, the gain step over corners and compression.")
     parser.add_argument("plots", nargs="*", help=f"which plots (default all): {', '.join(PLOTS)}")
     parser.add_argument("--corner", default="tt", help="corner of the sweep")
     parser.add_argument("--run", default="build/signoff/lna/spec", help="spec folder of the last whole signoff run")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Whole-circuit transient benches (func, toggle): gain windows, settling and gate nets."""
 import math
 import os
 import sys
@@ -108,7 +107,7 @@ def gain_settle(t, vin, vout, freq, cycles, t_edge, t_end, ref_db, ref_in, tol_d
 
 
 def measure(argv=None):
-    parser = rm.run_parser(__doc__.splitlines()[0], "func.txt")
+    parser = rm.run_parser("Whole-circuit transient benches (func, toggle): gain windows, settling and gate nets.", "func.txt")
     parser.add_argument("--freq", type=float, default=2.45e9)
     parser.add_argument("--win", action="append", default=[],
                         help="name:t0:t1 (s), gain_NAME_db by DFT over the whole cycles in the window; "

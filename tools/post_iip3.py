@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Input IP3 from the two-tone bench: reads iip3.txt (time, v(rfin), v(rfout))."""
 import os
 import sys
 
@@ -8,7 +7,7 @@ import rfmeas as rm  # noqa: E402
 
 
 def measure(argv=None):
-    parser = rm.run_parser(__doc__.splitlines()[0], "iip3.txt")
+    parser = rm.run_parser("Input IP3 from the two-tone bench: reads iip3.txt (time, v(rfin), v(rfout)).", "iip3.txt")
     parser.add_argument("--pin-dbm", type=float, required=True, help="available power of each tone, dBm")
     parser.add_argument("--t0", type=float, required=True, help="window start, s")
     parser.add_argument("--tw", type=float, default=100e-9,

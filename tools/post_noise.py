@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Noise figure from the noise bench: reads noise.txt in the run folder."""
 import math
 import os
 import sys
@@ -9,7 +8,7 @@ import rfmeas as rm  # noqa: E402
 
 
 def measure(argv=None):
-    parser = rm.run_parser(__doc__.splitlines()[0], "noise.txt")
+    parser = rm.run_parser("Noise figure from the noise bench: reads noise.txt in the run folder.", "noise.txt")
     parser.add_argument("--freq", type=float, default=2.45e9, help="frequency to read, Hz")
     parser.add_argument("--top", type=int, default=10,
                         help="how many largest shares to print; every element whose own name holds rg prints too")

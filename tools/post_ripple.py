@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Supply-ripple sideband from the ripple bench: reads ripple.txt (time, v(rfout), probes)."""
 import os
 import sys
 
@@ -8,7 +7,7 @@ import rfmeas as rm  # noqa: E402
 
 
 def measure(argv=None):
-    parser = rm.run_parser(__doc__.splitlines()[0], "ripple.txt")
+    parser = rm.run_parser("Supply-ripple sideband from the ripple bench: reads ripple.txt (time, v(rfout), probes).", "ripple.txt")
     parser.add_argument("--t0", type=float, required=True, help="window start, s")
     parser.add_argument("--fc", type=float, default=2.448e9)
     parser.add_argument("--fm", type=float, default=16e6)

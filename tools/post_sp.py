@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""S-parameter figures from an sp bench: sp.s2p (two-port) and s11.txt (one-port)."""
 import os
 import sys
 
@@ -92,7 +91,7 @@ def oneport(path, emf=1.0, flo=2.40e9, fhi=2.48e9, node="v(rfin)"):
 
 
 def measure(argv=None):
-    parser = rm.run_parser(__doc__.splitlines()[0])
+    parser = rm.run_parser("S-parameter figures from an sp bench: sp.s2p (two-port) and s11.txt (one-port).")
     parser.add_argument("--s2p", default="sp.s2p")
     parser.add_argument("--s11", default="s11.txt")
     parser.add_argument("--only", choices=["twoport", "oneport"], help="read one file only")

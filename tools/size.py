@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""First sizing of TULVAG from the project's gm/ID tables (tools/gmid.py)."""
 import argparse
 import math
 import sys
@@ -42,7 +41,7 @@ def at_density(tab, id_w):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="First sizing of TULVAG from the project's gm/ID tables (tools/gmid.py).")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--vds", type=float, default=0.4, help="|Vds| of the tables (V)")
