@@ -29,7 +29,7 @@ CROSSINGS = {
 }
 SHORT = [("ac", False), ("headroom", True)]
 LONG = ["func", "toggle"]
-RANGE_CHANGE = ["ss_lv_cold_low", "ff_lv_hot_high"]  # func and toggle always run here
+RANGE_CHANGE = ["ss_lv_cold_low", "ff_lv_hot_high", "fs_lv_cold_low"]  # func and toggle always run here
 
 
 def toml_value(v):
