@@ -27,10 +27,10 @@ XCNB nb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 XMVD vcas enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reservoir
-* 24 pF, 10 x the 2.3 pF of a switched net at tt: SWL passed 3.25 pC in a high-to-low
-* change (func at tt without the RF tone, extracted core, 2026-12-24), 3 x 0.50 pF of
-* decap and the unit gates, wiring and 256 um switch; vcas dipped 86 mV
-XCR vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=13
+* 26 pF, 10.4 x the 2.49 pF of a switched net at tt: SWL passed 3.51 pC in a high-to-low
+* change (func at tt without the RF tone, extracted core, 24 pF reservoir, 2026-12-24),
+* 3 x 0.50 pF of decap and the unit gates, wiring and 512 um switch; vcas dipped 85 mV
+XCR vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
 
 * recharge in the make-before-break window
 * MP3: 6 x MP0, with MP2 refills the switched net's charge within the window (settle
@@ -52,18 +52,15 @@ XSR3 sr3 wbb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=20
 * held on CON through the window, while the rising net takes its charge from vcas;
 * RON (400 kOhm) keeps it near vcas without dragging it into the reservoir's dip
 XRON vcas cg_on vss sky130_fd_pr__res_high_po w=0.35 l=431
-XCON cg_on_i vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCON cg_on vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * MPON ties cg_on to vcas outside the window: after the break unit A and the
 * switched units share one gate voltage, so the low range's 1 : 3 split holds while
 * vcas itself settles. It is also unit A's AC ground: a 0.5 pF decap alone is 130 Ohm
-* at 2.45 GHz and cost 1.9 dB of gain and 0.5 dB of step; W = 128 um (39 Ohm at tt)
-* puts the gate on the reservoir; with the switches at 256 um the step is 12.08 dB
-* (ac at tt, extracted core)
-XMPON cg_on_i wbb vcas vdd sky130_fd_pr__pfet_01v8 L=0.15 W=128 nf=64
-+ ad={32*2*0.29} as={33*2*0.29} pd={32*2*(2+0.29)} ps={33*2*(2+0.29)}
-* gate stoppers, 20 Ohm of poly: loss at 10 GHz, where the output is nearly lossless;
-* mu_hi at tt is 1.00014 without them and 1.0006 with them
-XRGON cg_on_i cg_on sky130_fd_pr__res_generic_po w=4.8 l=2
+* at 2.45 GHz and cost 1.9 dB of gain and 0.5 dB of step. W = 256 um (20 Ohm at tt),
+* half the switches' width, puts the gate on the reservoir: the step is 11.96 to
+* 12.25 dB over the corners (ac, extracted core), 12.08 to 12.18 dB with ideal grounds
+XMPON cg_on wbb vcas vdd sky130_fd_pr__pfet_01v8 L=0.15 W=256 nf=128
++ ad={64*2*0.29} as={65*2*0.29} pd={64*2*(2+0.29)} ps={65*2*(2+0.29)}
 XWIP wbb wb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XWIN wbb wb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * cg_on to 0 V when disabled
@@ -137,23 +134,21 @@ XL3N lb orl lx2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487
 XL4N lx2 en1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * drivers
-* switches from the reservoir and the on net's AC ground: W = 256 um, 19.5 Ohm at tt
-XSWH cg_hi_i hb vcas vdd sky130_fd_pr__pfet_01v8 L=0.15 W=256 nf=128
-+ ad={64*2*0.29} as={65*2*0.29} pd={64*2*(2+0.29)} ps={65*2*(2+0.29)}
-XRGH cg_hi_i cg_hi sky130_fd_pr__res_generic_po w=4.8 l=2
+* switches from the reservoir and the on net's AC ground: W = 512 um, 10 Ohm at tt
+XSWH cg_hi hb vcas vdd sky130_fd_pr__pfet_01v8 L=0.15 W=512 nf=256
++ ad={128*2*0.29} as={129*2*0.29} pd={128*2*(2+0.29)} ps={129*2*(2+0.29)}
 * pull-downs L = 0.5 um: a net falls in about 10 ns, so that its kick into the held
 * cg_on through the core's coupling capacitance is shared with the reservoir
 XPDH cg_hi hb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSWL cg_lo_i lb vcas vdd sky130_fd_pr__pfet_01v8 L=0.15 W=256 nf=128
-+ ad={64*2*0.29} as={65*2*0.29} pd={64*2*(2+0.29)} ps={65*2*(2+0.29)}
-XRGL cg_lo_i cg_lo sky130_fd_pr__res_generic_po w=4.8 l=2
+XSWL cg_lo lb vcas vdd sky130_fd_pr__pfet_01v8 L=0.15 W=512 nf=256
++ ad={128*2*0.29} as={129*2*0.29} pd={128*2*(2+0.29)} ps={129*2*(2+0.29)}
 XPDL cg_lo lb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decaps, one a unit gate (B1..B3, C1..C3) as CON for A
-XCH1 cg_hi_i vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCH2 cg_hi_i vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCH3 cg_hi_i vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCL1 cg_lo_i vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCL2 cg_lo_i vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCL3 cg_lo_i vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCH1 cg_hi vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCH2 cg_hi vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCH3 cg_hi vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCL1 cg_lo vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCL2 cg_lo vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCL3 cg_lo vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 .ends lna_casbias
