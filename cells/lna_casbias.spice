@@ -27,7 +27,7 @@ XCNB nb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 XMVD vcas enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reservoir
-* 26 pF, 10.4 x the 2.49 pF of a switched net at tt: SWL passed 3.51 pC in a high-to-low
+* 25 pF, 10.1 x the 2.49 pF of a switched net at tt: SWL passed 3.51 pC in a high-to-low
 * change (func at tt without the RF tone, extracted core, 24 pF reservoir, 2026-12-24),
 * 3 x 0.50 pF of decap and the unit gates, wiring and 512 um switch; vcas dipped 85 mV
 XCR vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14

@@ -21,8 +21,11 @@ C1..C3 steer three quarters to vdd; four units conduct in both, so M1, x and the
 stay, and the step is 20 log10(4) = 12.04 dB. One block a file in `cells/`: `lna_input`
 (M1), `lna_cascode`, `lna_mirror`, `lna_core` (the three, the drawn core), `lna_casbias`,
 `mixer_gm` (the load), `lumped.spice` (`ind_q10`: Lg, Ls and Ltank as Q = 10 lumped
-models) and the top `lna.spice` (the parts outside the core, with M1's estimated gate
-resistance and the wire estimates of the core's ports).
+models) and the top `lna.spice` (the parts outside the core: the tank with its snubber,
+M1's estimated gate resistance and the wire estimates of the core's ports). In
+lna_casbias the conducting cascode gates are held at RF by the 25 pF reservoir through
+their 512 um and 256 um switches, and the snubber (100 ohm behind 0.1 pF from rfout to
+vdd) gives the output its loss at 10 GHz (doc/notes/cascode-gate-ac-ground.md).
 
 The core is drawn by `layout/lna_core.tcl` with the kit's Magic generators: M1's 176
 fingers in one row with Mb's pairs at its ends and Mc beside, the mirror's resistors and
@@ -34,45 +37,67 @@ edge and out leaves at the top, 77 um apart. The cell is 146.0 x 77.6 um.
 
 ## Results
 
-From the whole sign-off runs of 2026-12-24 in `.ci/run`: `signoff run
-signoff/lna_core.toml` (DRC, LVS and the gain step of the drawn core) and `signoff run
-signoff/lna.toml`. In both, lna_core is the **extracted** layout (the project's own
-extraction with merged fingers, which lna_core.toml holds to the schematic and to Magic's
-capacitance; doc/notes/extraction-runtime.md), and lna_casbias, mixer_gm and the parts of
-lna.spice are schematic. signoff's own table marks these rows "met on the schematic", although its run folders
-hold the extracted lna_core. Every figure by bench and corner is in doc/results-extracted.md.
+From the whole sign-off runs of 2026-12-24, `signoff run signoff/lna_core.toml` (DRC,
+LVS and the gain step of the drawn core) and `signoff run signoff/lna.toml`, both SIGNOFF
+PASS. In both, lna_core is the **extracted** layout (the project's own extraction with
+merged fingers, which lna_core.toml holds to the schematic and to Magic's capacitance;
+doc/notes/extraction-runtime.md), and lna_casbias, mixer_gm and the parts of lna.spice
+are schematic. signoff's own table marks these rows "met on the schematic", although its
+run folders hold the extracted lna_core. Every figure by bench and corner is in
+doc/results-extracted.md.
 
 | row | limit | tt (extracted core) | worst corner (extracted core) |
 |---|---|---|---|
-| gain_hi: high-range gain at 2.45 GHz | >= 12 dB | 23.80 dB | 19.64 dB, ss_hot |
-| step: gain step, 20 mismatch samples a corner | 10 to 14 dB | 11.54 to 11.69 dB | 11.51 dB, ss_cold sample 15 |
-| step_core (lna_core.toml): through the extracted core, 20 samples a corner | 10 to 14 dB | 11.54 to 11.69 dB | 11.51 dB, ss_cold sample 15 (12.29 dB greatest, ff_cold) |
-| s11_hi / s11_lo (one-port, mixer load only) | <= -8 dB | -17.19 / -16.97 dB | -15.81 dB ff_cold / -16.80 dB ss_hot |
-| nf_hi (.noise, 290 K reference) | <= 5.0 dB | 2.46 dB | 3.17 dB, ss_hot |
-| iip3_lo (2.43 and 2.47 GHz at -27 dBm each, low range) | >= -12 dBm | 0.73 dBm | -0.53 dBm, ss_hot |
-| sideband_hi (20 mV 16 MHz on vdd) | <= -45 dBc | -62.5 dBc | -61.3 dBc, ff_cold |
-| power_tt (high range, bias included) | <= 12 mW | 8.53 mW | (tt only) |
-| mu_hi / mu_lo, least over 0.1 to 10 GHz | > 1 | 1.0003 / 1.0006 | 1.0002 ss_cold / 1.0005 ss_hot |
-| function_tt, function: gain after enable and a range round trip | >= 12 dB | 23.74 dB | 19.43 dB, ss_hot |
-| function_step_tt, function_step | 10 to 14 dB | 11.56 dB | 11.56 dB, tt |
-| model_gain | <= 1 dB | not built (issue 7) | pending |
+| gain_hi: high-range gain at 2.45 GHz | >= 12 dB | 25.23 dB | 20.59 dB, ss_hot |
+| step: gain step, 20 mismatch samples a corner | 10 to 14 dB | 12.15 to 12.30 dB | 11.91 dB ss_hot sample 5, 12.36 dB ff_cold sample 18 |
+| step_core (lna_core.toml): through the extracted core, 20 samples a corner | 10 to 14 dB | 12.15 to 12.30 dB | 11.91 dB ss_hot sample 5, 12.36 dB ff_cold sample 18 |
+| s11_hi / s11_lo (one-port, mixer load only) | <= -8 dB | -14.98 / -15.47 dB | -14.84 dB ff_cold / -15.40 dB ss_hot |
+| nf_hi (.noise, 290 K reference) | <= 5.0 dB | 2.36 dB | 3.05 dB, ss_hot |
+| iip3_lo (2.43 and 2.47 GHz at -27 dBm each, low range) | >= -12 dBm | 0.34 dBm | -0.96 dBm, ss_hot |
+| sideband_hi (20 mV 16 MHz on vdd) | <= -45 dBc | -61.0 dBc | -60.1 dBc, ff_cold |
+| power_tt (high range, bias included) | <= 12 mW | 8.54 mW | (tt only) |
+| mu_hi / mu_lo, least over 0.1 to 10 GHz | > 1 | 1.0020 / 1.0025 | 1.0016 ff_cold / 1.0024 ss_cold |
+| function_tt, function: gain after enable and a range round trip | >= 12 dB | 25.20 dB | 20.37 dB, ss_hot |
+| function_step_tt, function_step | 10 to 14 dB | 12.19 dB | 11.94 dB ss_hot, 12.25 dB ff_cold |
+| model_gain: Verilog-A model against the transistors, high-range gain at 2.40, 2.45, 2.48 GHz | <= 1 dB | 0.008 dB | 0.011 dB, ss_hot |
 
-The project's own rows, on the same run: the gain settles within 0.1 dB in 45 ns after a
-high-to-low edge and 41 ns after a low-to-high edge at tt (60 and 56 ns at worst, ss_cold
-and ss_hot; limit 100 ns); the dip of cg_on is under 3.6 mV (limit 20 mV); 20 range
-edges at 50 ns leave the low-range gain within 0.008 dB of its settled value (limit
-0.1 dB); the sideband with the ripple on the bias source alone is -73.1 dBc at tt
-(-70.2 dBc at ff_cold, limit -45 dBc). Stretch rows: NF 2.46 dB at tt (4.0 dB), S11 at
-every corner -15.8 dB at worst (-10 dB). The crossings of the ranges are in
-doc/crossings.md. The datasheet's gain and S11 curves, from `make plots` (extracted core,
-tt):
+The project's own rows, on the same run: the gain settles within 0.1 dB in 46 ns after a
+high-to-low edge and 44 ns after a low-to-high edge at tt (66 and 60 ns at worst, ss_cold
+and ss_hot; limit 100 ns); the dip of cg_on is under 1.2 mV (limit 20 mV); 20 range
+edges at 50 ns leave the low-range gain within 0.011 dB of its settled value (limit
+0.1 dB); the sideband with the ripple on the bias source alone is -72.8 dBc at tt
+(-70.2 dBc at ff_cold, limit -45 dBc); the model's low-range P1dB is -4.5 dBm at tt and
+-6.6 dBm at worst (ss_hot, own row model_p1db_lo, limit -8 dBm). Stretch rows: NF
+2.36 dB at tt (4.0 dB), S11 at every corner -14.8 dB at worst (-10 dB). The crossings of
+the ranges are in doc/crossings.md. The datasheet's gain and S11 curves, from `make plots`
+(extracted core, tt):
 
 ![gain and S11 at tt](doc/plots/gain_s11_tt.png)
 
-What is not met or not built yet is listed in `signoff/pending` (printed by CI): the
-Verilog-A model and its row, the planted model fault and the datasheet. The design
-reviews' findings and their answers are in doc/design_review.rst; each design failure
-met so far has a note in doc/notes/.
+## Model
+
+`model/lna.va` is a continuous-time Verilog-A model of the amplifier, compiled by OpenVAF
+and run in ngspice through OSDI. It has the IP's signal and supply pins (rfin, rfout, vdd,
+vss) and one .model card a range. Its equations follow the circuit:
+
+| part | equation | parameters, from which block simulation |
+|---|---|---|
+| input network | cpin from rfin to vss, then rin + j w lin + 1/(j w cin) in series | the one-port Zin at rfin with rfout loaded by mixer_gm, each range |
+| input stage | u = g1 v + g3 v^3 / (1 + (v/vk)^2), i = u / (1 + (u/isat)^4)^(1/4), v = kgate V(cin) | g1 from the stage's short-circuit current (rfout AC-shorted), g3 from a two-tone at -27 dBm, vk and isat from single tones at -10 and -4 dBm, all of the same block |
+| split | i(rfout) = share i (1 + ksup (V(vdd) - vdd0)) | share is the measured low-to-high ratio of that current, ksup the AM of the stage current under 20 mV of 16 MHz ripple on vdd |
+| output | gout, cout and lout with its series loss rlout, from rfout to vdd | the admittance of everything on rfout, rfin behind its 50 ohm source, each range |
+| swing bound | a conductance glim beyond +-vhead about rfout's DC level | vhead = V(rfout) - V(x) - Vdsat of unit A, from the operating point, each range |
+
+The model bench (`[[bench]] model` in signoff/lna.toml, tools/model_bench.py) runs these
+block simulations on the extracted core at each corner, fits the parameters, compiles the
+model and compares its high-range gain with the transistors' (the row model_gain). It
+also sweeps the model's single-tone compression in both ranges from -40 to +15 dBm and
+prints each range's P1dB. `make model-sweep` records the tt sweep and its comparison with
+the transistors' compression run (`make compression`) in doc/records/.
+
+What is not met is listed in `signoff/pending` (printed by CI). The design reviews'
+findings and their answers are in doc/design_review.rst. Each design failure met so far
+has a note in doc/notes/. The datasheet is doc/datasheet.md.
 
 ## Commands
 
@@ -87,7 +112,10 @@ Other targets: `make layout` (the GDS and the merged extraction in build/layout)
 `make tables` and `make size` (gm/ID tables and first-cut sizes from ngspice sweeps),
 `make variants` (design-review variant runs R5, R6), `make headroom` (saturation margins
 on the schematic), `make crossings` (the crossings of the ranges, outside CI),
-`make plots`, `make corner-table`, `make bench-NAME` (one bench at tt).
+`make plots` and `make datasheet` (the datasheet's curves and tables from the last whole
+run), `make compression` (the transistors' compression at tt), `make model-sweep` (the
+model's sweeps at tt against it), `make touchstone` (S-parameters of both ranges at tt in
+build/touchstone), `make corner-table`, `make bench-NAME` (one bench at tt).
 
 ## Tools the project needs
 
@@ -95,10 +123,12 @@ on the schematic), `make crossings` (the crossings of the ranges, outside CI),
   runs the benches at the typical, slow and fast corners with fixed-seed mismatch and
   holds every figure to the locked rows in signoff/lna.limits.toml and
   signoff/lna_core.limits.toml; for the drawn core it also runs Magic's and KLayout's DRC,
-  netgen LVS and the extraction. Its last line is the verdict, and **only SIGNOFF PASS is signed off**: SIGNOFF OPEN means that everything
-  that failed is on signoff/pending, which is where this project stands today.
-- ngspice 45, Magic 8.3, the SKY130 kit under PDK_ROOT (sky130A), Python 3.11 with NumPy,
-  scikit-rf, matplotlib and pytest (requirements.txt, installed by .ci/run), make and patch.
+  netgen LVS and the extraction. Its last line is the verdict, and **only SIGNOFF PASS
+  is signed off**: SIGNOFF OPEN means that everything that failed is on
+  signoff/pending.
+- ngspice 45, Magic 8.3, OpenVAF (the model's compiler), the SKY130 kit under PDK_ROOT
+  (sky130A), Python 3.11 with NumPy, scikit-rf, matplotlib and pytest (requirements.txt,
+  installed by .ci/run), make and patch.
   The layout PNG uses the klayout module of `$PYTHON_EXE`.
 
 ## Layout of the repository

@@ -5,9 +5,9 @@ crossings below pair them otherwise, within the specification's ranges, and each
 shortest bench runs there once, outside CI. The ac bench is the shortest bench of the
 whole circuit, so it covers every block at once; the headroom bench gives the saturation
 margins of M1 and the cascode units on the schematic. func and toggle run at the two
-crossings with the least margin on the ac rows and at the two that the design review
-names for the range change (ss at 1.62 V and -40 C with fast passives, ff at 1.62 V and
-85 C with slow passives). `make crossings` (tools/crossings.py) reruns them and writes the
+crossings with the least margin on the ac rows, at the two that the design review names
+for the range change (ss at 1.62 V and -40 C with fast passives, ff at 1.62 V and 85 C
+with slow passives), and at fs at 1.62 V and -40 C with fast passives. `make crossings` (tools/crossings.py) reruns them and writes the
 table to build/crossings/table.md.
 
 sf and fs take the passives that make the range change hardest: sf, with the highest
@@ -16,28 +16,29 @@ with the weakest recharge on slow pfets, takes fast passives and so the shortest
 
 ## Results
 
-Every row that the benches print is met at every crossing. The gain settles within
-64 ns after either range edge, the dip of cg_on stays at or under 12.5 mV, and after
-toggling the low-range gain is within 0.01 dB of its settled value. The fs crossing,
-which the ac margin did not pick, was run by hand for the range change: see the last
-section.
+Every row that the benches print is met at every crossing; the least ac margin is
+1.75 dB (ss_lv_cold_low). The gain settles within 60 ns after either range edge (59.6 ns
+at ff_lv_hot_high), the dip of cg_on stays at or under 9.7 mV (toggle at
+fs_lv_cold_low), and after toggling the low-range gain is within 0.009 dB of its settled
+value.
 
-The run below was made on 2026-12-24 with lna_core from its own extraction with merged
-fingers and lna_casbias, mixer_gm and the parts of lna.spice as schematic, on tree
-3bc3c88 with the range-change fix of lna_casbias (doc/notes/casbias-range-settle.md), the
-func bench with its gain windows 300 ns after each edge and the toggle bench.
+The run below was made on 2026-12-24 by `python3 tools/crossings.py -j 4`, with lna_core
+from its own extraction with merged fingers and lna_casbias, mixer_gm and the parts of
+lna.spice as schematic, on tree 219db0d: the cascode gates on the reservoir and the
+snubber on rfout (doc/notes/cascode-gate-ac-ground.md). The tree's uncommitted changes
+were to documents only.
 
 | crossing | process | vdd (V) | temp (C) | res, cap | why | least ac margin (dB) |
 |---|---|---|---|---|---|---|
-| ff_lv_hot_high | ff | 1.62 | 85 | high | fast and hot at the low supply, slow passives | 1.59 |
-| ff_lv_hot_low | ff | 1.62 | 85 | low | fast and hot at the low supply, fast passives | 1.89 |
-| ss_lv_cold_low | ss | 1.62 | -40 | low | slow and cold with fast passives | 1.83 |
-| ff_hv_cold_high | ff | 1.98 | -40 | high | fast and cold with slow passives | 1.52 |
-| sf_lv_cold_high | sf | 1.62 | -40 | high | slow nfet, fast pfet: the highest vcas with the slowest passives | 1.56 |
-| fs_lv_cold_low | fs | 1.62 | -40 | low | fast nfet, slow pfet: the weakest recharge with the fastest passives | 1.86 |
-| tt_hv_hot | tt | 1.98 | 85 | typical | typical devices and passives, high supply and hot | 1.61 |
+| ff_lv_hot_high | ff | 1.62 | 85 | high | fast and hot at the low supply, slow passives | 1.98 |
+| ff_lv_hot_low | ff | 1.62 | 85 | low | fast and hot at the low supply, fast passives | 1.76 |
+| ss_lv_cold_low | ss | 1.62 | -40 | low | slow and cold with fast passives | 1.75 |
+| ff_hv_cold_high | ff | 1.98 | -40 | high | fast and cold with slow passives | 1.99 |
+| sf_lv_cold_high | sf | 1.62 | -40 | high | slow nfet, fast pfet: the highest vcas with the slowest passives | 1.96 |
+| fs_lv_cold_low | fs | 1.62 | -40 | low | fast nfet, slow pfet: the weakest recharge with the fastest passives | 1.76 |
+| tt_hv_hot | tt | 1.98 | 85 | typical | typical devices and passives, high supply and hot | 1.79 |
 
-func and toggle ran at ff_hv_cold_high, sf_lv_cold_high, ss_lv_cold_low, ff_lv_hot_high.
+func and toggle ran at ss_lv_cold_low, ff_lv_hot_low, ff_lv_hot_high, fs_lv_cold_low.
 
 ### ac
 
@@ -45,22 +46,22 @@ func and toggle ran at ff_hv_cold_high, sf_lv_cold_high, ss_lv_cold_low, ff_lv_h
 |---|---|---|---|---|---|---|---|
 | vg | 0.7672 | 0.7593 | 0.8712 | 0.8099 | 0.7956 | 0.8825 | 0.7922 |
 | vs | 0.004101 | 0.003761 | 0.00373 | 0.004345 | 0.004174 | 0.00369 | 0.004045 |
-| vx | 0.4116 | 0.4114 | 0.5566 | 0.5176 | 0.5038 | 0.5547 | 0.4639 |
+| vx | 0.4115 | 0.4113 | 0.5566 | 0.5176 | 0.5038 | 0.5547 | 0.4639 |
 | vout_dc | 1.613 | 1.613 | 1.614 | 1.972 | 1.613 | 1.614 | 1.973 |
 | vds_m1_mv | 407.4 | 407.6 | 552.9 | 513.2 | 499.6 | 551 | 459.9 |
-| gain_hi_db | 20.35 | 20.8 | 21.97 | 21.89 | 21.75 | 22.1 | 23.34 |
-| gain_lo_db | 8.765 | 8.695 | 9.803 | 10.37 | 10.19 | 9.954 | 11.72 |
-| step_db | 11.59 | 12.11 | 12.17 | 11.52 | 11.56 | 12.14 | 11.61 |
+| gain_hi_db | 21.34 | 21.88 | 22.96 | 22.97 | 22.74 | 23.06 | 24.75 |
+| gain_lo_db | 9.369 | 9.638 | 10.71 | 10.97 | 10.77 | 10.82 | 12.54 |
+| step_db | 11.98 | 12.24 | 12.25 | 12.01 | 11.96 | 12.24 | 12.21 |
 
 Rows as signoff printed them:
 
-- ff_lv_hot_high: row gain_hi, met on the schematic: 20.35264 dB (at least 12) at ff_lv_hot_high
-- ff_lv_hot_low: row gain_hi, met on the schematic: 20.8032 dB (at least 12) at ff_lv_hot_low
-- ss_lv_cold_low: row gain_hi, met on the schematic: 21.96952 dB (at least 12) at ss_lv_cold_low
-- ff_hv_cold_high: row gain_hi, met on the schematic: 21.8924 dB (at least 12) at ff_hv_cold_high
-- sf_lv_cold_high: row gain_hi, met on the schematic: 21.75136 dB (at least 12) at sf_lv_cold_high
-- fs_lv_cold_low: row gain_hi, met on the schematic: 22.09572 dB (at least 12) at fs_lv_cold_low
-- tt_hv_hot: row gain_hi, met on the schematic: 23.33509 dB (at least 12) at tt_hv_hot
+- ff_lv_hot_high: row gain_hi, met on the schematic: 21.34408 dB (at least 12) at ff_lv_hot_high
+- ff_lv_hot_low: row gain_hi, met on the schematic: 21.88112 dB (at least 12) at ff_lv_hot_low
+- ss_lv_cold_low: row gain_hi, met on the schematic: 22.96149 dB (at least 12) at ss_lv_cold_low
+- ff_hv_cold_high: row gain_hi, met on the schematic: 22.97165 dB (at least 12) at ff_hv_cold_high
+- sf_lv_cold_high: row gain_hi, met on the schematic: 22.73532 dB (at least 12) at sf_lv_cold_high
+- fs_lv_cold_low: row gain_hi, met on the schematic: 23.06059 dB (at least 12) at fs_lv_cold_low
+- tt_hv_hot: row gain_hi, met on the schematic: 24.75021 dB (at least 12) at tt_hv_hot
 
 ### headroom
 
@@ -68,73 +69,76 @@ Rows as signoff printed them:
 |---|---|---|---|---|---|---|---|
 | hr_m1_mv | 301.5 | 305 | 474 | 445.4 | 430.8 | 474.9 | 347 |
 | hr_a_mv | 1029 | 1035 | 938.4 | 1335 | 984.8 | 944.6 | 1335 |
-| hr_c1_mv | 1153 | 1153 | 1032 | 1426 | 1077 | 1035 | 1464 |
+| hr_c1_mv | 1153 | 1154 | 1032 | 1426 | 1077 | 1035 | 1464 |
 | id_m1_ma | 4.539 | 4.162 | 4.311 | 4.789 | 4.518 | 4.351 | 4.567 |
+| id_mc_ua | 37.42 | 34.6 | 22.75 | 42.63 | 30.88 | 22.41 | 39.04 |
 
 ### func
 
-| figure | ff_lv_hot_high | ss_lv_cold_low | ff_hv_cold_high | sf_lv_cold_high |
+| figure | ff_lv_hot_high | ff_lv_hot_low | ss_lv_cold_low | fs_lv_cold_low |
 |---|---|---|---|---|
-| gain_hi1_db | 20.12 | 22.08 | 21.68 | 21.55 |
-| gain_lo_db | 8.555 | 9.931 | 10.17 | 9.988 |
-| gain_hi2_db | 20.16 | 22.08 | 21.7 | 21.56 |
-| gain_hi_db | 20.12 | 22.08 | 21.68 | 21.55 |
-| step_db | 11.57 | 12.15 | 11.51 | 11.56 |
-| step_hi1_db | 11.57 | 12.15 | 11.51 | 11.56 |
-| step_hi2_db | 11.6 | 12.15 | 11.53 | 11.57 |
-| settle_hilo_ns | 55.86 | 41.73 | 53.4 | 63.68 |
-| settle_lohi_ns | 52.63 | 34.93 | 47.86 | 50.66 |
-| gate_settle_hilo_ns | 62.9 | 72.62 | 47.4 | 52.34 |
-| gate_settle_lohi_ns | 69.23 | 70.52 | 47.24 | 48.17 |
-| min_xdut_cg_on_v | 1.271 | 1.518 | 1.442 | 1.412 |
-| dip_xdut_cg_on_mv | -4.216e-06 | 9.92 | -2.916e-06 | -2.615e-06 |
+| gain_hi1_db | 21.1 | 22.01 | 23.1 | 23.2 |
+| gain_lo_db | 9.164 | 9.772 | 10.85 | 10.96 |
+| gain_hi2_db | 21.14 | 22.01 | 23.1 | 23.2 |
+| gain_hi_db | 21.1 | 22.01 | 23.1 | 23.2 |
+| step_db | 11.94 | 12.24 | 12.25 | 12.24 |
+| step_hi1_db | 11.94 | 12.24 | 12.25 | 12.24 |
+| step_hi2_db | 11.97 | 12.24 | 12.25 | 12.24 |
+| settle_hilo_ns | 59.62 | 36.09 | 42.89 | 39.02 |
+| settle_lohi_ns | 56.4 | 36.36 | 39.51 | 36.62 |
+| gate_settle_hilo_ns | 81 | 37.72 | 70.34 | 66.91 |
+| gate_settle_lohi_ns | 86.31 | 38.96 | 69.63 | 63.79 |
+| min_xdut_cg_on_v | 1.271 | 1.264 | 1.521 | 1.532 |
+| dip_xdut_cg_on_mv | -3.949e-06 | 0.1108 | 7.052 | 7.315 |
 
 Rows as signoff printed them:
 
-- ff_lv_hot_high: row function_tt, met on the schematic: 20.1246 dB (at least 12) at ff_lv_hot_high
-- ff_lv_hot_high: row function, met on the schematic: 20.1246 dB (at least 12) at ff_lv_hot_high
-- ff_lv_hot_high: row function_step_tt, met on the schematic: 11.5697 dB (at least 10, at most 14) at ff_lv_hot_high
-- ff_lv_hot_high: row function_step, met on the schematic: 11.5697 dB (at least 10, at most 14) at ff_lv_hot_high
-- ss_lv_cold_low: row function_tt, met on the schematic: 22.0781 dB (at least 12) at ss_lv_cold_low
-- ss_lv_cold_low: row function, met on the schematic: 22.0781 dB (at least 12) at ss_lv_cold_low
-- ss_lv_cold_low: row function_step_tt, met on the schematic: 12.1476 dB (at least 10, at most 14) at ss_lv_cold_low
-- ss_lv_cold_low: row function_step, met on the schematic: 12.1476 dB (at least 10, at most 14) at ss_lv_cold_low
-- ff_hv_cold_high: row function_tt, met on the schematic: 21.682 dB (at least 12) at ff_hv_cold_high
-- ff_hv_cold_high: row function, met on the schematic: 21.682 dB (at least 12) at ff_hv_cold_high
-- ff_hv_cold_high: row function_step_tt, met on the schematic: 11.5106 dB (at least 10, at most 14) at ff_hv_cold_high
-- ff_hv_cold_high: row function_step, met on the schematic: 11.5106 dB (at least 10, at most 14) at ff_hv_cold_high
-- sf_lv_cold_high: row function_tt, met on the schematic: 21.55 dB (at least 12) at sf_lv_cold_high
-- sf_lv_cold_high: row function, met on the schematic: 21.55 dB (at least 12) at sf_lv_cold_high
-- sf_lv_cold_high: row function_step_tt, met on the schematic: 11.5617 dB (at least 10, at most 14) at sf_lv_cold_high
-- sf_lv_cold_high: row function_step, met on the schematic: 11.5617 dB (at least 10, at most 14) at sf_lv_cold_high
+- ff_lv_hot_high: row function_tt, met on the schematic: 21.103 dB (at least 12) at ff_lv_hot_high
+- ff_lv_hot_high: row function, met on the schematic: 21.103 dB (at least 12) at ff_lv_hot_high
+- ff_lv_hot_high: row function_step_tt, met on the schematic: 11.9387 dB (at least 10, at most 14) at ff_lv_hot_high
+- ff_lv_hot_high: row function_step, met on the schematic: 11.9387 dB (at least 10, at most 14) at ff_lv_hot_high
+- ff_lv_hot_high: row settle_hilo, met on the schematic: 59.6204 ns (at most 100) at ff_lv_hot_high
+- ff_lv_hot_high: row settle_lohi, met on the schematic: 56.4041 ns (at most 100) at ff_lv_hot_high
+- ff_lv_hot_high: row cg_on_dip, met on the schematic: -3.9489e-06 mV (at least -20, at most 20) at ff_lv_hot_high
+- ff_lv_hot_low: row function_tt, met on the schematic: 22.0073 dB (at least 12) at ff_lv_hot_low
+- ff_lv_hot_low: row function, met on the schematic: 22.0073 dB (at least 12) at ff_lv_hot_low
+- ff_lv_hot_low: row function_step_tt, met on the schematic: 12.236 dB (at least 10, at most 14) at ff_lv_hot_low
+- ff_lv_hot_low: row function_step, met on the schematic: 12.236 dB (at least 10, at most 14) at ff_lv_hot_low
+- ff_lv_hot_low: row settle_hilo, met on the schematic: 36.0939 ns (at most 100) at ff_lv_hot_low
+- ff_lv_hot_low: row settle_lohi, met on the schematic: 36.3633 ns (at most 100) at ff_lv_hot_low
+- ff_lv_hot_low: row cg_on_dip, met on the schematic: 0.110844 mV (at least -20, at most 20) at ff_lv_hot_low
+- ss_lv_cold_low: row function_tt, met on the schematic: 23.1038 dB (at least 12) at ss_lv_cold_low
+- ss_lv_cold_low: row function, met on the schematic: 23.1038 dB (at least 12) at ss_lv_cold_low
+- ss_lv_cold_low: row function_step_tt, met on the schematic: 12.2504 dB (at least 10, at most 14) at ss_lv_cold_low
+- ss_lv_cold_low: row function_step, met on the schematic: 12.2504 dB (at least 10, at most 14) at ss_lv_cold_low
+- ss_lv_cold_low: row settle_hilo, met on the schematic: 42.8939 ns (at most 100) at ss_lv_cold_low
+- ss_lv_cold_low: row settle_lohi, met on the schematic: 39.5143 ns (at most 100) at ss_lv_cold_low
+- ss_lv_cold_low: row cg_on_dip, met on the schematic: 7.05218 mV (at least -20, at most 20) at ss_lv_cold_low
+- fs_lv_cold_low: row function_tt, met on the schematic: 23.1997 dB (at least 12) at fs_lv_cold_low
+- fs_lv_cold_low: row function, met on the schematic: 23.1997 dB (at least 12) at fs_lv_cold_low
+- fs_lv_cold_low: row function_step_tt, met on the schematic: 12.2397 dB (at least 10, at most 14) at fs_lv_cold_low
+- fs_lv_cold_low: row function_step, met on the schematic: 12.2397 dB (at least 10, at most 14) at fs_lv_cold_low
+- fs_lv_cold_low: row settle_hilo, met on the schematic: 39.0245 ns (at most 100) at fs_lv_cold_low
+- fs_lv_cold_low: row settle_lohi, met on the schematic: 36.6245 ns (at most 100) at fs_lv_cold_low
+- fs_lv_cold_low: row cg_on_dip, met on the schematic: 7.31548 mV (at least -20, at most 20) at fs_lv_cold_low
 
 ### toggle
 
-| figure | ff_lv_hot_high | ss_lv_cold_low | ff_hv_cold_high | sf_lv_cold_high |
+| figure | ff_lv_hot_high | ff_lv_hot_low | ss_lv_cold_low | fs_lv_cold_low |
 |---|---|---|---|---|
-| gain_lo_settled_db | 8.564 | 9.93 | 10.18 | 9.991 |
-| gain_lo_toggled_db | 8.556 | 9.927 | 10.17 | 9.986 |
-| toggle_error_db | -0.007323 | -0.002956 | -0.005768 | -0.005622 |
-| settle_toggle_ns | 42.64 | 39.51 | 43.77 | 54.82 |
-| min_xdut_cg_on_v | 1.273 | 1.515 | 1.442 | 1.41 |
-| dip_xdut_cg_on_mv | 0.03595 | 12.46 | 0.03453 | 2.17 |
+| gain_lo_settled_db | 9.174 | 9.772 | 10.85 | 10.96 |
+| gain_lo_toggled_db | 9.165 | 9.763 | 10.85 | 10.95 |
+| toggle_error_db | -0.008281 | -0.008657 | -0.006567 | -0.005024 |
+| settle_toggle_ns | 46.44 | 34.6 | 40.97 | 36.75 |
+| min_xdut_cg_on_v | 1.273 | 1.263 | 1.52 | 1.53 |
+| dip_xdut_cg_on_mv | 0.02614 | 0.5678 | 7.477 | 9.721 |
 
+Rows as signoff printed them:
 
-## The fs crossing, by hand
-
-fs at 1.62 V and -40 C with fast passives gives the shortest make-before-break window
-(29 ns) with the weakest recharge, so func and toggle were run there as well
-(`signoff sim` with the same configuration, 2026-12-24, same netlists):
-
-| figure | fs_lv_cold_low |
-|---|---|
-| func settle_hilo_ns | 37.63 |
-| func settle_lohi_ns | 33.07 |
-| func dip_xdut_cg_on_mv | 10.33 |
-| func step_db | 12.12 |
-| toggle toggle_error_db | -0.0025 |
-| toggle settle_toggle_ns | 34.94 |
-| toggle dip_xdut_cg_on_mv | 13.54 |
+- ff_lv_hot_high: row toggle_gain, met on the schematic: -0.00828059 dB (at least -0.1, at most 0.1) at ff_lv_hot_high
+- ff_lv_hot_low: row toggle_gain, met on the schematic: -0.00865732 dB (at least -0.1, at most 0.1) at ff_lv_hot_low
+- ss_lv_cold_low: row toggle_gain, met on the schematic: -0.00656733 dB (at least -0.1, at most 0.1) at ss_lv_cold_low
+- fs_lv_cold_low: row toggle_gain, met on the schematic: -0.00502374 dB (at least -0.1, at most 0.1) at fs_lv_cold_low
 
 ## Before the fix
 

@@ -30,7 +30,10 @@ The drawn core `lna_core` holds M1, the split cascode and lna_mirror. In the hig
 unit A and units B1 to B3 carry M1's signal current to rfout. In the low
 range, unit A alone does, and units C1 to C3 steer three quarters of the current to vdd.
 Four of the seven equal units conduct in both ranges, so M1's drain node x, its bias and
-the input match do not change, and the step is ideally 20 log10(4) = 12.04 dB.
+the input match do not change, and the step is ideally 20 log10(4) = 12.04 dB. The
+conducting units' gates are held at RF by lna_casbias's 25 pF reservoir through their
+switches (10 and 20 ohm at tt), and a snubber of 100 ohm behind 0.1 pF from rfout to vdd
+gives the output loss at 10 GHz for stability.
 
 ## Pins
 
@@ -46,8 +49,9 @@ the input match do not change, and the step is ideally 20 log10(4) = 12.04 dB.
 
 `lna` also contains, outside the drawn core, the parts that the characteristics below
 assume. Lg (7.1 nH), Ls (0.4 nH) and Ltank (1.0 nH) are lumped models with a Q of 10 at
-2.45 GHz (`ind_q10` in `cells/lumped.spice`). Cdc, Cex (12.5 fF) and Ctank are the kit's
-MIM capacitors. M1's gate resistance (0.73 ohm) and the wires from the core's ports are
+2.45 GHz (`ind_q10` in `cells/lumped.spice`). Cdc, Cex (12.5 fF), Ctank and the snubber's
+0.1 pF are the kit's MIM capacitors, and the snubber's 100 ohm is the kit's poly
+resistor. M1's gate resistance (0.73 ohm) and the wires from the core's ports are
 estimates. An inductor with a lower Q than 10 raises the noise figure and lowers the gain.
 
 ## Operating conditions
@@ -219,12 +223,17 @@ the model's low-range P1dB at -8 dBm or more.
 
 ![the drawn core](plots/lna_core_layout.png)
 
-The drawn core `lna_core` is 146.0 x 77.6 um (`make layout-png`, from the GDS that
-`layout/lna_core.tcl` draws with the kit's generators). M1's 176 fingers lie in one row
+The drawn core `lna_core` is 146.0 x 77.6 um, 11327 um2 as signoff measures it
+(lna_core.area_um2 in `signoff run signoff/lna_core.toml`; the picture is from
+`make layout-png`, from the GDS that `layout/lna_core.tcl` draws with the kit's
+generators). M1's 176 fingers lie in one row
 with the mirror's devices at its ends, and the seven cascode units lie above it in a
 point-symmetric pattern that gives them one centroid. The gate net g enters at the bottom
-edge and rfout leaves at the top. Lg, Ls, Ltank, Cdc, Cex, Ctank and lna_casbias lie
-outside the drawn core.
+edge and rfout leaves at the top. Lg, Ls, Ltank, Cdc, Cex, Ctank, the snubber and
+lna_casbias lie outside the drawn core and are not drawn yet, so the area of the whole
+IP is not given here. Its largest parts would be the three inductors and lna_casbias's
+MIM capacitors: 25 pF of reservoir, 9 pF on the Vcas stack, 3.4 pF of gate decaps and
+0.4 pF of window capacitors.
 
 ## Logic
 

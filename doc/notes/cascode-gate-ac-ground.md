@@ -34,9 +34,9 @@ grounds gave a step of 12.08 to 12.18 dB.
    place of 30.5 um, which puts the gain's peak back at 2.45 GHz.
 
 **Fix** (cells/lna_casbias.spice, cells/lna.spice). XSWH and XSWL are 512 um (9.7 Ohm
-at tt) and MPON is 256 um (19.5 Ohm). The reservoir is 26 pF. A switched net takes
+at tt) and MPON is 256 um (19.5 Ohm). The reservoir is 25 pF. A switched net takes
 3.51 pC in a range change (func at tt with no RF tone, so the net is 2.49 pF), and the
-reservoir is 10.4 times that. The snubber and the retuned Ctank are in lna.spice.
+reservoir is 10.1 times that. The snubber and the retuned Ctank are in lna.spice.
 
 **Kit trap.** In the kit's combined library sky130_fd_pr__res_generic_po is a
 subcircuit. An R instance of it ran at a corner without samples but failed in every
