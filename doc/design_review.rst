@@ -257,10 +257,12 @@ Review of the layout and model plan
      - swing bounded by the signal current and V(x) + Vdsat2
      - The stage's current saturates at isat, fitted to single tones, because M1 runs
        into class AB and its fundamental reaches 9.7 mA at -10 dBm with 4.5 mA of bias
-       (doc/notes/model-stage-saturation.md). The output is bounded at +-vhead about
-       rfout's DC level, with vhead = V(rfout) - V(x) - Vdsat of unit A from the
-       operating point (1.15 V at tt, 0.93 to 1.34 V over the corners). The high range
-       compresses on this bound first, at -11.7 dBm at tt in the model.
+       (doc/notes/model-stage-saturation.md). The output is bounded under rfout's DC level
+       only: beyond vhead = V(rfout) - V(x) - Vdsat of unit A (1.15 V at tt, 0.93 to
+       1.34 V over the corners) the units leave saturation and rfout sees M1's gds, and
+       beyond vhead2 = vhead + V(x) - V(s) - Vdsat of M1 (1.55 V at tt) M1 leaves it too
+       (doc/notes/model-swing-bound.md). The high range compresses on these bounds
+       first, at -9.13 dBm at tt in the model against -9.89 dBm for the transistors.
      - answered
    * - L2
      - the tank's admittance alone misses 0.43 pF on rfout

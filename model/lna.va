@@ -33,8 +33,13 @@ module lna(rfin, rfout, vdd, vss);
   parameter real lout = 1e-9 from (0:inf);
   parameter real rlout = 0.0 from [0:inf);
 
-  // swing bound about the DC level, V(rfout) - V(x) - Vdsat
+  // swing bounds under rfout's DC level, none above it. At vhead = V(rfout) - V(x) -
+  // Vdsat of unit A the conducting units leave saturation and x follows rfout, which
+  // then sees M1's output conductance gtri; at vhead2 = vhead + V(x) - V(s) - Vdsat of
+  // M1, M1 leaves saturation too and glim holds the swing
   parameter real vhead = 1.1 from (0:inf);
+  parameter real gtri = 4e-3 from [0:inf);
+  parameter real vhead2 = 1.5 from (0:inf);
   parameter real glim = 0.2 from (0:inf);
 
   branch (rfin, gate) series;
@@ -69,11 +74,11 @@ module lna(rfin, rfout, vdd, vss);
     io = share * ib * (1.0 + ksup * (V(vdd, vss) - vdd0));
     I(rfout, vss) <+ io;
 
-    // output RLC and the swing bound
+    // output RLC and the swing bounds
     V(tank) <+ rlout * I(tank) + lout * ddt(I(tank));
     vo = V(rfout, vdd);
     vw = 0.02 * vhead;
     I(load) <+ gout * vo + cout * ddt(vo)
-               + glim * (softplus(vo - vhead, vw) - softplus(-vo - vhead, vw));
+               - gtri * softplus(-vo - vhead, vw) - glim * softplus(-vo - vhead2, vw);
   end
 endmodule

@@ -250,7 +250,7 @@ def test_write_dut_refuses_unknown_includes(tmp_path, monkeypatch, change, why):
 
 MODEL = dict(cpin=NET[0], rin=NET[1], lin=NET[2], cin=NET[3], kgate=1.3, g1=0.05, g3=-0.1, vk=0.1,
              isat=15e-3, share=0.6, ksup=0.5, vdd0=1.8, gout=1e-3, cout=4.2e-12, lout=1e-9,
-             rlout=1.5, vhead=0.4)
+             rlout=1.5, vhead=0.4, gtri=2e-3, vhead2=0.6)
 SMALL, LARGE = 2e-3, 0.6
 
 
@@ -264,7 +264,7 @@ def model_gain(f, p):
 
 
 def model_deck(p):
-    wide = dict(p, vhead=10.0)
+    wide = dict(p, vhead=10.0, vhead2=10.0)
     lines = ["TULVAG model: gain and swing bound of model/lna.va",
              mb.model_line("lna_t", p), mb.model_line("lna_wide", wide)]
     # a: small signal at vdd0, c: at vdd0 + 0.1 V, b: large level, d: large level, no bound
@@ -314,13 +314,16 @@ def test_model_swing_bound(model_run):
     tw = 49 / 2.45e9
     late = rec.scale >= 20e-9
     swing = {n: np.max(np.abs(rec.real(f"v(rfout_{n})")[late] - 1.8)) for n in "abd"}
-    vhead = MODEL["vhead"]
+    down = {n: 1.8 - np.min(rec.real(f"v(rfout_{n})")[late]) for n in "bd"}
+    up = {n: np.max(rec.real(f"v(rfout_{n})")[late]) - 1.8 for n in "bd"}
+    vhead, vhead2 = MODEL["vhead"], MODEL["vhead2"]
     linear = abs(model_gain(2.45e9, MODEL) * mb.pin_voltage(2.45e9, *NET))
 
-    # large level: held within about vhead, while the same drive without the bound swings
-    # three times as far
-    assert 0.95 * vhead < swing["b"] < 1.25 * vhead
-    assert swing["d"] > 3 * vhead
+    # large level: held under rfout's DC level within about vhead2 and rising further above
+    # it, where nothing bounds it, while the same drive without the bounds swings twice as far
+    assert 0.95 * vhead2 < down["b"] < 1.25 * vhead2
+    assert up["b"] > down["b"]
+    assert down["d"] > 2 * vhead2
 
     # small level: untouched by the bound, at the small-signal gain
     assert swing["a"] < 0.2 * vhead

@@ -39,7 +39,9 @@ MODEL_FIGURES = [
     ("g1_ms", "g1 of the input stage", "mS", 2),
     ("isat_ma", "isat, the stage's current saturation", "mA", 2),
     ("share_lo", "share, the low range's part of the signal current", "", 4),
-    ("vhead_hi_v", "vhead, the swing bound below rfout's DC level, high range", "V", 3),
+    ("vhead_hi_v", "vhead, where the units leave saturation below rfout's DC level, high range", "V", 3),
+    ("vhead2_hi_v", "vhead2, where M1 leaves it as well, high range", "V", 3),
+    ("gtri_hi_ms", "gtri, M1's output conductance, the load between the two", "mS", 2),
 ]
 
 

@@ -303,9 +303,12 @@ def fit_blocks(run, paths):
         band = (fy >= 2.38e9) & (fy <= 2.52e9)
         out[rng] = fit_parallel_rlc(fy[band], 1.0 / vy[band])
 
-    # swing bound under rfout's DC level
+    # swing bounds under rfout's DC level: unit A's saturation edge, then M1's
     head = {rng: printed(op, f"vout_{rng}") - printed(op, f"vx_{rng}") - printed(op, f"vdsat_{rng}")
             for rng in ("hi", "lo")}
+    head2 = {rng: head[rng] + printed(op, f"vx_{rng}") - printed(op, f"vs_{rng}") - printed(op, f"vdsat1_{rng}")
+             for rng in ("hi", "lo")}
+    gtri = {rng: printed(op, f"gds1_{rng}") for rng in ("hi", "lo")}
 
     common = dict(g1=g1, g3=g3, vk=vk, isat=isat, ksup=ksup,
                   vdd0=float(os.environ.get("SIGNOFF_VDD", "1.8")))
@@ -314,7 +317,7 @@ def fit_blocks(run, paths):
         gout, cout, lout, rlout = out[rng]
         cpin, rin, lin, cin = net[rng]
         params[rng] = dict(common, cpin=cpin, rin=rin, lin=lin, cin=cin, kgate=kgate, share=share, gout=gout, cout=cout,
-                           lout=lout, rlout=rlout, vhead=head[rng])
+                           lout=lout, rlout=rlout, vhead=head[rng], gtri=gtri[rng], vhead2=head2[rng])
     info = dict(im3_dbc=im3_dbc, id_m1=printed(op, "id_m1"), levels=levels)
     return params, info
 
@@ -325,7 +328,7 @@ def ngspice_log(run, stem):
 
 def model_line(name, p):
     keys = ("cpin", "rin", "lin", "cin", "kgate", "g1", "g3", "vk", "isat", "share", "ksup", "vdd0",
-            "gout", "cout", "lout", "rlout", "vhead")
+            "gout", "cout", "lout", "rlout", "vhead", "gtri", "vhead2")
     return f".model {name} lna " + " ".join(f"{k}={p[k]:.9g}" for k in keys)
 
 
@@ -446,7 +449,8 @@ def main(argv=None):
     p = params["hi"]
     figures += [("g1_ms", 1e3 * p["g1"]), ("isat_ma", 1e3 * p["isat"]), ("vk_mv", 1e3 * p["vk"]),
                 ("im3_stage_dbc", info["im3_dbc"]), ("share_lo", params["lo"]["share"]),
-                ("ksup_per_v", p["ksup"]), ("vhead_hi_v", p["vhead"]),
+                ("ksup_per_v", p["ksup"]), ("vhead_hi_v", p["vhead"]), ("vhead2_hi_v", p["vhead2"]),
+                ("gtri_hi_ms", 1e3 * p["gtri"]),
                 ("cout_hi_pf", 1e12 * p["cout"]), ("cpin_hi_ff", 1e15 * p["cpin"])]
     return figures
 
