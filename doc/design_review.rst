@@ -297,8 +297,8 @@ Review of the layout and model plan
        fingers (doc/notes/extraction-runtime.md)
      - func on signoff's per-finger netlist passed its 10-minute limit at tt, and on the
        merged one it took 193 s. The whole .ci/run in a clean clone with an empty HOME
-       took 15 min 5 s on 8 cores (both configurations whole, the two planted faults
-       included).
+       took 8 min 31 s on 8 cores on 2026-12-24 at commit fddfac5 (both configurations
+       whole, with the model bench at every corner and the three planted faults).
      - answered
    * - L6
      - a missing contact is no planted fault
