@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import compression
+from test_rfmeas import run_post
 
 F0 = 2.45e9
 DT = 5e-12
@@ -56,14 +57,7 @@ def make_sweep(root, levels_hi, levels_lo, fn_hi, fn_lo, special=None):
 
 
 def run(argv, capsys):
-    rc = compression.main(argv)
-    out, err = capsys.readouterr()
-    figs = {}
-    for line in out.splitlines():
-        m = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line.strip())
-        assert m, f"unparsed output line {line!r}"
-        figs[m.group(1)] = float(m.group(2))
-    return rc, figs, err
+    return run_post(compression, argv, capsys)
 
 
 LEVELS = [-40, -30] + list(range(-20, 6))

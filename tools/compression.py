@@ -23,6 +23,42 @@ def dbm_from_emf(emf):
     return 10.0 * math.log10(emf ** 2 / (8.0 * RS) / 1e-3)
 
 
+HEADER = ["range", "pin_dbm", "vout_dbv", "gain_db"]
+
+
+def read_record(path, least=5):
+    """{range: [(pin_dbm, vout_dbv, gain_db)]} from a compression CSV, pin rising, both ranges."""
+    if not os.path.isfile(path):
+        raise rm.MeasError(f"missing file {path}")
+    with open(path, encoding="utf-8", errors="strict") as fh:
+        lines = fh.read().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise rm.MeasError(f"{path}: the first line must be the '#' line that says what made it")
+    if len(lines) < 2 or [field.strip() for field in lines[1].split(",")] != HEADER:
+        raise rm.MeasError(f"{path}:2: header must be {','.join(HEADER)}")
+    points = {}
+    for line_number, line in enumerate(lines[2:], start=3):
+        if not line.strip():
+            continue
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != 4 or fields[0] not in RANGES:
+            raise rm.MeasError(f"{path}:{line_number}: unparsed line {line!r}")
+        try:
+            numbers = tuple(float(field) for field in fields[1:])
+        except ValueError:
+            raise rm.MeasError(f"{path}:{line_number}: unparsed line {line!r}") from None
+        if not all(math.isfinite(x) for x in numbers):
+            raise rm.MeasError(f"{path}:{line_number}: non-finite value in {line!r}")
+        points.setdefault(fields[0], []).append(numbers)
+    for gain_range in RANGES:
+        got = points.get(gain_range, [])
+        if len(got) < least:
+            raise rm.MeasError(f"{path}: {len(got)} points in the {gain_range} range, need at least {least}")
+        if any(b[0] <= a[0] for a, b in zip(got, got[1:])):
+            raise rm.MeasError(f"{path}: pin_dbm of the {gain_range} range does not rise from line to line")
+    return points
+
+
 def read_level(folder, f0, t0, tw, t_early):
     """One run: its range, level and the fundamental at rfout in two windows."""
     rec = rm.read_transient(folder, RECORD)

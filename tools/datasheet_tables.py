@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import compression  # noqa: E402
 import corner_table  # noqa: E402
 import model_record  # noqa: E402
 import plots  # noqa: E402
@@ -211,7 +212,7 @@ def model_table(run, name, label, corners, records):
             "with the transistors' ac run at the same corner.\n\n" + "\n".join(lines))
     model_csv, transistor_csv = (Path(records) / f"compression-{kind}.csv" for kind in ("model", "extracted"))
     try:
-        rows = model_record.judge(model_record.read_sweep(model_csv), model_record.read_sweep(transistor_csv))
+        rows = model_record.judge(compression.read_record(model_csv), compression.read_record(transistor_csv))
     except rfmeas.MeasError as exc:
         raise TableError(str(exc)) from None
     said = [model_csv.read_text().splitlines()[0].lstrip("# "), transistor_csv.read_text().splitlines()[0].lstrip("# ")]

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import datetime
 import os
 import sys
@@ -10,31 +9,6 @@ import compression as cp  # noqa: E402
 import rfmeas as rm  # noqa: E402
 
 RANGES = (("hi", "high"), ("lo", "low"))
-
-
-def read_sweep(path):
-    """{range: [(pin, vout_dbv, gain_db)]} from a compression CSV after its comment line."""
-    if not os.path.isfile(path):
-        raise rm.MeasError(f"missing file {path}")
-    with open(path, encoding="ascii") as fh:
-        first = fh.readline()
-        if not first.startswith("#"):
-            raise rm.MeasError(f"{path}: first line is not the generated-by comment")
-        rows = list(csv.DictReader(fh))
-    if not rows or set(rows[0]) != {"range", "pin_dbm", "vout_dbv", "gain_db"}:
-        raise rm.MeasError(f"{path}: header is not range,pin_dbm,vout_dbv,gain_db")
-    out = {}
-    for row in rows:
-        try:
-            point = (float(row["pin_dbm"]), float(row["vout_dbv"]), float(row["gain_db"]))
-        except (TypeError, ValueError):
-            raise rm.MeasError(f"{path}: unparsed row {row}") from None
-        out.setdefault(row["range"], []).append(point)
-    for rng, _ in RANGES:
-        if len(out.get(rng, [])) < 2:
-            raise rm.MeasError(f"{path}: fewer than two levels in the {rng} range")
-        out[rng].sort()
-    return out
 
 
 def judge(model, transistors, ref_dbm=-40.0, span_db=10.0, within_db=1.0):
@@ -77,7 +51,7 @@ def main(argv=None):
     ap.add_argument("--model-run", required=True)
     ap.add_argument("--transistor-run", required=True)
     a = ap.parse_args(argv)
-    rows = judge(read_sweep(a.model_csv), read_sweep(a.transistor_csv))
+    rows = judge(cp.read_record(a.model_csv), cp.read_record(a.transistor_csv))
     write_md(a.md, rows, a.model_run, a.transistor_run)
     for word, p_model, p_tr, diff, rising, _, ok in rows:
         print(f"{word} range: model P1dB {p_model:.2f} dBm, transistors {p_tr:.2f} dBm, "

@@ -12,13 +12,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import compression  # noqa: E402
 import corner_table  # noqa: E402
 import rfmeas as rm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^([A-Za-z]\w*)(?: sample ([1-9]\d*))?$")
-COMPRESSION_HEADER = ["range", "pin_dbm", "vout_dbv", "gain_db"]
 RANGES = ("hi", "lo")
 STEP_IDEAL_DB = 20 * math.log10(4)
 PLOTS = ("gain", "nf", "step", "compression")
@@ -162,39 +162,12 @@ def read_step(run):
 # compression records
 
 def read_compression(path):
-    # {range: (pin_dbm, vout_dbv, gain_db)} with pin rising, both ranges present
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"missing file {path}")
-    lines = path.read_text(errors="strict").splitlines()
-    if not lines or not lines[0].startswith("#"):
-        raise RecordError(f"{path}: the first line must be the '#' line that says what made it")
-    if len(lines) < 2 or [field.strip() for field in lines[1].split(",")] != COMPRESSION_HEADER:
-        raise RecordError(f"{path}:2: header must be {','.join(COMPRESSION_HEADER)}")
-    points = {}
-    for line_number, line in enumerate(lines[2:], start=3):
-        if not line.strip():
-            continue
-        fields = [field.strip() for field in line.split(",")]
-        if len(fields) != 4 or fields[0] not in RANGES:
-            raise RecordError(f"{path}:{line_number}: unparsed line {line!r}")
-        try:
-            numbers = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise RecordError(f"{path}:{line_number}: unparsed line {line!r}") from None
-        if not all(math.isfinite(x) for x in numbers):
-            raise RecordError(f"{path}:{line_number}: non-finite value in {line!r}")
-        points.setdefault(fields[0], []).append(numbers)
-    out = {}
-    for gain_range in RANGES:
-        count = len(points.get(gain_range, []))
-        if count < 5:
-            raise RecordError(f"{path}: {count} points in the {gain_range} range, need at least 5")
-        table = np.array(points[gain_range])
-        if not np.all(np.diff(table[:, 0]) > 0):
-            raise RecordError(f"{path}: pin_dbm of the {gain_range} range does not rise from line to line")
-        out[gain_range] = (table[:, 0], table[:, 1], table[:, 2])
-    return out
+    # {range: (pin_dbm, vout_dbv, gain_db)} as arrays, read by compression.read_record
+    try:
+        points = compression.read_record(path)
+    except rm.MeasError as exc:
+        raise RecordError(str(exc)) from None
+    return {gain_range: tuple(np.array(column) for column in zip(*rows)) for gain_range, rows in points.items()}
 
 
 def p1db(pin, vout, gain, flat_db=0.1):
