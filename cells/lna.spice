@@ -28,12 +28,12 @@ Rw_s sw vss 0.27
 Xcore g s x rfout vdd ibias icas cg_on cg_hi cg_lo enb vss lna_core
 Xcb vdd vss en range icas cg_on cg_hi cg_lo enb lna_casbias
 * drain tank to vdd, so that rfout follows the supply's ripple; Rp = Q w0 L = 154 ohm
-* for 1.0 nH sets the high-range gain near 24 dB
+* for 1.0 nH sets the high-range gain near 25 dB (25.2 dB at tt, extracted core)
 XLt vdd rfout ind_q10 l=1.0n
 * 30.1 um puts the high-range gain's peak back at 2.45 GHz with the snubber's 0.1 pF
 XCt rfout vdd sky130_fd_pr__cap_mim_m3_1 W=30.1 L=30.1 m=2
 * snubber: 100 Ohm behind 0.1 pF is loss at 10 GHz, where rfout is nearly lossless and mu
-* sat at 1.0000 with the cascode gates on the reservoir; mu 1.0018 or more over the
+* sat at 1.0000 with the cascode gates on the reservoir; mu 1.0016 or more over the
 * corners (sp, extracted core), for 0.45 dB of gain at 2.45 GHz
 XCsn rfout nsn sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XRsn nsn vdd sky130_fd_pr__res_generic_po w=2 l=4.15
