@@ -42,8 +42,9 @@ LVS and the gain step of the drawn core) and `signoff run signoff/lna.toml`, bot
 PASS. In both, lna_core is the **extracted** layout (the project's own extraction with
 merged fingers, which lna_core.toml holds to the schematic and to Magic's capacitance;
 doc/notes/extraction-runtime.md), and lna_casbias, mixer_gm and the parts of lna.spice
-are schematic. signoff's own table marks these rows "met on the schematic", although its
-run folders hold the extracted lna_core. Every figure by bench and corner is in
+are schematic. signoff's own table marks these rows "met on the schematic" because it does
+so while any listed cell has no layout, and lna_casbias and mixer_gm have none; its run
+folders hold the extracted lna_core. Every figure by bench and corner is in
 doc/results-extracted.md.
 
 | row | limit | tt (extracted core) | worst corner (extracted core) |
@@ -102,7 +103,7 @@ has a note in doc/notes/. The datasheet is doc/datasheet.md.
 ## Commands
 
 - Main job, every bench at the typical corner with the results table:
-  `make typical` (runs `signoff sim signoff/lna.toml BENCH --corner tt` for each bench,
+  `make typical` (installs the Python packages of requirements.txt into build/venv, runs `signoff sim signoff/lna.toml BENCH --corner tt` for each bench,
   then writes build/typical.md).
 - Tests: `make test` (pytest on the measurement code, the gm/ID tools and the finger
   merge, then `make layout` and the whole `signoff run` of signoff/lna_core.toml and of
@@ -128,7 +129,8 @@ build/touchstone), `make corner-table`, `make bench-NAME` (one bench at tt).
   signoff/pending.
 - ngspice 45, Magic 8.3, OpenVAF (the model's compiler), the SKY130 kit under PDK_ROOT
   (sky130A), Python 3.11 with NumPy, scikit-rf, matplotlib and pytest (requirements.txt,
-  installed by .ci/run), make and patch.
+  installed by `make deps` into the project's virtual environment build/venv, which every
+  make target and .ci/run use), make and patch.
   The layout PNG uses the klayout module of `$PYTHON_EXE`.
 
 ## Layout of the repository
