@@ -205,6 +205,87 @@ def test_iip3_input_level_convention():
     assert rm.dbm_available(0.01) == pytest.approx(-30, abs=1e-12)
 
 
+
+# IIP3 level choice
+
+LEVELS = [-36.0, -33.0, -30.0, -27.0]
+
+
+def level_records(folder, slopes, linear=()):
+    """Records at LEVELS whose IM3 rises slopes[i] dB/dB from LEVELS[i] to LEVELS[i + 1]: the
+    cubic term at each level is the 0 dBm one shifted by the sum of (s - 3) (step) dB below it;
+    a level in linear has no cubic term. Returns the argv and the known IIP3 at each level."""
+    a3 = mc.a3_for_iip3(4.0, 0.0)
+    shift, argv, known = 0.0, [], {}
+    for i, p in enumerate(LEVELS):
+        if i:
+            shift += (slopes[i - 1] - 3.0) * (p - LEVELS[i - 1])
+        a3p = 0.0 if p in linear else a3 * 10 ** (shift / 20)
+        name = f"iip3_{-p:g}.txt"
+        mc.two_tone_record(os.path.join(folder, name), 4.0, a3p, p, seed=10 + i)
+        argv += ["--level", f"{name}:{p:g}"]
+        if a3p:
+            known[p] = mc.iip3_known_dbm(4.0, a3p)
+    return ["--dir", folder, "--t0", "25e-9"] + argv, known
+
+
+@pytest.mark.parametrize("slopes,level,pair", [
+    ([2.98, 2.94, 2.80], -30.0, -33.0),   # the pair above is 0.2 dB/dB under the cubic law
+    ([2.97, 3.14, 2.86], -33.0, -36.0),   # too steep and too shallow both refused
+    ([3.00, 3.00, 3.00], -27.0, -30.0),   # a cubic at every level: the highest pair
+])
+def test_iip3_level_where_im3_rises_three(tmp_path, capsys, slopes, level, pair):
+    argv, known = level_records(str(tmp_path), slopes)
+    figs = ok(post_iip3, argv, capsys)
+    k = LEVELS.index(level)
+    assert figs["iip3_level_dbm"] == level and figs["iip3_pair_dbm"] == pair
+    assert figs["im3_slope_db_per_db"] == pytest.approx(slopes[k - 1], abs=0.02)
+    assert abs(figs["iip3_dbm"] - known[level]) < 0.1
+    for i, (a, b) in enumerate(zip(LEVELS, LEVELS[1:])):
+        assert figs[f"im3_slope_m{-a:g}_m{-b:g}"] == pytest.approx(slopes[i], abs=0.02)
+
+
+def test_iip3_level_no_pair_qualifies(tmp_path, capsys):
+    argv, _ = level_records(str(tmp_path), [2.85, 2.80, 2.75])
+    refused(post_iip3, argv, capsys, "no pair of levels")
+
+
+def test_iip3_level_at_the_floor_is_left_out(tmp_path, capsys):
+    # the top level has no cubic term: its pair is not measured, the pair below is chosen
+    argv, known = level_records(str(tmp_path), [3.0, 3.0, 3.0], linear=(-27.0,))
+    figs = ok(post_iip3, argv, capsys)
+    assert figs["iip3_level_dbm"] == -30.0
+    assert abs(figs["iip3_dbm"] - known[-30.0]) < 0.1
+    assert "im3_margin_m27_db" not in figs and "im3_slope_m30_m27" not in figs
+
+
+def test_iip3_level_every_level_at_the_floor(tmp_path, capsys):
+    argv, _ = level_records(str(tmp_path), [3.0, 3.0, 3.0], linear=tuple(LEVELS))
+    refused(post_iip3, argv, capsys, "none measurable")
+
+
+@pytest.mark.parametrize("made,labels,why", [
+    ([-33.0, -31.0], [-33.0, -31.0], "apart"),
+    ([-36.0, -30.0], [-36.0, -30.0], "apart"),
+    ([-36.0, -32.0], [-36.0, -33.0], "labelled levels"),
+    ([-33.0], [-33.0], "at least two"),
+])
+def test_iip3_level_refuses_bad_levels(tmp_path, capsys, made, labels, why):
+    a3 = mc.a3_for_iip3(4.0, 0.0)
+    argv = ["--dir", str(tmp_path), "--t0", "25e-9"]
+    for i, (p, label) in enumerate(zip(made, labels)):
+        mc.two_tone_record(str(tmp_path / f"r{i}.txt"), 4.0, a3, p, seed=20 + i)
+        argv += ["--level", f"r{i}.txt:{label:g}"]
+    refused(post_iip3, argv, capsys, why)
+
+
+def test_iip3_level_missing_or_mixed(tmp_path, capsys):
+    argv, _ = level_records(str(tmp_path), [3.0, 3.0, 3.0])
+    refused(post_iip3, argv + ["--pin-dbm", "-30"], capsys, "give no --pin-dbm")
+    os.remove(tmp_path / "iip3_33.txt")
+    refused(post_iip3, argv, capsys, "missing file")
+
+
 # ripple sideband
 
 @pytest.mark.parametrize("m,beta", [(0.02, 0.0), (0.004, 0.0), (0.0, 0.01), (0.0, 0.002)])
