@@ -9,7 +9,7 @@ CONFIG  := signoff/lna.toml
 CORE    := signoff/lna_core.toml
 BENCHES := ac sp_hi sp_lo noise iip3 ripple ripple_bias power func toggle model
 
-.PHONY: all tables size layout layout-png typical test pytest signoff headroom crossings variants plots datasheet corner-table compression model-sweep touchstone clean $(BENCHES:%=bench-%)
+.PHONY: all tables size layout layout-png typical test pytest signoff headroom crossings variants plots datasheet corner-table compression model-sweep blocker touchstone clean $(BENCHES:%=bench-%)
 
 all: typical
 
@@ -115,6 +115,15 @@ model-sweep: layout
 	  --md doc/records/compression-model.md \
 	  --model-run "signoff sim signoff/lna.toml model --corner tt, Verilog-A model fitted to the extracted core" \
 	  --transistor-run "make compression, lna_core extracted with merged fingers, other blocks schematic"
+
+# the blocker case at tt: a -60 dBm wanted tone in the high range beside a -10 dBm blocker,
+# run with and without the wanted tone; the record is doc/records/blocker-extracted.md
+BLOCKER_RUN := build/blocker/spec/blocker/tt
+blocker: layout
+	$(SIGNOFF) sim $(CONFIG) blocker --corner tt --samples 0 --out build/blocker
+	mkdir -p doc/records
+	$(PY) tools/post_blocker.py --dir $(BLOCKER_RUN) --on 200e-9 --off 600e-9 --md doc/records/blocker-extracted.md \
+	  --run "signoff sim signoff/lna.toml blocker --corner tt" --netlists "lna_core extracted with merged fingers, other blocks schematic"
 
 # Touchstone files of both ranges at tt (build/touchstone, not committed), read back
 # with scikit-rf
