@@ -36,7 +36,8 @@ build/layout/lna_core.merged.spice: build/layout/lna_core.gds layout/extract.tcl
 	cp build/layout/lna_core.gds build/layout/extract/
 	cd build/layout/extract && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	grep -q '^.subckt lna_core ' build/layout/extract/lna_core.flat.spice
-	$(PY) tools/merge_fingers.py build/layout/extract/lna_core.flat.spice $@
+	$(PY) tools/merge_fingers.py build/layout/extract/lna_core.flat.spice $@ \
+	  --drawn build/layout/extract/lna_core.ext --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 
 # a PNG of the drawn core for the datasheet
 layout-png: build/layout/lna_core.gds

@@ -57,3 +57,73 @@ def test_refuses_garbled_or_empty(tmp_path, capsys, bad, why):
         mf.main([str(src), str(tmp_path / "out.spice")])
     assert why in str(exc.value)
     assert not (tmp_path / "out.spice").exists()
+
+
+# the kit's resist classes in the order of its ngspice extract style; ndiff is the fifth
+KIT_CLASSES = ("4400000 2200000 950000 3050000 120000 197000 114000 191000 120000 197000 114000 191000 "
+               "48200 319800 2000000 48200 48200 12800 125 125 47 47 29 5")
+
+
+def ext_with(area_x=0.62 + 0.66 + 0.62, perim_x=4.62 + 4.66 + 4.62, area_y=0.66, perim_y=4.66):
+    # Magic's records of dummy_shared.spice's nets, in its 5 nm unit: x is e1, s1 and s3, y is s2
+    def record(kind, name, area, perim):
+        pairs = [0] * 48
+        pairs[8], pairs[9] = round(area / 2.5e-5), round(perim / 0.005)
+        return f'{kind} "{name}" 0 0 0 0 ndif ' + " ".join(map(str, pairs))
+    return "\n".join(["tech sky130A", "style ngspice()", "scale 1000 1 500000", "resistclasses " + KIT_CLASSES,
+                      record("node", "x", area_x, perim_x), record("node", "y", area_y, perim_y),
+                      record("node", "g", 0, 0), record("substrate", "b", 0, 0)]) + "\n"
+
+
+def merged_drawn(tmp_path, ext_text=None, spice_text=None):
+    src = tmp_path / "row.spice"
+    src.write_text(spice_text if spice_text is not None else open(os.path.join(CASES, "dummy_shared.spice")).read())
+    ext = tmp_path / "row.ext"
+    ext.write_text(ext_text if ext_text is not None else ext_with())
+    out = tmp_path / "out.spice"
+    return src, ext, out
+
+
+def test_dummy_on_one_net_gets_its_own_strips(tmp_path):
+    # x is drawn as 1.9 um^2 and 13.9 um; A and B hold 0.33 + 0.62 of it, so the dummy keeps
+    # e1 and half of s1: 0.95 um^2 and 6.95 um, half on either terminal (Magic gave it 2.375)
+    src, ext, out = merged_drawn(tmp_path)
+    assert mf.main([str(src), str(out), "--drawn", str(ext)]) == 0
+    lines = out.read_text().splitlines()
+    d = params(next(l for l in lines if l.startswith("XD ")))
+    assert float(d["ad"]) == pytest.approx(0.475, rel=1e-5) and float(d["as"]) == pytest.approx(0.475, rel=1e-5)
+    assert float(d["pd"]) == pytest.approx(3.475, rel=1e-5) and float(d["ps"]) == pytest.approx(3.475, rel=1e-5)
+    a = params(next(l for l in lines if l.startswith("XA ")))
+    assert a["m"] == "2" and float(a["as"]) == pytest.approx((0.33 + 0.62) / 2, rel=1e-5)
+    # x's junctions over every device equal the drawn diffusion
+    x_area = float(d["ad"]) + float(d["as"]) + 2 * float(a["as"])
+    assert x_area == pytest.approx(1.9, rel=1e-5)
+
+
+def test_dummy_without_the_drawn_diffusion_is_refused(tmp_path):
+    src, ext, out = merged_drawn(tmp_path)
+    with pytest.raises(SystemExit) as exc:
+        mf.main([str(src), str(out)])
+    assert "--drawn" in str(exc.value) and not out.exists()
+
+
+@pytest.mark.parametrize("ext_text,why", [
+    (ext_with(area_x=0.9), "leave nothing"),
+    (ext_with(area_y=0.5), "against"),
+    ("scale 1000 1 500000\nresistclasses 1 2 3\n", "no extract style"),
+    ("", "no node records"),
+])
+def test_totals_that_cannot_be_reconciled_fail(tmp_path, ext_text, why):
+    src, ext, out = merged_drawn(tmp_path, ext_text=ext_text)
+    with pytest.raises(SystemExit) as exc:
+        mf.main([str(src), str(out), "--drawn", str(ext)])
+    assert why in str(exc.value) and not out.exists()
+
+
+def test_dummies_of_two_sizes_on_one_net_fail(tmp_path):
+    text = open(os.path.join(CASES, "dummy_shared.spice")).read().replace(
+        "XA ", "XE x x x b sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0 ps=0 w=1 l=0.15\nXA ")
+    src, ext, out = merged_drawn(tmp_path, spice_text=text)
+    with pytest.raises(SystemExit) as exc:
+        mf.main([str(src), str(out), "--drawn", str(ext)])
+    assert "different sizes" in str(exc.value)

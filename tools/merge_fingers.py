@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import argparse
+import os
 import re
 import sys
 from collections import OrderedDict
@@ -7,6 +9,10 @@ MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 JUNCTIONS = ("ad", "as", "pd", "ps")
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumk])?$", re.I)
 SCALE = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+# the diffusion of each MOS kind, as named in the kit's extract style
+DIFFUSION = {"nfet": "ndiff", "pfet": "pdiff"}
+# printed junctions carry about six digits
+AREA_TOL, PERIM_TOL = 2e-3, 2e-2
 
 
 def number(text):
@@ -16,10 +22,109 @@ def number(text):
     return float(m.group(1)) * SCALE[m.group(2).lower() if m.group(2) else None]
 
 
-def merge(lines):
+def resist_classes(tech, values):
+    # the kit's resist lines, in their order, for the style variant whose values the .ext lists
+    blocks, block = [], None
+    for line in open(tech):
+        fields = line.split()
+        if fields[:1] == ["variants"]:
+            block = []
+            blocks.append(block)
+        elif fields[:1] == ["resist"] and block is not None and len(fields) >= 3:
+            try:
+                block.append((fields[1], int(fields[2])))
+            except ValueError:
+                pass
+    for block in blocks:
+        if [v for _, v in block] == values:
+            return [types for types, _ in block]
+    raise ValueError(f"{tech}: no extract style has the resist classes {values}")
+
+
+def drawn_diffusion(ext, tech):
+    # each net's drawn diffusion by kind, area in um^2 and perimeter in um, from Magic's node
+    # records (and the substrate's), which carry an area and perimeter a resist class
+    nodes, classes, unit = {}, None, None
+    for line in open(ext):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "merge":
+            raise ValueError(f"{ext}: merge records; extract the flattened cell")
+        if fields[0] == "scale":
+            # lscale is in 1e-6 centimicron (500000 for Magic's 5 nm unit on sky130)
+            unit = float(fields[3]) * 1e-8
+        elif fields[0] == "resistclasses":
+            classes = resist_classes(tech, [int(v) for v in fields[1:]])
+        elif fields[0] in ("node", "substrate"):
+            if classes is None or unit is None:
+                raise ValueError(f"{ext}: a node record before scale and resistclasses")
+            pairs = [int(v) for v in fields[7:]]
+            if len(pairs) != 2 * len(classes):
+                raise ValueError(f"{ext}: node {fields[1]} has {len(pairs)} values for {len(classes)} classes")
+            nodes[fields[1].strip('"')] = {
+                kind: (pairs[2 * i] * unit ** 2, pairs[2 * i + 1] * unit)
+                for kind, diff in DIFFUSION.items()
+                for i, types in enumerate(classes) if re.search(rf"\b\*?{diff}\b", types)}
+    if not nodes:
+        raise ValueError(f"{ext}: no node records")
+    return nodes
+
+
+def kind_of(model):
+    kind = next((k for k in DIFFUSION if k in model), None)
+    if kind is None:
+        raise ValueError(f"no diffusion kind for {model}")
+    return kind
+
+
+def reconcile(devices, drawn):
+    # a device with source and drain on one net (a dummy) gets, from Magic, that net's whole
+    # diffusion on top of every finger's share; hold each net's sum to the drawn diffusion, the
+    # dummies sharing what the other devices leave
+    fingers, dummies = {}, {}
+    for dev in devices:
+        kind = kind_of(dev["model"])
+        if dev["d"] == dev["s"]:
+            dummies.setdefault((dev["d"], kind), []).append(dev)
+            continue
+        for net, a, p in ((dev["d"], "ad", "pd"), (dev["s"], "as", "ps")):
+            area, perim = fingers.get((net, kind), (0.0, 0.0))
+            fingers[(net, kind)] = (area + dev["j"][a], perim + dev["j"][p])
+    nets = set(fingers) | set(dummies)
+    for net, kind in nets:
+        if net not in drawn:
+            raise ValueError(f"net {net} has no node record in the extraction")
+    kinds = {kind for _, kind in nets}
+    for net, rec in drawn.items():
+        for kind, (area, perim) in rec.items():
+            if kind in kinds and area > AREA_TOL and (net, kind) not in nets:
+                raise ValueError(f"net {net}: {area:.4g} um^2 of drawn {DIFFUSION[kind]} on no device")
+    for net, kind in sorted(nets):
+        area, perim = drawn[net][kind]
+        have_a, have_p = fingers.get((net, kind), (0.0, 0.0))
+        group = dummies.get((net, kind), [])
+        left_a, left_p = area - have_a, perim - have_p
+        if not group:
+            if abs(left_a) > AREA_TOL or abs(left_p) > PERIM_TOL:
+                raise ValueError(f"net {net}: junctions {have_a:.4g} um^2, {have_p:.4g} um against "
+                                 f"{area:.4g} um^2, {perim:.4g} um drawn")
+            continue
+        if left_a <= AREA_TOL or left_p <= PERIM_TOL:
+            raise ValueError(f"net {net}: the other devices' junctions ({have_a:.4g} um^2, {have_p:.4g} um) "
+                             f"leave nothing of the drawn {area:.4g} um^2, {perim:.4g} um for its dummies")
+        if len({(d["w"], d["l"]) for d in group}) != 1:
+            raise ValueError(f"net {net}: dummies of different sizes share {left_a:.4g} um^2; can't split it")
+        # each dummy's own strips, half on either terminal of the one net
+        for dev in group:
+            share_a, share_p = left_a / len(group) / 2, left_p / len(group) / 2
+            dev["j"].update(ad=share_a, **{"as": share_a}, pd=share_p, ps=share_p)
+
+
+def merge(lines, drawn=None):
     # fingers join when model, gate, bulk, w and l match and drain and source are the same
     # pair of nets in either order; every other line passes unchanged
-    out, groups = [], OrderedDict()
+    out, devices = [], []
     for line in lines:
         fields = line.split()
         model_at = next((i for i, f in enumerate(fields) if MOS.match(f)), None)
@@ -38,52 +143,76 @@ def merge(lines):
         for k in ("w", "l") + JUNCTIONS:
             if k not in params:
                 raise ValueError(f"no {k} in: {line.strip()}")
+        dev = {"name": name, "d": d, "g": g, "s": s, "b": b, "model": model, "params": params,
+               "w": params["w"], "l": params["l"], "j": {k: number(params[k]) for k in JUNCTIONS}}
+        devices.append(dev)
+        out.append(("mos", dev))
 
-        key = (model, g, b, tuple(sorted((d, s))), params["w"], params["l"])
-        if key not in groups:
-            groups[key] = {"name": name, "d": d, "s": s, "params": params, "sums": dict.fromkeys(JUNCTIONS, 0.0), "n": 0}
-            out.append(("mos", key))
-        group = groups[key]
-        # a finger drawn the other way round adds its drain to the first finger's drain side
-        swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"} if (d, s) != (group["d"], group["s"]) else {}
-        for k in JUNCTIONS:
-            group["sums"][swap.get(k, k)] += number(params[k])
-        group["n"] += 1
+    if drawn is not None:
+        reconcile(devices, drawn)
+    else:
+        lone = [dev["name"] for dev in devices if dev["d"] == dev["s"]]
+        if lone:
+            raise ValueError(f"{', '.join(lone)}: source and drain on one net; "
+                             "its junctions need the drawn diffusion (--drawn)")
 
-    text = []
+    groups, text = OrderedDict(), []
     for kind, item in out:
         if kind == "line":
-            text.append(item)
+            text.append(("line", item))
+            continue
+        dev = item
+        key = (dev["model"], dev["g"], dev["b"], tuple(sorted((dev["d"], dev["s"]))), dev["w"], dev["l"])
+        if key not in groups:
+            groups[key] = {"first": dev, "sums": dict.fromkeys(JUNCTIONS, 0.0), "n": 0}
+            text.append(("mos", key))
+        group = groups[key]
+        # a finger drawn the other way round adds its drain to the first finger's drain side
+        first = group["first"]
+        swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"} if (dev["d"], dev["s"]) != (first["d"], first["s"]) else {}
+        for k in JUNCTIONS:
+            group["sums"][swap.get(k, k)] += dev["j"][k]
+        group["n"] += 1
+
+    lines_out = []
+    for kind, item in text:
+        if kind == "line":
+            lines_out.append(item)
             continue
         group = groups[item]
-        model, g, b = item[0], item[1], item[2]
-        n = group["n"]
-        params = OrderedDict(group["params"])
+        first, n = group["first"], group["n"]
+        params = OrderedDict(first["params"])
         # junctions are the group's means, so that m times them is the drawn total; mult = m
         # because the kit's mismatch term divides by sqrt(l w mult) and m alone keeps one finger's
         for k in JUNCTIONS:
             params[k] = f"{group['sums'][k] / n:.6g}"
         tail = " ".join(f"{k}={v}" for k, v in params.items())
         mult = f" m={n} mult={n}" if n > 1 else ""
-        text.append(f"{group['name']} {group['d']} {g} {group['s']} {b} {model} {tail}{mult}\n")
-    return text, sum(g["n"] for g in groups.values()), len(groups)
+        lines_out.append(f"{first['name']} {first['d']} {first['g']} {first['s']} {first['b']} {first['model']} {tail}{mult}\n")
+    return lines_out, sum(g["n"] for g in groups.values()), len(groups)
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        sys.exit("usage: merge_fingers.py IN OUT")
-    with open(argv[0]) as fh:
-        lines = fh.readlines()
+    parser = argparse.ArgumentParser(description="Join each extracted device's fingers into one line with m.")
+    parser.add_argument("netlist", help="Magic's flat extraction (ext2spice)")
+    parser.add_argument("out")
+    parser.add_argument("--drawn", help="the .ext of the same extraction: each net's junctions are held to its drawn diffusion")
+    parser.add_argument("--tech", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.tech"),
+                        help="the kit's Magic technology file, for the order of the resist classes")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        text, fingers, devices = merge(lines)
-    except ValueError as exc:
-        sys.exit(f"merge_fingers: {argv[0]}: {exc}")
+        with open(args.netlist) as fh:
+            lines = fh.readlines()
+        drawn = drawn_diffusion(args.drawn, args.tech) if args.drawn else None
+        text, fingers, devices = merge(lines, drawn)
+    except (OSError, ValueError) as exc:
+        sys.exit(f"merge_fingers: {args.netlist}: {exc}")
     if devices == 0:
-        sys.exit(f"merge_fingers: {argv[0]}: no MOS line to merge")
-    with open(argv[1], "w") as fh:
+        sys.exit(f"merge_fingers: {args.netlist}: no MOS line to merge")
+    with open(args.out, "w") as fh:
         fh.writelines(text)
-    print(f"merge_fingers: {fingers} fingers into {devices} devices -> {argv[1]}")
+    held = ", junctions held to the drawn diffusion" if drawn else ""
+    print(f"merge_fingers: {fingers} fingers into {devices} devices{held} -> {args.out}")
     return 0
 
 
