@@ -6,5 +6,6 @@
 .subckt lna_core g s x out vdd ibias icas cg_on cg_hi cg_lo enb vss
 Xin  x g s vss lna_input
 Xcas x out vdd cg_on cg_hi cg_lo vss lna_cascode
-Xmir ibias g icas enb vss lna_mirror
+* the mirror's s is Mb's source on M1's source strap
+Xmir ibias g icas enb s vss lna_mirror
 .ends lna_core

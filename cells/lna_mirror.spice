@@ -3,13 +3,16 @@
 * its heads: w 0.35 l 19.1 gives 20 kOhm, w 0.69 l 6.2 gives 3.4 kOhm); junctions as
 * drawn in layout/lna_core.tcl (0.33 um strips between gates, 0.29 um at a single
 * finger's ends, 0.31 um at the ends of Mb's pairs)
-.subckt lna_mirror ibias g icas enb vss
+.subckt lna_mirror ibias g icas enb s vss
 * Mb: M1's 2 um finger and L, 4 fingers for N = 176/4 = 44 (tools/size.py), so both
-* sit at 12.5 uA/um; drawn as two pairs at the ends of M1's array
+* sit at 12.5 uA/um; drawn as two pairs in M1's diffusion at its quarter points, so that
+* its fingers are no edge fingers and its source is M1's source strap s
 * its drain goes through Rlvl, not to its gate, so that its Vds is M1's V(x): a plain
 * diode left M1 23 % short (doc/notes/mirror-vds-mismatch.md)
-XMb nb ibias vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4
-+ ad={2*2*0.33} as={4*2*0.31} pd={2*2*(2+0.33)} ps={4*2*(2+0.31)}
+* junctions as drawn: a pair's drain strip of 0.33 um, and half of each source strip
+* beside it, which it shares with M1
+XMb nb ibias s vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4
++ ad={2*2*0.33} as={4*2*0.33/2} pd={2*2*(2+0.33)} ps={4*(2+0.33)}
 * Rlvl: (Vgs_b - V(x)) / I_REF = (0.81 - 0.45) V / 105 uA ~ 3.4 kOhm
 XRlvl ibias nb vss sky130_fd_pr__res_high_po w=0.69 l=6.2
 * R1: 100 kOhm into f, with Cf a 0.8 MHz pole (tau 0.2 us) that filters the bias
@@ -29,8 +32,13 @@ XRf ibias g vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Mc: one finger of Mb's unit, gate on f, I_REF/4 into icas for lna_casbias; its Vds is
 * V(icas), not 0.45 V, so it sinks 33.6 uA at tt, 29.5 uA ss_hot, 24.4 uA ss_cold and
 * 39.1 uA ff_cold (headroom bench, schematic, 2026-12-24)
+* drawn between two dummies: half of each inner strip of 0.33 um
 XMc icas f vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
++ ad={2*0.33/2} as={2*0.33/2} pd={2+0.33} ps={2+0.33}
+* the dummy right of Mc, gate on vss: it shares Mc's drain strip, so it is no shorted
+* dummy and LVS needs it; the one on its left is all on vss and drops out
+XMcdummy icas vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
++ ad={2*0.33/2} as={2*0.31} pd={2+0.33} ps={2*(2+0.31)}
 * disable: Sb sinks I_REF (105 uA with the bench's 200 kOhm) at V(ibias) < 0.2 V
 XSb ibias enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}

@@ -55,13 +55,82 @@ proc inmir::nfet {name w nf x0 yc} {
     return $stripes
 }
 
-# gate poly joined at both ends of the fingers, as for M1 (each finger's own pad
-# sits at one end only)
-proc inmir::poly_ends {x0 nf w yc} {
-    set x1 [expr {$x0 + 0.22}]
-    set x2 [expr {$x0 + 0.48 * $nf + 0.29 - 0.22}]
-    inmir::rect poly $x1 [expr {$yc + $w / 2.0 + 0.11}] $x2 [expr {$yc + $w / 2.0 + 0.44}]
-    inmir::rect poly $x1 [expr {$yc - $w / 2.0 - 0.44}] $x2 [expr {$yc - $w / 2.0 - 0.11}]
+# M1's gate, contacted at every finger along both poly end bars; Mb's pairs sit in the
+# same diffusion, their poly apart from the bars. fingers k: centre x0 + 0.385 + 0.48 k;
+# strips i: x0 + 0.145 + 0.48 i; the generator pads the top of odd fingers and the bottom
+# of even ones
+proc inmir::m1_gate {x0 nf yc mb_at bl br} {
+    set xf {}
+    for {set k 0} {$k < $nf} {incr k} { lappend xf [expr {$x0 + 0.385 + 0.48 * $k}] }
+    set mb {}
+    foreach j $mb_at { lappend mb $j [expr {$j + 1}] }
+    set last [lindex $xf end]
+
+    # poly bars: 0.21 um clear of Mb's fingers and pads; Mb's own bar joins its pair below
+    set top [list [expr {[lindex $xf 0] - 0.165}]]
+    set bottom [list [expr {[lindex $xf 0] - 0.165}]]
+    foreach j $mb_at {
+        set a [lindex $xf $j]
+        set b [lindex $xf [expr {$j + 1}]]
+        lappend top [expr {$a - 0.285}] [expr {$b + 0.375}]
+        lappend bottom [expr {$a - 0.375}] [expr {$b + 0.285}]
+        inmir::rect poly [expr {$a - 0.165}] [expr {$yc - 1.44}] [expr {$b + 0.075}] [expr {$yc - 1.11}]
+    }
+    lappend top [expr {$last + 0.165}]
+    lappend bottom [expr {$last + 0.165}]
+    foreach {x1 x2} $top { inmir::rect poly $x1 [expr {$yc + 1.11}] $x2 [expr {$yc + 1.44}] }
+    foreach {x1 x2} $bottom { inmir::rect poly $x1 [expr {$yc - 1.44}] $x2 [expr {$yc - 1.11}] }
+
+    # li bars over the contacts, 0.17 um clear of Mb's pads
+    set top [list [expr {[lindex $xf 0] - 0.165}]]
+    set bottom [list [expr {[lindex $xf 0] - 0.165}]]
+    foreach j $mb_at {
+        set a [lindex $xf $j]
+        set b [lindex $xf [expr {$j + 1}]]
+        lappend top [expr {$b - 0.335}] [expr {$b + 0.335}]
+        lappend bottom [expr {$a - 0.335}] [expr {$a + 0.335}]
+    }
+    lappend top [expr {$last + 0.165}]
+    lappend bottom [expr {$last + 0.165}]
+    foreach {x1 x2} $top { inmir::rect locali $x1 [expr {$yc + 1.19}] $x2 [expr {$yc + 1.36}] }
+    foreach {x1 x2} $bottom { inmir::rect locali $x1 [expr {$yc - 1.36}] $x2 [expr {$yc - 1.19}] }
+
+    # a licon and an mcon at each end that has no pad of the generator, but beside Mb,
+    # where the li bar ends too near (those two fingers take the next finger's contact)
+    set skip {}
+    foreach j $mb_at { lappend skip "t[expr {$j + 2}]" "b[expr {$j - 1}]" }
+    for {set k 0} {$k < $nf} {incr k} {
+        if {[lsearch $mb $k] >= 0} { continue }
+        set x [lindex $xf $k]
+        if {$k % 2} { set side b; set y [expr {$yc - 1.275}] } else { set side t; set y [expr {$yc + 1.275}] }
+        if {[lsearch $skip "$side$k"] >= 0} { continue }
+        foreach layer {polycont viali} {
+            inmir::rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+    }
+
+    # metal1 gate bars above and below the row, joined at the row ends; notched round Mb's
+    # pads, the lower one for Mb's gate lead
+    inmir::rect metal1 $bl [expr {$yc + 1.16}] [expr {$br + 0.6}] [expr {$yc + 2.16}]
+    inmir::rect metal1 $bl [expr {$yc - 2.16}] [expr {$br + 0.6}] [expr {$yc - 1.16}]
+    inmir::rect metal1 $bl [expr {$yc - 2.16}] [expr {$bl + 0.6}] [expr {$yc + 2.16}]
+    inmir::rect metal1 $br [expr {$yc - 2.16}] [expr {$br + 0.6}] [expr {$yc + 2.16}]
+    set leads {}
+    foreach j $mb_at {
+        set a [lindex $xf $j]
+        set b [lindex $xf [expr {$j + 1}]]
+        set xi [expr {$x0 + 0.145 + 0.48 * ($j - 1)}]
+        box [expr {$b - 0.285}]um [expr {$yc + 1.0}]um [expr {$b + 0.285}]um [expr {$yc + 1.60}]um
+        erase metal1
+        box [expr {$xi - 0.30}]um [expr {$yc - 2.2}]um [expr {$a + 0.285}]um [expr {$yc - 1.0}]um
+        erase metal1
+        # the top pad's metal1 grown to the least area; the bottom pad led to ibias's column
+        inmir::rect metal1 [expr {$b - 0.145}] [expr {$yc + 1.16}] [expr {$b + 0.145}] [expr {$yc + 1.46}]
+        inmir::rect metal1 [expr {$a - 0.145}] [expr {$yc - 2.0}] [expr {$a + 0.145}] [expr {$yc - 1.16}]
+        inmir::rect metal1 [expr {$xi - 0.16}] [expr {$yc - 2.0}] [expr {$a + 0.145}] [expr {$yc - 1.65}]
+        lappend leads $xi [expr {$yc - 1.825}]
+    }
+    return $leads
 }
 
 proc draw_lna_core_in {} {
@@ -75,71 +144,144 @@ proc draw_lna_core_in {} {
     set t(nb) 27.75
     set t(ibias) 28.75
     set t(vss) 29.75
-    foreach {net x1 x2} {icas 79.8 101.2 enb 69.8 110.2 f 18.5 126.3 nb 10.0 99.0
-        ibias 5.5 106.5 vss 0.3 111.0} {
+    foreach {net x1 x2} {icas 79.8 103.5 enb 69.8 112.5 f 18.5 126.3 nb 10.0 99.0
+        ibias 5.5 108.8 vss 0.3 113.3} {
         inmir::rect metal1 $x1 [expr {$t($net) - 0.25}] $x2 [expr {$t($net) + 0.25}]
     }
 
-    # g trunk (metal3) under the s strap; it feeds M1's lower gate strap at every
-    # eighth drain column, so that the strap adds almost no resistance along its length
-    set gt1 31.0
-    set gt2 33.6
-    inmir::rect metal3 11.2 $gt1 109.5 $gt2
+    # g trunk (metal3 and metal4) over the lower gate bar, so that each drain column's feed
+    # is a via on the bar and no g column runs beside a source column
+    # (doc/notes/input-gate-feed-capacitance.md); the s strap below it, 1 um apart
+    set gt1 36.3
+    set gt2 38.84
+    set st1 32.0
+    set st2 35.3
 
     # vss strap on the left edge
     inmir::rect metal2 0 0 2.0 $top
     inmir::via1 1.0 $t(vss)
 
-    # substrate ties above and below the row
+    # M1, 176 fingers, with Mb's two pairs at its quarter points: their centroid is M1's,
+    # and under a bowl-shaped gradient a row's mean sits near its quarter points (0.29 of
+    # its length from the centre); Mb's sources are M1's source strips
+    set x0 12.0
+    set mb_at {44 134}
+    set nf [expr {176 + 2 * [llength $mb_at]}]
+    set s1 [inmir::nfet in_m1 2 $nf $x0 $yc]
+    set xr [expr {$x0 + 0.48 * $nf + 0.29}]
+    set bl [expr {$x0 - 0.8}]
+    set br [expr {$xr + 0.2}]
+    set leads [inmir::m1_gate $x0 $nf $yc $mb_at $bl $br]
+    set nb_strips {}
+    set ibias_strips {}
+    foreach j $mb_at {
+        lappend nb_strips [expr {$j + 1}]
+        lappend ibias_strips [expr {$j - 1}]
+    }
+
+    # substrate ties above and below the row, metalled along their length, and a ring
+    # round M1 (sides at x 10.0 and past the row's right end)
+    set ring_r [expr {$xr + 1.2}]
     foreach y0 [list [expr {$yc + 2.4}] [expr {$yc - 2.9}]] {
         inmir::rect psubdiff 0.5 $y0 110.5 [expr {$y0 + 0.5}]
         inmir::rect psc 0.7 [expr {$y0 + 0.165}] 110.3 [expr {$y0 + 0.335}]
         inmir::rect locali 0.5 [expr {$y0 + 0.085}] 110.5 [expr {$y0 + 0.415}]
-        inmir::rect mcon 1.2 [expr {$y0 + 0.165}] 1.8 [expr {$y0 + 0.335}]
-        inmir::rect metal1 0.5 [expr {$y0 + 0.05}] 1.9 [expr {$y0 + 0.45}]
+        inmir::rect viali 0.7 [expr {$y0 + 0.165}] 110.3 [expr {$y0 + 0.335}]
+        inmir::rect metal1 0.5 [expr {$y0 + 0.05}] 110.5 [expr {$y0 + 0.45}]
         inmir::via1 1.0 [expr {$y0 + 0.25}]
     }
+    foreach x1 [list 10.0 $ring_r] {
+        set y1 [expr {$yc - 2.9}]
+        set y2 [expr {$yc + 2.9}]
+        inmir::rect psubdiff $x1 $y1 [expr {$x1 + 0.5}] $y2
+        inmir::rect psc [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x1 + 0.335}] [expr {$y2 - 0.165}]
+        inmir::rect locali [expr {$x1 + 0.085}] $y1 [expr {$x1 + 0.415}] $y2
+        inmir::rect viali [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x1 + 0.335}] [expr {$y2 - 0.165}]
+        inmir::rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x1 + 0.45}] [expr {$y2 - 0.05}]
+    }
+    # the ring's right side to the vss track, so that the tie metal is fed at both ends
+    set xv [expr {$ring_r + 0.25}]
+    inmir::via1 $xv [expr {$yc - 2.65}]
+    inmir::vbar metal2 $xv $t(vss) [expr {$yc - 2.65}] 0.32
+    inmir::via1 $xv $t(vss)
 
-    # M1: 176 fingers, drains up to the x strap, sources down to the s strap
-    set x0 12.0
-    set nf 176
-    set s1 [inmir::nfet in_m1 2 $nf $x0 $yc]
-    inmir::poly_ends $x0 $nf 2 $yc
-    set xr [expr {$x0 + 0.48 * $nf + 0.29}]
-    set bl [expr {$x0 - 0.8}]
-    set br [expr {$xr + 0.2}]
-    inmir::rect metal1 $bl [expr {$yc + 1.16}] [expr {$br + 0.6}] [expr {$yc + 2.16}]
-    inmir::rect metal1 $bl [expr {$yc - 2.16}] [expr {$br + 0.6}] [expr {$yc - 1.16}]
-    inmir::rect metal1 $bl [expr {$yc - 2.16}] [expr {$bl + 0.6}] [expr {$yc + 2.16}]
-    inmir::rect metal1 $br [expr {$yc - 2.16}] [expr {$br + 0.6}] [expr {$yc + 2.16}]
-    set k 0
+    # columns: drains up to the x strap; sources down to the s strap; a feed from the lower
+    # gate bar into the trunk at every other drain column; Mb's drains down to nb and
+    # Mb's gate leads down to ibias
+    set i 0
     foreach x $s1 {
-        if {$k % 2} {
+        if {$i % 2 == 0} {
+            inmir::via1 $x [expr {$yc - 0.55}] 0.66
+            inmir::vbar metal2 $x $st1 [expr {$yc - 0.19}] 0.32
+            for {set y [expr {$st1 + 0.4}]} {$y < $st2 - 0.3} {set y [expr {$y + 0.5}]} { inmir::via2 $x $y }
+        } elseif {[lsearch $nb_strips $i] >= 0} {
+            inmir::via1 $x [expr {$yc - 0.55}] 0.66
+            inmir::vbar metal2 $x $t(nb) [expr {$yc - 0.19}] 0.32
+            inmir::via1 $x $t(nb)
+        } else {
             inmir::via1 $x [expr {$yc + 0.55}] 0.66
             inmir::vbar metal2 $x [expr {$yc + 0.19}] $top 0.32
             foreach y {43.6 44.1 44.6 45.1} { inmir::via2 $x $y }
-            # every eighth drain column: more columns add g-s capacitance, not speed
-            if {$k % 16 == 1} {
+            if {[lsearch $ibias_strips $i] < 0} {
                 inmir::via1 $x [expr {$yc - 1.66}]
-                inmir::vbar metal2 $x [expr {$gt1 + 0.8}] [expr {$yc - 1.66}] 0.32
-                foreach y {32.0 32.5} { inmir::via2 $x $y }
+                inmir::via2 $x [expr {$yc - 1.66}]
             }
-        } else {
-            inmir::via1 $x [expr {$yc - 0.55}] 0.66
-            inmir::vbar metal2 $x 34.0 [expr {$yc - 0.19}] 0.32
-            foreach y {34.4 34.9 35.4 35.9 36.4} { inmir::via2 $x $y }
         }
-        incr k
+        incr i
+    }
+    foreach {x y} $leads {
+        inmir::via1 $x $y
+        inmir::vbar metal2 $x $t(ibias) $y 0.32
+        inmir::via1 $x $t(ibias)
+    }
+
+    # the upper gate bar fed from the trunk at every eighth strip: metal4 over a source
+    # strip, where no drain column runs, then via3, via2 and via1 down onto the bar
+    set i 0
+    foreach x $s1 {
+        set near 0
+        foreach j $mb_at { if {$i >= $j - 4 && $i <= $j + 6} { set near 1 } }
+        if {$i % 8 == 4 && !$near} {
+            inmir::via1 $x [expr {$yc + 1.66}]
+            inmir::via2 $x [expr {$yc + 1.66}]
+            inmir::via3 $x [expr {$yc + 1.66}]
+            inmir::rect metal3 [expr {$x - 0.19}] [expr {$yc + 1.47}] [expr {$x + 0.19}] [expr {$yc + 2.12}]
+            inmir::vbar metal4 $x [expr {$gt2 - 0.5}] [expr {$yc + 1.85}] 0.38
+        }
+        incr i
+    }
+
+    # trunk, s strap and the x strap
+    set trunk_r [expr {$xr + 14.0}]
+    inmir::rect metal3 $bl $gt1 $trunk_r $gt2
+    inmir::rect metal4 $bl $gt1 $br $gt2
+    for {set x [expr {$bl + 0.5}]} {$x < $br - 0.2} {set x [expr {$x + 0.96}]} {
+        foreach y [list [expr {$gt1 + 0.5}] [expr {$gt2 - 0.6}]] { inmir::via3 $x $y }
     }
     inmir::rect metal3 3.0 43.2 143.0 $top
-    inmir::rect metal3 0 34.0 [expr {$xr + 0.2}] 36.8
+    inmir::rect metal3 0 $st1 $br $st2
+
+    # g from the bottom edge to the trunk's middle: metal3 and metal4 below the s strap,
+    # metal4 alone across it, under 3 um wide (the s strap's metal4 gives way, its metal3
+    # runs on); wide metal keeps 0.5 um apart
+    set gx1 51.5
+    set gx2 57.5
+    set gc1 53.1
+    set gc2 55.9
+    inmir::rect metal3 $gx1 0 $gx2 [expr {$st1 - 0.5}]
+    inmir::rect metal4 $gx1 0 $gx2 [expr {$st1 - 0.5}]
+    inmir::rect metal4 $gc1 [expr {$st1 - 1.0}] $gc2 [expr {$gt1 + 0.6}]
+    for {set y 2.5} {$y < $st1 - 0.9} {set y [expr {$y + 2.0}]} {
+        foreach x {52.0 53.5 55.5 57.0} { inmir::via3 $x $y }
+    }
 
     # metal4 doubles the s strap: 4.4 mA flows along it to the port
-    inmir::rect metal4 0 34.0 [expr {$xr + 0.2}] 36.8
-    set k 0
+    inmir::rect metal4 0 $st1 [expr {$gc1 - 0.5}] $st2
+    inmir::rect metal4 [expr {$gc2 + 0.5}] $st1 $br $st2
+    set i 0
     foreach x $s1 {
-        if {$k % 2} { inmir::via3 $x 35.4 }
-        incr k
+        if {$i % 2 && ($x < $gc1 - 0.8 || $x > $gc2 + 0.8)} { inmir::via3 $x [expr {($st1 + $st2) / 2.0}] }
+        incr i
     }
 
     # dummy at the left end: one metal1 sheet ties its gates, sources and drains to vss
@@ -149,54 +291,38 @@ proc draw_lna_core_in {} {
     inmir::rect metal1 0.5 [expr {$yc - 0.3}] $d1 [expr {$yc + 0.3}]
     inmir::via1 1.0 $yc
 
-    # Mb, two fingers at each end of M1; drains nb, gates ibias
-    foreach {name xb side} [list mir_mb_l 9.75 -1 mir_mb_r [expr {$xr + 1.0}] 1] {
-        set sb [inmir::nfet $name 2 2 $xb $yc]
-        inmir::poly_ends $xb 2 2 $yc
-        set xg [expr {$xb + 0.385}]
-        set xt [expr {$xb + 0.865}]
-        inmir::rect metal1 [expr {$xt - 0.145}] [expr {$yc + 1.16}] [expr {$xt + 0.145}] [expr {$yc + 1.52}]
-        if {$side < 0} { set xv [expr {$xb - 0.6}] } else { set xv [expr {$xb + 1.85}] }
-        inmir::rect metal1 [expr {min($xv, $xg)}] [expr {$yc - 1.39}] [expr {max($xv, $xg)}] [expr {$yc - 1.16}]
-        inmir::via1 $xv [expr {$yc - 1.275}]
-        inmir::vbar metal2 $xv $t(ibias) [expr {$yc - 1.275}]
-        inmir::via1 $xv $t(ibias)
-        foreach x $sb net {vss nb vss} {
-            inmir::via1 $x $yc
-            inmir::vbar metal2 $x $t($net) $yc
-            inmir::via1 $x $t($net)
-        }
-    }
-
-    # Mc, one finger beside Mb: gate f, drain icas
-    set xc [expr {$xr + 3.45}]
-    set sc [inmir::nfet mir_mc 2 1 $xc $yc]
-    set gate_nets {}
-    lappend gate_nets [list $xc 2 f $t(f)]
-    foreach x $sc net {vss icas} {
-        inmir::via1 $x $yc 0.26 0.26
-        inmir::vbar metal2 $x $t($net) $yc
+    # Mc, one finger between two dummies, so that it is no edge finger: gate f, drain
+    # icas; the dummies' gates on vss, the left one all on vss, the right one from icas
+    set xc [expr {$xr + 2.45}]
+    set sc [inmir::nfet mir_mc 2 3 $xc $yc]
+    foreach x $sc net {vss vss icas vss} {
+        inmir::via1 $x $yc
+        inmir::vbar metal2 $x $t($net) $yc 0.32
         inmir::via1 $x $t($net)
     }
-
-    # dummy at the right end
-    set d2 [expr {$xc + 1.97}]
-    inmir::nfet in_dummy_r 2 2 $d2 $yc
-    inmir::rect metal1 $d2 [expr {$yc - 1.44}] [expr {$d2 + 1.25}] [expr {$yc + 1.44}]
-    inmir::via1 [expr {$d2 + 0.625}] [expr {$yc - 0.9}]
-    inmir::vbar metal2 [expr {$d2 + 0.625}] $t(vss) [expr {$yc - 0.9}]
-    inmir::via1 [expr {$d2 + 0.625}] $t(vss)
+    foreach k {0 2} x [list [lindex $sc 0] [lindex $sc 3]] {
+        set xg [expr {$xc + 0.385 + 0.48 * $k}]
+        inmir::rect metal1 [expr {$x - 0.115}] [expr {$yc - 1.39}] [expr {$x + 0.115}] [expr {$yc - 0.9}]
+        inmir::rect metal1 [expr {min($x - 0.115, $xg - 0.145)}] [expr {$yc - 1.39}] [expr {max($x + 0.115, $xg + 0.145)}] [expr {$yc - 1.16}]
+    }
+    set xg [expr {$xc + 0.865}]
+    set xv [expr {$xc + 2.1}]
+    inmir::rect metal1 [expr {$xg - 0.145}] [expr {$yc + 1.16}] $xv [expr {$yc + 1.39}]
+    inmir::via1 $xv [expr {$yc + 1.275}]
+    inmir::vbar metal2 $xv $t(f) [expr {$yc + 1.275}] 0.32
+    inmir::via1 $xv $t(f)
 
     # disable switches: Sb on ibias, Sf on f, Sg on g
-    set xs [expr {$d2 + 2.45}]
+    set gate_nets {}
+    set xs [expr {$xc + 2.9}]
     foreach {name w net} {mir_sb 2 ibias mir_sf 1 f mir_sg 0.42 g} {
         set ss [inmir::nfet $name $w 1 $xs $yc]
         lappend gate_nets [list $xs $w enb $t(enb)]
         foreach x $ss n [list vss $net] {
             inmir::via1 $x $yc 0.26 0.26
             if {$n eq "g"} {
-                inmir::vbar metal2 $x 32.0 $yc
-                inmir::via2 $x 32.0
+                inmir::vbar metal2 $x [expr {$gt1 + 0.4}] $yc
+                inmir::via2 $x [expr {$gt1 + 0.4}]
                 continue
             }
             inmir::vbar metal2 $x $t($n) $yc
@@ -229,19 +355,19 @@ proc draw_lna_core_in {} {
     box 22.0um 13.4um 22.0um 13.4um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 mir_rlvl l 6.2 guard 0
 
-    # g: metal3 from the trunk to the bottom edge, Rf beside it
-    inmir::rect metal3 33.0 0 41.0 $gt1
+    # Rf's g end joins the g column
     inmir::via1 42.175 23.1 0.6
     inmir::vbar metal2 42.175 23.1 $t(ibias)
     inmir::via1 42.175 $t(ibias)
     inmir::via1 42.175 1.6 0.6
     inmir::rect metal2 41.3 1.415 42.335 1.785
     inmir::via2 41.5 1.6
-    inmir::rect metal3 40.5 1.3 41.7 1.9
+    inmir::rect metal3 40.5 1.3 $gx1 1.9
 
     # R1 in five segments, ibias at the first top, f at the last bottom
     inmir::via1 9.175 23.1 0.6
     inmir::vbar metal2 9.175 23.1 $t(ibias)
+    inmir::via1 9.175 $t(ibias)
     inmir::rect metal1 9.05 0.6 11.8 1.5
     inmir::rect metal1 11.55 22.9 14.3 23.7
     inmir::rect metal1 14.05 0.6 16.8 1.5
@@ -288,8 +414,8 @@ proc draw_lna_core_in {} {
     set k 1
     foreach {net layer x1 y1 x2 y2} [list \
         x metal3 3.0 43.2 143.0 $top \
-        g metal3 33.0 0 41.0 1.0 \
-        s metal3 0 34.0 2.0 36.8 \
+        g metal3 $gx1 0 $gx2 1.0 \
+        s metal3 0 $st1 2.0 $st2 \
         ibias metal2 60.0 0 60.6 1.0 \
         icas metal2 80.0 0 80.6 1.0 \
         enb metal2 70.0 0 70.6 1.0 \
@@ -553,8 +679,8 @@ proc draw_lna_core {} {
     # ports in lna_core's order, on metal of this cell over the blocks' own
     set k 1
     foreach {net layer x1 y1 x2 y2} [list \
-        g metal3 33.0 0 41.0 1.0 \
-        s metal3 0 34.0 2.0 36.8 \
+        g metal3 51.5 0 57.5 1.0 \
+        s metal3 0 32.0 2.0 35.3 \
         x metal3 3.0 43.2 143.0 48.8 \
         out metal4 3.0 [expr {$cas_y + 28.78}] 143.0 [expr {$cas_y + 31.78}] \
         vdd metal3 3.0 [expr {$cas_y + 25.78}] 146.0 [expr {$cas_y + 28.28}] \

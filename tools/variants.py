@@ -57,6 +57,14 @@ def run_variant(base, bench, name, edits, post=None):
     return printed(text)
 
 
+# M1 in the merged extraction: the nfet with gate g between x and s
+M1_LINE = r"^(X\d+ x g s) vss (sky130_fd_pr__nfet_01v8 .* l=0\.15 m=176 mult=176)$"
+# M1's body to vss through the drawing, p-substrate 4.4 kohm/sq ($PDK_ROOT/sky130A/libs.tech/
+# magic/sky130A.tech): each half of the 2 um row to its tie 1.4 um away along 86.7 um,
+# 4400*(1.4 + 1/3)/86.7 = 88 ohm, 263 p-tap contacts of 585 ohm (2.2), the tie's metal1 fed
+# from one end (28/3): 99.6 ohm a side, both sides 50 ohm
+BODY_OHM = 50
+
 DECAPS = r"^(XC(?:H|L)\d|XCON) (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)"
 
 
@@ -79,11 +87,18 @@ def main():
     r = run_variant(ac, "ac", "decaps_half", [("cells", DECAPS, halve_decaps)])
     rows.append(("R5", "ac", "cascode-gate decaps halved", r["step_db"], r["step_db"] - base["step_db"]))
 
-    # nf with and without M1's estimated gate resistor
+    # nf with and without M1's gate resistor as drawn
     n0 = run_variant(noise, "noise", "nominal", [], post="tools/post_noise.py")
-    n1 = run_variant(noise, "noise", "no_rg", [("deck", r"^Rg gx gm \S+", "Rg gx gm 1e-3")], post="tools/post_noise.py")
-    rows.append(("R6", "noise", "NF with the estimated gate resistor", n0["nf_db"], None))
+    n1 = run_variant(noise, "noise", "no_rg", [("deck", r"^Rg gx g \S+", "Rg gx g 1e-3")], post="tools/post_noise.py")
+    rows.append(("R6", "noise", "NF with the gate resistor as drawn", n0["nf_db"], None))
     rows.append(("R6", "noise", "NF without it (1 mohm)", n1["nf_db"], n1["nf_db"] - n0["nf_db"]))
+
+    # nf with a body network: the extraction ties M1's body straight to vss
+    rows.append(("X7", "noise", "NF, M1's body on vss (extraction)", n0["nf_db"], None))
+    for ohm, what in ((BODY_OHM, "the ring and metalled ties as drawn"), (700, "the review's case for the old ties")):
+        r = run_variant(noise, "noise", f"body_{ohm}", [("cells", M1_LINE, rf"\g<1> bm1 \g<2>\nRbody bm1 vss {ohm}")],
+                        post="tools/post_noise.py")
+        rows.append(("X7", "noise", f"NF, {ohm} ohm from M1's body to vss ({what})", r["nf_db"], r["nf_db"] - n0["nf_db"]))
 
     print("| finding | bench | variant (tt, extracted core) | figure | change |")
     print("|---|---|---|---|---|")
