@@ -17,6 +17,7 @@ let hr_a_mv = 1000*(v(rfout) - v(xdut.x) - @m.xdut.xcore.xcas.xa.msky130_fd_pr__
 let hr_c1_mv = 1000*(v(vdd) - v(xdut.x) - @m.xdut.xcore.xcas.xc1.msky130_fd_pr__nfet_01v8[vdsat])
 let id_m1_ma = 1000*@m.xdut.xcore.xin.xm1.msky130_fd_pr__nfet_01v8[id]
 let id_mc_ua = 1e6*@m.xdut.xcore.xmir.xmc.msky130_fd_pr__nfet_01v8[id]
-print hr_m1_mv hr_a_mv hr_c1_mv id_m1_ma id_mc_ua
+let id_mb_ua = 1e6*@m.xdut.xcore.xmir.xmb.msky130_fd_pr__nfet_01v8[id]
+print hr_m1_mv hr_a_mv hr_c1_mv id_m1_ma id_mb_ua id_mc_ua
 .endc
 .end

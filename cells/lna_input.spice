@@ -9,7 +9,9 @@
 * only kit devices
 * drain current ~4.4 mA (mirror ratio 44 from I_REF = 100 uA), budget 4.8 mA
 * junctions as drawn (layout/lna_core.tcl): 88 drain strips of 0.33 um between
-* gates; 87 such source strips and two of 0.31 um at the ends of the array
+* gates; 85 such source strips, half of the four it shares with Mb's pairs, and two
+* of 0.31 um at the ends of the array
 XM1 d g s vss sky130_fd_pr__nfet_01v8 L=0.15 W=352 nf=176
-+ ad={88*2*0.33} as={(87*0.33+2*0.31)*2} pd={88*2*(2+0.33)} ps={87*2*(2+0.33)+2*2*(2+0.31)}
++ ad={88*2*0.33} as={(85*0.33+4*0.33/2+2*0.31)*2} pd={88*2*(2+0.33)}
++ ps={85*2*(2+0.33)+4*(2+0.33)+2*2*(2+0.31)}
 .ends lna_input

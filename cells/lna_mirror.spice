@@ -11,6 +11,11 @@
 * diode left M1 23 % short (doc/notes/mirror-vds-mismatch.md)
 * junctions as drawn: a pair's drain strip of 0.33 um, and half of each source strip
 * beside it, which it shares with M1
+* M1's current, extracted core (ac, node voltages) against schematic (headroom,
+* --schematic), 2026-12-25: tt 4.769 / 4.769 mA, ss_hot 4.714 / 4.806, ss_cold 4.792 /
+* 4.910, ff_cold 4.751 / 4.631; the 2 % at the corners comes with the merged netlist's
+* m-fingers, not the drawing: the schematic with M1 and Mb written as m = 176 and m = 4
+* reads 4.723 mA at ss_hot (doc/notes/mirror-edge-fingers.md)
 XMb nb ibias s vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4
 + ad={2*2*0.33} as={4*2*0.33/2} pd={2*2*(2+0.33)} ps={4*(2+0.33)}
 * Rlvl: (Vgs_b - V(x)) / I_REF = (0.81 - 0.45) V / 105 uA ~ 3.4 kOhm
