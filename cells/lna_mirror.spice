@@ -2,7 +2,7 @@
 * res_high_po lengths from an op run of the kit's model at tt, 27 C (325 ohm/sq with
 * its heads: w 0.35 l 19.1 gives 20 kOhm, w 0.69 l 6.2 gives 3.4 kOhm); junctions as
 * drawn in layout/lna_core.tcl (0.33 um strips between gates, 0.29 um at a single
-* finger's ends, 0.31 um at the ends of Mb's pairs)
+* finger's ends, 0.31 um at the ends of a row)
 .subckt lna_mirror ibias g icas enb s vss
 * Mb: M1's 2 um finger and L, 4 fingers for N = 176/4 = 44 (tools/size.py), so both
 * sit at 12.5 uA/um; drawn as two pairs in M1's diffusion at its quarter points, so that
@@ -35,8 +35,8 @@ XCf f vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2
 * enable (doc/notes/mirror-startup-cdc.md)
 XRf ibias g vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Mc: one finger of Mb's unit, gate on f, I_REF/4 into icas for lna_casbias; its Vds is
-* V(icas), not 0.45 V, so it sinks 33.6 uA at tt, 29.5 uA ss_hot, 24.4 uA ss_cold and
-* 39.1 uA ff_cold (headroom bench, schematic, 2026-12-24)
+* V(icas), not 0.45 V, so it sinks 35.6 uA at tt, 31.2 uA ss_hot, 26.3 uA ss_cold and
+* 41.6 uA ff_cold (headroom bench, schematic, 2026-12-25)
 * drawn between two dummies: half of each inner strip of 0.33 um
 XMc icas f vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad={2*0.33/2} as={2*0.33/2} pd={2+0.33} ps={2+0.33}
