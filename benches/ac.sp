@@ -18,8 +18,9 @@ let vg = v(xdut.g)
 let vout_dc = v(rfout)
 let vds_m1_mv = 1000*(v(xdut.x) - v(xdut.s))
 print vg vs vx vout_dc vds_m1_mv
-* M1's current from node voltages: Rw_s carries M1's and Mb's, and Mb's is the reference's
-let id_m1_ma = 1000*(v(xdut.sw)/@r.xdut.rw_s[resistance] - 100u - (v(vbref) - v(ibias))/200k)
+* M1's current from node voltages: in the high range it all reaches vdd through the tank's
+* series resistance (the C units are off, mixer_gm's gate and the snubber take no DC)
+let id_m1_ma = 1000*(v(vdd) - v(rfout))/@r.xdut.xlt.r1[resistance]
 print id_m1_ma
 ac lin 9 2.40e9 2.48e9
 let ghi = db(v(rfout)/v(rfin))

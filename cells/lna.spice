@@ -14,7 +14,7 @@ XCdc n1 rfin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=8
 XLg n1 gx ind_q10 l=7.1n
 * Cex restores Re(Zin) = gm*Ls/Cgs_total: the drawn core brings 68 fF from g to s
 * (54 fF before the gate was fed at every drain column), so 2.5 x 2.5 um (12.5 fF)
-* replaces the schematic's 60 fF; S11 -14.73 / -15.71 dB at tt without a retune
+* replaces the schematic's 60 fF; S11 -14.68 / -15.67 dB at tt without a retune
 XCex gx s sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 * source degeneration
 XLs s sw ind_q10 l=0.4n

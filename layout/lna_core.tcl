@@ -292,14 +292,21 @@ proc draw_lna_core_in {} {
     inmir::via1 1.0 $yc
 
     # Mc, one finger between two dummies, so that it is no edge finger: gate f, drain
-    # icas; the dummies' gates on vss, the left one all on vss, the right one from icas
+    # icas, source on the s strap as Mb's is, so that it stays a copy of Mb; each dummy's
+    # gate on its outer strip, the left one all on s, the right one from icas to vss
     set xc [expr {$xr + 2.45}]
     set sc [inmir::nfet mir_mc 2 3 $xc $yc]
-    foreach x $sc net {vss vss icas vss} {
+    foreach x $sc net {s s icas vss} {
         inmir::via1 $x $yc
+        if {$net eq "s"} {
+            inmir::vbar metal2 $x $st1 $yc 0.32
+            for {set y [expr {$st1 + 0.4}]} {$y < $st2 - 0.3} {set y [expr {$y + 0.5}]} { inmir::via2 $x $y }
+            continue
+        }
         inmir::vbar metal2 $x $t($net) $yc 0.32
         inmir::via1 $x $t($net)
     }
+    inmir::rect metal3 $br $st1 [expr {[lindex $sc 1] + 0.5}] $st2
     foreach k {0 2} x [list [lindex $sc 0] [lindex $sc 3]] {
         set xg [expr {$xc + 0.385 + 0.48 * $k}]
         inmir::rect metal1 [expr {$x - 0.115}] [expr {$yc - 1.39}] [expr {$x + 0.115}] [expr {$yc - 0.9}]

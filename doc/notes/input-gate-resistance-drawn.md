@@ -17,8 +17,9 @@ column, moves the s strap below the trunk, and feeds the upper bar by a metal4 b
 every eighth source strip (21 bridges). g enters the trunk at its middle in metal4, across
 the s strap's metal3. cells/lna.spice works Rg out from the drawing at 1.29 ohm, with the
 port column and the trunk in it (Rw_g folded in). The extracted g net went from 148.8 to
-179.3 fF: g-s 53.9 to 67.6, g-x 29.4 to 37.8 (3.5 fF of it from the bridges' via stacks
-beside the drain columns, the rest from the contact bars), g-vss 61.2 to 69.3. At tt the
-new drawing reads nf 2.34 dB, s11 -14.73 / -15.71 dB and gain 25.02 dB with Rg 1.29 ohm,
+179.4 fF: g-s 53.9 to 68.2, g-x 29.4 to 37.8 (3.5 fF of it from the bridges' via stacks
+beside the drain columns, the rest from the contact bars), g-vss 61.2 to 68.8, and
+still none to out. At tt the
+new drawing reads nf 2.35 dB, s11 -14.68 / -15.67 dB and gain 25.00 dB with Rg 1.29 ohm,
 no retune of Lg or Cex (`signoff sim signoff/lna.toml ac sp_hi sp_lo noise --corner tt
 --samples 0`, extracted core).

@@ -13,17 +13,23 @@ pair below the row; its gate leaves by a metal1 lead to the column of the drain 
 beside it, whose gate feed gives way. Mc sits between two dummies with gates on vss; the
 right one shares Mc's drain strip and is in the schematic (Mcdummy) for LVS.
 
-M1's current on the extracted core (ac, from the drop across Rw_s less the reference's
-current) against the schematic (headroom with --schematic), 2026-12-25:
+Mc's source went onto s as well, so that it stays a copy of Mb: on vss it sat 4.7 mV
+below Mb's source and sank 35.6 uA at tt instead of 33.5, and the model's low-range P1dB
+at ss_hot read -7.76 dBm against -7.34 dBm with Mc on s (`signoff sim signoff/lna.toml
+model --corner ss_hot --samples 0`, extracted core; limit -8 dBm).
+
+M1's current on the extracted core (ac, from the drop across the tank's series
+resistance, which carries all of it in the high range) against the schematic (headroom
+with --schematic), 2026-12-25:
 
 | corner | extracted (mA) | schematic (mA) |
 |---|---|---|
-| tt | 4.769 | 4.769 |
-| ss_hot | 4.714 | 4.806 |
-| ss_cold | 4.792 | 4.910 |
-| ff_cold | 4.751 | 4.631 |
+| tt | 4.750 | 4.750 |
+| ss_hot | 4.698 | 4.789 |
+| ss_cold | 4.777 | 4.893 |
+| ff_cold | 4.729 | 4.610 |
 
 The extraction is capacitance only, so the drawing cannot move a DC current: the 2 % at
 the corners comes from the merged netlist writing M1 and Mb as m-fingers where the
 schematic writes nf. The schematic with XM1 as w=2 m=176 and XMb as w=2 m=4 reads
-4.723 mA at ss_hot (ac, run by hand on the bench's deck), against 4.714 mA extracted.
+4.708 mA at ss_hot (ac, run by hand on the bench's deck), against 4.698 mA extracted.

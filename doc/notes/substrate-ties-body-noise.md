@@ -3,8 +3,8 @@
 **Seen.** M1's substrate ties reached vss through about 4.3 kohm of li (the review's
 X7). With the ties metalled along their length, a contact every 0.34 um, and a p-tap ring
 round M1, the body network estimated from the drawing is 50 ohm, yet NF at tt reads
-2.475 dB with it against 2.339 dB with the body tied straight to vss (`make variants`,
-noise, extracted core); 700 ohm reads 2.463 dB.
+2.482 dB with it against 2.346 dB with the body tied straight to vss (`make variants`,
+noise at tt, extracted core); 700 ohm reads 2.470 dB.
 
 **Cause.** Below the junctions' reactance at 2.45 GHz, the body's noise reaches the drain
 through gmb and grows with the resistance, (gmb/gm)^2 R/Rs, about 0.036 of F at 50 ohm.
