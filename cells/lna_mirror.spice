@@ -12,7 +12,7 @@
 * junctions as drawn: a pair's drain strip of 0.33 um, and half of each source strip
 * beside it, which it shares with M1
 * M1's current, extracted core (ac, node voltages) against schematic (headroom,
-* --schematic), 2026-12-25: tt 4.750 / 4.750 mA, ss_hot 4.698 / 4.789, ss_cold 4.777 /
+* --schematic), 2026-12-24: tt 4.750 / 4.750 mA, ss_hot 4.698 / 4.789, ss_cold 4.777 /
 * 4.893, ff_cold 4.729 / 4.610; the 2 % at the corners comes with the merged netlist's
 * m-fingers, not the drawing: the schematic with M1 and Mb written as m = 176 and m = 4
 * reads 4.708 mA at ss_hot (doc/notes/mirror-edge-fingers.md)
@@ -36,7 +36,7 @@ XCf f vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2
 XRf ibias g vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Mc: one finger of Mb's unit, gate on f, I_REF/4 into icas for lna_casbias; its Vds is
 * V(icas), not 0.45 V, so it sinks 33.5 uA at tt, 29.4 uA ss_hot, 24.3 uA ss_cold and
-* 38.9 uA ff_cold (headroom bench, schematic, 2026-12-25)
+* 38.9 uA ff_cold (headroom bench, schematic, 2026-12-24)
 * drawn between two dummies: half of each inner strip of 0.33 um; its source on s as
 * Mb's is: on vss it sat 4.7 mV lower and sank 6 % more
 XMc icas f s vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1

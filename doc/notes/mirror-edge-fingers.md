@@ -20,7 +20,7 @@ model --corner ss_hot --samples 0`, extracted core; limit -8 dBm).
 
 M1's current on the extracted core (ac, from the drop across the tank's series
 resistance, which carries all of it in the high range) against the schematic (headroom
-with --schematic), 2026-12-25:
+with --schematic), 2026-12-24:
 
 | corner | extracted (mA) | schematic (mA) |
 |---|---|---|
