@@ -172,6 +172,19 @@ def test_saturation_known_answer(g1, g3, vk, isat, amps):
     assert got_isat == pytest.approx(isat, rel=0.02)
 
 
+def test_past_1db_takes_the_first_level_under_1db():
+    # -0.28 dB is short of the 1 dB point, -1.66 dB is past it, and the lower level wins
+    levels = [(0.29, 10 ** (-0.28 / 20)), (0.46, 10 ** (-1.66 / 20)), (0.58, 10 ** (-3.2 / 20))]
+    assert mb.past_1db(levels) == levels[1]
+    assert mb.past_1db([(0.46, 10 ** (-1.01 / 20)), (0.58, 0.5)])[0] == 0.46
+    assert mb.past_1db(list(reversed(levels)))[0] == 0.58
+
+
+def test_past_1db_refuses_levels_that_barely_compress():
+    with pytest.raises(rm.MeasError, match="least -0.900 dB"):
+        mb.past_1db([(0.29, 10 ** (-0.28 / 20)), (0.46, 10 ** (-0.9 / 20))])
+
+
 def test_saturation_refuses_an_unreachable_target():
     # a compressing cubic and a gain of 1.2 at both levels: no isat meets it
     with pytest.raises(rm.MeasError):

@@ -229,6 +229,15 @@ def fit_saturation(g1, g3, levels, vk_range=(1e-3, 10.0), isat_range=(1e-4, 10.0
     return vk, isat
 
 
+def past_1db(levels):
+    """The first (gate amplitude, ratio) whose ratio lies 1 dB or more under the small-signal one."""
+    for amp, ratio in levels:
+        if rm.db20(ratio) <= -1.0:
+            return amp, ratio
+    least = min(rm.db20(r) for _, r in levels)
+    raise rm.MeasError(f"no single-tone level compresses the stage by 1 dB (least {least:.3f} dB)")
+
+
 def cubic_from_tones(cur, gates):
     """g3 of i = g1 v + g3 v^3 from the lower IM3 tone and the two tones' currents at
     2 f1 - f2, f1, f2 (complex), with gate amplitudes a1, a2: |IM3| = 3/4 |g3| a1^2 a2;
@@ -280,14 +289,14 @@ def fit_blocks(run, paths):
     g3 = cubic_from_tones(cur, gates)
     im3_dbc = rm.db20(abs(cur[0]) / abs(cur[1]))
 
-    # saturation from the single tones
+    # saturation from the single tones: -10 dBm and the lower high level past the 1 dB point
     levels = []
-    for name in ("compress_10.txt", "compress_4.txt"):
+    for name in ("compress_10.txt", "compress_4.txt", "compress_0.txt"):
         rec = rm.read_transient(str(run), name)
         (i1,) = rm.dft_tones(rec.scale, rec.real("i(vsh)"), [F0], 80e-9, 20e-9, rec.path, dt=2e-12)
         (e1,) = rm.dft_tones(rec.scale, rec.real("v(src)"), [F0], 80e-9, 20e-9, rec.path, dt=2e-12)
         levels.append((abs(e1) * h0, abs(i1) / (y_hi * abs(e1))))
-    vk, isat = fit_saturation(g1, g3, levels)
+    vk, isat = fit_saturation(g1, g3, [levels[0], past_1db(levels[1:])])
 
     # supply sensitivity from the ripple on vdd
     rec = rm.read_transient(str(run), "ripple.txt")
