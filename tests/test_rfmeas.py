@@ -511,6 +511,69 @@ def test_func_settle_refuses_missing_input_tone(tmp_path, capsys):
     refused(post_func, _func_settle_argv(tmp_path, p), capsys, "no input tone")
 
 
+def _bumped_gate(tmp_path, p, heights):
+    # func_record with its gate replaced by a plateau bump of each signed height at e1 and e2
+    # and a 3 mV carrier, which the 4-cycle mean removes
+    rec = rm.read_wrdata(str(tmp_path / "func.txt"))
+    t = rec.scale
+    cg = mc.gate_bumps(t, p["cg"], zip((p["e1"], p["e2"]), heights))
+    cg = cg + 3e-3 * np.cos(2 * np.pi * p["freq"] * t + 0.3)
+    rewrite_func(str(tmp_path / "func.txt"), rec, {"v(x1.cg_on)": cg})
+
+
+@pytest.mark.parametrize("heights", [(0.040, -0.025), (-0.025, 0.040), (-0.040, 0.025), (0.025, -0.040)])
+def test_func_excursion_rise_and_fall(tmp_path, capsys, heights):
+    # each edge reads its own bump with its sign, and the worst is the larger one with its sign
+    p = mc.func_record(str(tmp_path / "func.txt"))
+    _bumped_gate(tmp_path, p, heights)
+    argv = ["--dir", str(tmp_path), "--win", "settled:100e-9:200e-9",
+            "--excursion", f"v(x1.cg_on):{p['e1'] - 10e-9}:{p['e1']}:{p['e2']}"]
+    figs = ok(post_func, argv, capsys)
+    assert figs["excursion_x1_cg_on_e1_mv"] == pytest.approx(1e3 * heights[0], abs=0.1)
+    assert figs["excursion_x1_cg_on_e2_mv"] == pytest.approx(1e3 * heights[1], abs=0.1)
+    assert figs["excursion_x1_cg_on_mv"] == pytest.approx(1e3 * max(heights, key=abs), abs=0.1)
+
+
+def test_func_excursion_from_the_reference_level(tmp_path, capsys):
+    # func_record's own gate: exponential dips of 120 mV, read through the 4-cycle mean as
+    # dip * tau/W * (1 - exp(-W/tau)), against the level at t_ref; one edge alone reads to the end
+    p = mc.func_record(str(tmp_path / "func.txt"))
+    argv = ["--dir", str(tmp_path), "--win", "settled:100e-9:200e-9",
+            "--excursion", f"v(x1.cg_on):{p['e1'] - 10e-9}:{p['e2']}"]
+    figs = ok(post_func, argv, capsys)
+    w = 4 / p["freq"]
+    dip = p["dip"] * p["tau"] / w * (1 - math.exp(-w / p["tau"]))
+    assert figs["excursion_x1_cg_on_mv"] == pytest.approx(-1e3 * dip, abs=0.3)
+    assert set(k for k in figs if k.startswith("excursion")) == {"excursion_x1_cg_on_e1_mv",
+                                                                  "excursion_x1_cg_on_mv"}
+
+
+@pytest.mark.parametrize("spec,why", [
+    ("v(x1.cg_on):240e-9", "need node:t_ref:t_edge"),
+    ("v(x1.cg_on):240e-9:250e-9:x", "not a number"),
+    ("v(x1.cg_on):260e-9:250e-9:450e-9", "before the first edge"),
+    ("v(x1.cg_on):240e-9:450e-9:250e-9", "must increase"),
+    ("v(x1.cg_on):240e-9:250e-9:700e-9", "not after the last edge"),
+    ("v(x1.cg_x):240e-9:250e-9:450e-9", "cg_x"),
+])
+def test_func_excursion_refuses(tmp_path, capsys, spec, why):
+    mc.func_record(str(tmp_path / "func.txt"))
+    refused(post_func, ["--dir", str(tmp_path), "--win", "settled:100e-9:200e-9", "--excursion", spec],
+            capsys, why)
+
+
+def test_func_excursion_refuses_a_cut_record(tmp_path, capsys):
+    # the record stops at 400 ns, before the second edge of 450 ns
+    p = mc.func_record(str(tmp_path / "func.txt"))
+    path = tmp_path / "func.txt"
+    lines = path.read_text().splitlines()
+    keep = [lines[0]] + [ln for ln in lines[1:] if float(ln.split()[0]) < 400e-9]
+    path.write_text("\n".join(keep) + "\n")
+    refused(post_func, ["--dir", str(tmp_path), "--win", "settled:100e-9:200e-9",
+                        "--excursion", f"v(x1.cg_on):240e-9:{p['e1']}:{p['e2']}"], capsys,
+            "not after the last edge")
+
+
 # refusals, every script
 
 def _good_inputs(tmp_path, which):

@@ -87,6 +87,28 @@ def band_exit(t, v, final, t_edge, t_end, tol):
     return t_in - t_edge
 
 
+def excursions(t, v, t_ref, edges, what):
+    """Signed largest departure of v from v(t_ref) from each edge to the next (the last to
+    the record's end): the larger of the rise and the fall, with its sign."""
+    if not all(b > a for a, b in zip(edges, edges[1:])):
+        raise rm.MeasError(f"{what}: edges must increase")
+    if not t[0] <= t_ref < edges[0]:
+        raise rm.MeasError(f"{what}: t_ref {t_ref:.4g} s must be in the record and before the "
+                           f"first edge")
+    if edges[-1] >= t[-1]:
+        raise rm.MeasError(f"{what}: the record ends at {t[-1]:.4g} s, not after the last edge "
+                           f"{edges[-1]:.4g} s")
+    ref = float(np.interp(t_ref, t, v))
+    out = []
+    for a, b in zip(edges, edges[1:] + [np.inf]):
+        d = v[(t >= a) & (t < b)] - ref
+        if len(d) == 0:
+            raise rm.MeasError(f"{what}: no point between {a:.4g} and {b:.4g} s")
+        hi, lo = float(np.max(d)), float(np.min(d))
+        out.append(hi if hi >= -lo else lo)
+    return out
+
+
 def gain_settle(t, vin, vout, freq, cycles, t_edge, t_end, ref_db, ref_in, tol_db, path):
     half = cycles / freq / 2.0
     if t[0] > t_edge - half or t[-1] < t_end + half:
@@ -122,6 +144,9 @@ def measure(argv=None):
                         "of its value at the end of the next window")
     parser.add_argument("--min", action="append", default=[], dest="mins",
                         help="node:t_after, min_NODE_v after t_after and dip_NODE_mv below the value at t_after")
+    parser.add_argument("--excursion", action="append", default=[],
+                        help="node:t_ref:t_edge[:t_edge...], excursion_NODE_eK_mv after each edge from the "
+                        "value at t_ref, signed, and excursion_NODE_mv, the worst of them")
     parser.add_argument("--gain-tol", type=float, default=0.1, help="settling band of the gain, dB")
     parser.add_argument("--env-cycles", type=int, default=10,
                         help="cycles of --freq in the sliding DFT of the gain envelope")
@@ -222,6 +247,19 @@ def measure(argv=None):
         figures.append((f"min_{rm.sanitise(node)}_v", least))
         # the dip is taken from the settled value at t_after, before the range edges
         figures.append((f"dip_{rm.sanitise(node)}_mv", 1e3 * (float(np.interp(ta, tm, vm)) - least)))
+
+    for text in args.excursion:
+        parts = text.split(":")
+        if len(parts) < 3:
+            raise rm.MeasError(f"--excursion {text!r}: need node:t_ref:t_edge[:t_edge...]")
+        node, tref = parts[0], _float(parts[1], "--excursion t_ref")
+        edges = [_float(x, "--excursion t_edge") for x in parts[2:]]
+        tm, vm = cycle_mean(t, record.real(node), args.freq, args.avg_cycles)
+        worst = excursions(tm, vm, tref, edges, f"{record.path}: --excursion {node}")
+        tag = rm.sanitise(node)
+        for k, e in enumerate(worst, 1):
+            figures.append((f"excursion_{tag}_e{k}_mv", 1e3 * e))
+        figures.append((f"excursion_{tag}_mv", 1e3 * max(worst, key=abs)))
     return figures
 
 

@@ -133,6 +133,19 @@ def func_record(path, seed=3, **kw):
     return p
 
 
+def gate_bumps(t, level, bumps, rise=2e-9, hold=20e-9, fall=5e-9):
+    """level plus a trapezoid of each signed height from its edge: up in rise, flat for hold,
+    back in fall. Its plateau is far longer than a few carrier cycles, so a moving mean of
+    them reads each height exactly."""
+    v = np.full_like(t, level)
+    for te, h in bumps:
+        x = t - te
+        up = np.clip(x / rise, 0, 1)
+        down = np.clip((x - rise - hold) / fall, 0, 1)
+        v += h * (up - down)
+    return v
+
+
 # ---------------------------------------------------------------- two-ports
 
 F_SP = np.round(np.linspace(0.1e9, 10e9, 199), 3)  # 0.05 GHz steps: 2.45 GHz is a point
