@@ -170,29 +170,6 @@ def test_iip3_cubic_through_ngspice(ngspice, tmp_path, capsys):
     assert figs["fund_in_dbv"] == pytest.approx(20 * math.log10(0.01 / math.sqrt(2)), abs=0.01)
 
 
-@pytest.mark.parametrize("pin2,shift_db", [(-33.0, 0.0), (-33.0, 0.6), (-27.0, 0.6)])
-def test_iip3_slope_from_a_second_level(tmp_path, capsys, pin2, shift_db):
-    # a second record at pin2 whose cubic term is shift_db weaker: the IM3 tones differ by
-    # 3 (Pin - pin2) + shift_db dB, so the slope is 3 + shift_db / (Pin - pin2)
-    a3 = mc.a3_for_iip3(4.0, 0.0)
-    mc.two_tone_record(str(tmp_path / "iip3.txt"), 4.0, a3, -30.0)
-    a3b = a3 * 10 ** (-shift_db / 20)
-    mc.two_tone_record(str(tmp_path / "iip3_b.txt"), 4.0, a3b, pin2, seed=3)
-    figs = ok(post_iip3, ["--dir", str(tmp_path), "--pin-dbm", "-30", "--t0", "25e-9",
-                          "--also", f"iip3_b.txt:{pin2}"], capsys)
-    assert figs["im3_slope_db_per_db"] == pytest.approx(3 + shift_db / (-30.0 - pin2), abs=0.02)
-    assert abs(figs["iip3_also_dbm"] - mc.iip3_known_dbm(4.0, a3b)) < 0.1
-
-
-def test_iip3_second_level_garbled(tmp_path, capsys):
-    a3 = mc.a3_for_iip3(4.0, 0.0)
-    mc.two_tone_record(str(tmp_path / "iip3.txt"), 4.0, a3, -30.0)
-    argv = ["--dir", str(tmp_path), "--pin-dbm", "-30", "--t0", "25e-9"]
-    refused(post_iip3, argv + ["--also", "iip3_b.txt:-33"], capsys, "missing|no such|not found")
-    refused(post_iip3, argv + ["--also", "iip3.txt"], capsys, "FILE:PIN")
-    refused(post_iip3, argv + ["--also", "iip3.txt:-30.5"], capsys, "within 1 dB")
-
-
 def test_iip3_linear_record_is_not_a_pass(tmp_path, capsys):
     # a known gain and no third-order term: no IIP3, never a huge pass
     mc.two_tone_record(str(tmp_path / "iip3.txt"), 4.0, 0.0, -30.0, gain=1.0, offset=0.9)

@@ -27,7 +27,9 @@ OTHER_FIGURES = [
     ("power", "i_ref_ua", "Current into ibias", "uA", 1),
     ("power", "i_mix_ma", "Supply current of the load (mixer_gm), not the LNA's", "mA", 3),
     ("ripple", "sideband_lo_dbc", "Low-range sideband under the supply ripple of the sideband_hi row", "dBc", 1),
-    ("iip3", "iip3_also_dbm", "Low-range IIP3 with tones at -24 dBm each", "dBm", 2),
+    ("iip3", "iip3_level_dbm", "Level of each tone where the iip3_lo row is read", "dBm", 0),
+    ("iip3", "im3_slope_db_per_db", "IM3 slope at that level, against the level 3 dB under it", "dB/dB", 3),
+    ("enable", "i_ref_off_ua", "Reference current sunk by lna_mirror's Sb with en low", "uA", 1),
 ]
 
 MODEL_FIGURES = [
@@ -150,7 +152,8 @@ def sections(run, limits_path, config_path, records="doc/records"):
     said = (f"From `signoff run signoff/{name}.toml` (verdict {verdict}), records in `{run}`; "
             f"{label}, as read from each run folder's cells.spice. The status is signoff's verdict on "
             f"each row (report.json, and table.md for stretch rows). signoff's table calls these rows "
-            f"met on the schematic, although its run folders hold the extracted core.")
+            f"met on the schematic because lna_casbias and mixer_gm have no layout yet; its run "
+            f"folders hold the extracted core.")
     out = {}
 
     # corners

@@ -103,32 +103,17 @@ def measure(argv=None):
     parser.add_argument("--inp", default="v(rfin)")
     parser.add_argument("--margin-db", type=float, default=20.0,
                         help="least height of the IM3 tone over the measurement floor")
-    parser.add_argument("--also", help="FILE:PIN, a second record at PIN dBm each, for "
-                        "iip3_also_dbm and the IM3 slope (3 dB/dB for a cubic law)")
     parser.add_argument("--level", action="append", default=[],
                         help="FILE:PIN, one record a level, two or more: iip3_dbm is read at the upper "
                         "level of the highest adjacent pair where IM3 rises 3.0 +- 0.1 dB/dB")
     args = parser.parse_args(argv)
     if args.level:
-        if args.also or args.pin_dbm is not None:
-            raise rm.MeasError("--level reads every record itself: give no --pin-dbm or --also with it")
+        if args.pin_dbm is not None:
+            raise rm.MeasError("--level reads every record itself: give no --pin-dbm with it")
         return choose_level(args)
     if args.pin_dbm is None:
         raise rm.MeasError("need --pin-dbm, or two or more --level FILE:PIN")
-
-    # main record, worse side
-    sides, worse, floor, vin = _read(args, args.file, args.pin_dbm, args.margin_db)
-    figures = _level_figures(sides, worse, floor, vin)
-    if not args.also:
-        return figures
-
-    # second level and the IM3 slope on the main record's worse side
-    name, pin2 = _file_level(args.also, "--also")
-    if abs(pin2 - args.pin_dbm) < 1.0:
-        raise rm.MeasError(f"--also level {pin2:g} dBm is within 1 dB of --pin-dbm: no slope")
-    sides2, worse2, _, _ = _read(args, name, pin2, args.margin_db)
-    slope = (rm.db20(sides[worse][2]) - rm.db20(sides2[worse][2])) / (args.pin_dbm - pin2)
-    return figures + [("iip3_also_dbm", sides2[worse2][0]), ("im3_slope_db_per_db", slope)]
+    return _level_figures(*_read(args, args.file, args.pin_dbm, args.margin_db))
 
 
 def main(argv=None):
