@@ -2,10 +2,12 @@ Design review table
 ===================
 
 Every finding of the design reviews of TULVAG is listed with its fix and the test or run
-that answers it. Unless another run is named, the figures come from the whole sign-off
-run ``signoff run signoff/lna.toml`` of 2026-12-24 on the extracted core, in which
-lna_core comes from its layout with the fingers merged and the other blocks are
-schematic. doc/results-extracted.md (``make corner-table``) holds every figure of that
+that answers it. Unless another run is named, the figures of the first four reviews (R,
+S, T and L) come from the release run ``signoff run signoff/lna.toml`` of 2026-12-24 at
+commit 4547ede, and those of the last two (X and P) and of the rows marked as rerun come
+from the sign-off run of the repaired circuit, also of 2026-12-24 (SIGNOFF PASS on
+signoff/lna_core.toml and signoff/lna.toml). In both, lna_core comes from its layout with
+the fingers merged and the other blocks are schematic. doc/results-extracted.md (``make corner-table``) holds every figure of that
 run by bench and corner, and doc/crossings.md holds the crossings. Figures of the
 Verilog-A model are named as such.
 
@@ -48,10 +50,11 @@ Review of the plan
      - a range change collapses the cascode
      - function
      - cg_on on its own switch and decap, reservoir, make-before-break
-     - func at every corner measures the gain's settling after each edge and the dip of
-       cg_on (own rows settle_hilo, settle_lohi, cg_on_dip). The gain settles in 33 to
-       66 ns after a high-to-low edge and in 33 to 60 ns after a low-to-high edge. The dip
-       of cg_on is at most 1.1 mV (ss_cold).
+     - func at every corner measures the gain's settling after each edge and cg_on's
+       excursion (own rows settle_hilo, settle_lohi, cg_on_excursion; rerun). The gain
+       settles in 33.8 to 70.1 ns after a high-to-low edge and in 32.8 to 70.3 ns after a
+       low-to-high edge. The release run's row cg_on_dip read only the fall of cg_on
+       (at most 1.1 mV) and missed a rise of up to +140 mV; X1 below repairs both.
      - answered
    * - R4
      - the NF figure was not the row's quantity
@@ -76,12 +79,13 @@ Review of the plan
    * - R6
      - M1's gate resistance is in no simulation
      - NF unseen
-     - 2 um fingers strapped at both ends; the estimate Rg (0.73 ohm) in lna.spice in
-       front of the core's g, with the drawn feed's metal (0.3 ohm) beside it
-     - In the noise breakdown Rg's share of F is 0.015 at tt and 0.018 at ss_hot
-       (0.05 allowed), and the metal feed's is 0.006. ``make variants`` reads an NF of
-       2.361 dB with Rg and 2.303 dB without it at tt. The extracted gate net carries
-       148.8 fF against the 25 fF estimate (doc/notes/match-retune-extracted.md).
+     - 2 um fingers contacted at both ends; Rg in lna.spice in front of the core's g,
+       worked out from the drawing (1.29 ohm after X2; the first estimate was 0.73 ohm
+       with 0.3 ohm of feed metal)
+     - Rerun: in the noise breakdown Rg's share of F is 0.027 at tt and 0.032 at ss_hot
+       (0.05 allowed). ``make variants`` reads an NF of 2.342 dB with Rg and 2.238 dB
+       without it at tt. The extracted gate net carries 179.4 fF against the 25 fF
+       estimate of the schematic (doc/notes/input-gate-resistance-drawn.md).
      - answered
    * - R7
      - the function rows could not see the low range
@@ -185,9 +189,11 @@ Review of the first landing
      - the dip of cg_on was 24.9 mV at ss, 1.62 V, -40 C, res and cap low
      - function
      - as T1
-     - The own row cg_on_dip runs at every corner, and func runs at that crossing.
-       cg_on_dip is 0 to 1.1 mV at the four corners and 7.1 mV at ss, 1.62 V, -40 C with
-       res and cap low, where the toggle bench reads 7.5 mV (doc/crossings.md).
+     - The own rows cg_on_excursion (func) and cg_on_excursion_toggle run at every
+       corner, and func and toggle run at that crossing (rerun, after X1). The excursion
+       is -4.5 to +8.5 mV (func) and -7.7 to +9.9 mV (toggle) at the four corners, and
+       +10.5 mV (func) and +10.6 mV (toggle) at ss, 1.62 V, -40 C with res and cap low
+       (doc/crossings.md). The release run's cg_on_dip read only the fall.
      - answered
    * - T3
      - comments disagreed with operating points
@@ -209,11 +215,13 @@ Review of the first landing
      - IIP3 at -30 dBm sits in a mild expansion
      - figure
      - the IM3 slope printed beside the figure
-     - The iip3 bench runs -27 and -24 dBm each after 400 ns of start-up
-       (doc/notes/iip3-level.md). The -27 dBm record gives an IIP3 of 0.34 dBm at tt and
-       -0.96 dBm at worst (ss_hot). The IM3 slope between -27 and -24 dBm is 2.58 to
-       2.86 dB/dB and is printed beside it as im3_slope_db_per_db. The -24 dBm record
-       reads 0.21 to 0.61 dB higher.
+     - Rerun after the minor finding of the drawn core's review: the iip3 bench runs
+       -36, -33 and -30 dBm each after 400 ns of start-up, and the row's figure is read at
+       the upper level of the highest pair whose IM3 rises 3.0 +- 0.1 dB/dB
+       (doc/notes/iip3-level-slope.md); with no such pair the figure fails. IIP3 reads
+       0.21 dBm at tt and -0.98 dBm at worst (ss_cold), with the slope printed beside it
+       as im3_slope_db_per_db. The release run took -27 dBm, where IM3 rose 2.58 to
+       2.86 dB/dB.
      - answered
    * - T6
      - mu's margin is structural
@@ -319,3 +327,194 @@ Review of the layout and model plan
      - K and abs(Delta) beside mu, read after extraction
      - as T6
      - answered
+
+Review of the drawn core, the model and the release
+---------------------------------------------------
+
+Figures from the sign-off run of the repaired circuit unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 12 25 28 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+     - status
+   * - X1
+     - cg_on rose +49 to +143 mV at every range edge while its row, cg_on_dip, read
+       0.00 mV from the least value only
+     - row blind
+     - post_func's ``--excursion``: the signed largest excursion either way from the
+       settled level after each edge, with known-answer tests on rising and falling
+       bumps in both orders (tests/test_rfmeas.py); rows cg_on_excursion (func) and
+       cg_on_excursion_toggle (toggle), -20 to +20 mV. In lna_casbias MPD, a 160 um
+       pfet on cg_on driven by a fast-falling, slow-rising buffer of wb, takes back
+       MPON's channel charge; wbb's inverter doubled; CON 3.9 pF; Dt3 and Db3 at twice
+       Dt and Db (doc/notes/casbias-cg-on-excursion.md, three attempts recorded)
+     - On the release circuit the new figure read +98.8 / +119.3 mV at tt. Now -4.5 to
+       +8.5 mV (func) and -7.7 to +9.9 mV (toggle) at the four corners, and at most
+       +10.6 mV at the crossings ss_lv_cold_low, fs_lv_cold_low and ff_lv_hot_high
+       (``make crossings``, doc/crossings.md).
+     - answered
+   * - X2
+     - M1's gate as drawn was about 2.9 ohm, not the 1.03 ohm simulated
+     - NF unseen
+     - a licon and an mcon at every finger end on both poly bars, the g trunk over the
+       lower bar with a via at every drain column, 21 metal4 bridges to the upper bar;
+       Rg worked out from the drawing beside it in lna.spice
+       (doc/notes/input-gate-resistance-drawn.md)
+     - Rg = 1.29 ohm as drawn (at most 1.8 ohm). The noise bench prints Rg's share of
+       F: 0.027 at tt and 0.032 at ss_hot. NF is 2.34 dB at tt and 2.99 dB at ss_hot.
+       LVS and DRC clean (signoff/lna_core.toml).
+     - answered
+   * - X3
+     - the merge counted x's diffusion twice (a dummy carried all 150.9 um2)
+     - figures off by 0.26 dB of gain and 0.5 dB of S11
+     - tools/merge_fingers.py holds each net's summed junctions to the drawn diffusion
+       of Magic's node records; a dummy with source and drain on one net keeps only what
+       the other devices leave (doc/notes/merge-dummy-diffusion.md)
+     - Known-answer tests on a dummy sharing a diffusion and on refused cases
+       (tests/test_merge_fingers.py). The cascode dummies now carry 0.87 um2 a finger.
+       Every row was rerun and is met.
+     - answered
+   * - X6
+     - Mb and Mc were islands of edge fingers, Mb's source 24 ohm of metal1 from vss
+     - bias
+     - M1 and Mb in one 180-finger row, Mb's pairs at M1's quarter points with their
+       sources on M1's source strips (s); Mc between two dummies, its source on s too
+       (doc/notes/mirror-edge-fingers.md)
+     - LVS match. M1's current, extracted (ac, node voltages) against schematic
+       (headroom, --schematic): 4.750 / 4.750 mA at tt, 4.698 / 4.789 ss_hot,
+       4.777 / 4.893 ss_cold, 4.729 / 4.610 ff_cold; the 2 % at the corners follows the
+       merged netlist's m-fingers, not the drawing. With Mb's source on s as M1's is, M1
+       now runs at the mirror's ratio: 0.24 mA more than before, so power_tt reads
+       8.98 mW (8.54 mW before; row 12 mW, the plan's budget for this phase 8.7 mW).
+     - answered; the 8.7 mW budget is exceeded by 0.28 mW
+   * - X7
+     - M1's ties reached vss through about 4.3 kohm
+     - NF
+     - tie strips metalled along their length with contacts every 0.34 um, and a p-tap
+       ring round M1 (doc/notes/substrate-ties-body-noise.md)
+     - DRC and LVS clean. ``make variants`` at tt: NF 2.342 dB with the body on vss (the
+       extraction), 2.478 dB with the 50 ohm estimated from the drawing, 2.465 dB with
+       the review's 700 ohm. 44 of the 50 ohm is substrate between the channel and ties
+       held 1.4 um out by the gate bars that X2 needs.
+     - answered as asked; the 0.14 dB of body noise is left for the on-chip
+       amplifier's NF budget (ties inside the array)
+   * - X4
+     - S11 misses the -15 dB goal at the crossing ff, 1.62 V, 85 C, res and cap low
+     - target
+     - retune Ls, Cex and Lg on the whole extracted amplifier
+     - S11 is now -14.79 dB (high) and -15.31 dB (low) at worst over the locked corners,
+       without a retune.
+     - open: "The on-chip amplifier drawn"
+   * - X5
+     - nothing bounded the voltage across devices under a strong input
+     - reliability
+     - benches/stress.sp: each range at its largest stated input (high range -22 dBm,
+       where a gain control changes range; low range -10 dBm); 24 own rows, peak
+       drain-source, gate-source and gate-drain voltage of M1 and of units A, B and C in
+       both ranges, each at most 1.98 V; the blocker case as ``make blocker``
+     - Every stress row is met at every corner; the largest is 1.73 V (drain-source of
+       A and B, high range, ff_cold) and the off units' gate-drain reads at most
+       1.72 V (low range, ff_cold). Blocker at tt (doc/records/blocker-extracted.md,
+       before this issue's circuit repairs): the wanted tone loses 2.28 dB during a
+       -10 dBm blocker and is back within 0.5 dB 1.6 ns after it, the resolution of the
+       4.1 ns DFT; rfout swings 0.46 to 3.16 V (doc/notes/meas-blocker-recovery.md).
+     - answered
+   * - X8
+     - parts of the model were set by hand or extrapolated
+     - model
+     - fits past P1dB at each corner, one input network, the low range compared
+     - Partly met now: the saturation fit failed at ss_cold on the repaired core, and it
+       now takes -10 dBm with the lower of -4 and 0 dBm past the stage's 1 dB point
+       (doc/notes/model-saturation-level.md). model_gain 0.011 dB at worst;
+       model_p1db_lo -7.29 dBm at ss_hot (limit -8 dBm).
+     - open: "The on-chip amplifier drawn"
+   * - X9
+     - the load is biased from a resistor off vdd
+     - load
+     - MG mirrored from a reference
+     - not built
+     - open: "The on-chip amplifier drawn"
+   * - X10
+     - no ESD at rfin; the ground return is unstated
+     - input
+     - the kit's diodes inside the match; the largest return inductance stated
+     - not built
+     - open: "The on-chip amplifier drawn"
+   * - X11
+     - enable figures unstated
+     - datasheet
+     - benches/enable.sp: own rows enable_settle (at most 2 us from en rising to a gain
+       within 0.1 dB of its value 2.7 us after en) and disabled_current (the vdd pin
+       with en low, at most 1 uA, from a transient); the reference stays sunk by Sb while
+       en is low, which the datasheet states
+     - enable_settle 1338 ns at tt, 1032 to 1674 ns over the corners (ss_hot the
+       slowest); disabled_current 0.8 to 9.8 nA; the reference sunk with en low 107.8 to
+       109.8 uA.
+     - answered
+   * - minor
+     - IIP3 read where IM3 rose 2.78 dB/dB; README's cause of "met on the schematic";
+       lumped.spice on the kit's inductors; ``make typical`` failed without NumPy
+     - documentation and figure
+     - IIP3 at a level with a slope of 3.0 +- 0.1 dB/dB (T5); README and
+       lumped.spice corrected; ``make deps`` installs requirements.txt into build/venv,
+       on which every make target and .ci/run run
+     - IIP3 as T5. ``make deps`` and ``make bench-noise`` passed in a fresh clone with a
+       Python 3.13 that had neither scikit-rf nor matplotlib nor pytest.
+     - answered
+
+Review of the plan for drawing the whole amplifier
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 12 25 28 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+     - status
+   * - P1
+     - the off units' gate-drain voltage 1.978 V at ff_cold with no input, 2.34 V at
+       -10 dBm
+     - reliability
+     - lna_casbias parks the off switched net on vpark, a diode of a unit's length in
+       weak inversion (4.3 uA, 1 pF of MIM), through 8 um park switches; the
+       make-before-break order stays (doc/notes/casbias-park-level.md)
+     - vpark sits at 0.42 to 0.56 V over the corners; the stress rows' off-unit
+       gate-drain voltage reads at most 1.72 V (low range at -10 dBm, ff_cold) and
+       1.44 V (high range, ff_cold). settle_hilo and settle_lohi at most 70.3 ns,
+       toggle_gain within 0.009 dB, step 11.88 to 12.31 dB with mismatch.
+     - answered
+   * - P2
+     - the drawn gate resistance would be in no simulation of lna_onchip
+     - NF
+     - Rg and the strap's resistance in lna.spice outside the drawn cell
+     - not built
+     - open: "The on-chip amplifier drawn"
+   * - P3
+     - listing lna_onchip unmerged would time the benches out
+     - CI time
+     - merged extraction, one func timed first
+     - not built
+     - open: "The on-chip amplifier drawn"
+   * - P4
+     - a flat lna_onchip breaks the model bench and the probes
+     - function
+     - labelled nets, the model bench's cell lna_onchip
+     - not built
+     - open: "The on-chip amplifier drawn"
+   * - P5
+     - the stack's capacitor cannot be a MOS capacitor in inversion
+     - settling
+     - CNB stays MIM over the MOS reservoir; the reservoir at L <= 2 um
+     - The new park level's capacitor CK is MIM for the same reason. The drawing is not
+       built yet.
+     - open: "The cascode-gate bias drawn"

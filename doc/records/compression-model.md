@@ -6,5 +6,5 @@ Model: signoff sim signoff/lna.toml model --corner tt, Verilog-A model fitted to
 
 | range | model P1dB, dBm | transistors' P1dB, dBm | difference, dB | model monotonic to P1dB + 10 dB | within 1 dB |
 |---|---|---|---|---|---|
-| high | -9.13 | -9.89 | +0.76 | yes | yes |
-| low | -4.51 | -5.02 | +0.51 | yes | yes |
+| high | -9.36 | -10.61 | +1.24 | yes | no |
+| low | -4.99 | -7.83 | +2.85 | yes | no |
