@@ -84,7 +84,7 @@ vss) and one .model card a range. Its equations follow the circuit:
 | part | equation | parameters, from which block simulation |
 |---|---|---|
 | input network | cpin from rfin to vss, then rin + j w lin + 1/(j w cin) in series | the one-port Zin at rfin with rfout loaded by mixer_gm, each range |
-| input stage | u = g1 v + g3 v^3 / (1 + (v/vk)^2), i = u / (1 + (u/isat)^4)^(1/4), v = kgate V(cin) | g1 from the stage's short-circuit current (rfout AC-shorted), g3 from a two-tone at -27 dBm, vk and isat from single tones at -10 and -4 dBm, all of the same block |
+| input stage | u = g1 v + g3 v^3 / (1 + (v/vk)^2), i = u / (1 + (u/isat)^4)^(1/4), v = kgate V(cin) | g1 from the stage's short-circuit current (rfout AC-shorted), g3 from a two-tone at -27 dBm, vk and isat from single tones at -10 dBm and at the lower of -4 and 0 dBm that compresses the stage by 1 dB or more, all of the same block |
 | split | i(rfout) = share i (1 + ksup (V(vdd) - vdd0)) | share is the measured low-to-high ratio of that current, ksup the AM of the stage current under 20 mV of 16 MHz ripple on vdd |
 | output | gout, cout and lout with its series loss rlout, from rfout to vdd | the admittance of everything on rfout, rfin behind its 50 ohm source, each range |
 | swing bounds | under rfout's DC level only: conductance gtri beyond vhead, then glim beyond vhead2 | vhead = V(rfout) - V(x) - Vdsat of unit A, vhead2 = vhead + V(x) - V(s) - Vdsat of M1, gtri = M1's gds, all from the stage block's operating point, each range |
