@@ -16,8 +16,19 @@
 * 4.893, ff_cold 4.729 / 4.610; the 2 % at the corners comes with the merged netlist's
 * m-fingers, not the drawing: the schematic with M1 and Mb written as m = 176 and m = 4
 * reads 4.708 mA at ss_hot (doc/notes/mirror-edge-fingers.md)
-XMb nb ibias s vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4
+* its gate on nbg, held to s at RF: with the gate on ibias (an RF ground) Mb rectified
+* M1's RF current on s, and the loop pulled M1's bias down at large inputs
+* (doc/notes/mirror-source-rectification.md)
+XMb nb nbg s vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4
 + ad={2*2*0.33} as={4*2*0.33/2} pd={2*2*(2+0.33)} ps={4*(2+0.33)}
+* Rhold and Chold: 2.03 kOhm (op, tt) and 0.29 pF, a 270 MHz pole above the mirror
+* loop's crossover; Chold's 224 ohm at 2.45 GHz leaves 11 % of v(s) across Mb's gate.
+* Low-range gain at -40 / -5 dBm (compress, tt, extracted): 5.66 / 4.88 dB, against
+* 5.66 / 3.99 with the gate on ibias and 5.66 / 4.89 with 20 kOhm, whose 27 MHz pole
+* peaked ibias's impedance 3.5 times at 63 MHz (doc/notes/mirror-gate-hold-loop.md)
+XRhold ibias nbg vss sky130_fd_pr__res_high_po w=0.69 l=3.2
+* top plate (met4) first: nbg
+XChold nbg s sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * Rlvl: (Vgs_b - V(x)) / I_REF = (0.81 - 0.45) V / 105 uA ~ 3.4 kOhm
 XRlvl ibias nb vss sky130_fd_pr__res_high_po w=0.69 l=6.2
 * R1: 100 kOhm into f, with Cf a 0.8 MHz pole (tau 0.2 us) that filters the bias
@@ -29,9 +40,9 @@ XR1d r1c r1d vss sky130_fd_pr__res_high_po w=0.35 l=19.14
 XR1e r1d f vss sky130_fd_pr__res_high_po w=0.35 l=19.14
 * Cf: 2 pF as two 22.4 um units, since the generator clips a unit above 30 um
 XCf f vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2
-* Rf: 20 kOhm from Mb's gate node into g, where Cdc (10 pF through Lg and the source)
+* Rf: 20 kOhm from ibias into g, where Cdc (10 pF through Lg and the source)
 * sets a 0.77 MHz pole (tau 0.21 us); 20 kOhm or more keeps its noise share small.
-* Fed from Mb's gate, not from f: a chain R1 -> f -> Rf with Cdc on g took over 5 us to
+* Fed from ibias, not from f: a chain R1 -> f -> Rf with Cdc on g took over 5 us to
 * enable (doc/notes/mirror-startup-cdc.md)
 XRf ibias g vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Mc: one finger of Mb's unit, gate on f, I_REF/4 into icas for lna_casbias; its Vds is

@@ -144,8 +144,9 @@ proc draw_lna_core_in {} {
     set t(nb) 27.75
     set t(ibias) 28.75
     set t(vss) 29.75
+    set t(nbg) 30.75
     foreach {net x1 x2} {icas 79.8 103.5 enb 69.8 112.5 f 18.5 126.3 nb 10.0 99.0
-        ibias 5.5 108.8 vss 0.3 113.3} {
+        ibias 5.5 108.8 vss 0.3 113.3 nbg 25.185 76.145} {
         inmir::rect metal1 $x1 [expr {$t($net) - 0.25}] $x2 [expr {$t($net) + 0.25}]
     }
 
@@ -207,7 +208,7 @@ proc draw_lna_core_in {} {
 
     # columns: drains up to the x strap; sources down to the s strap; a feed from the lower
     # gate bar into the trunk at every other drain column; Mb's drains down to nb and
-    # Mb's gate leads down to ibias
+    # Mb's gate leads down to nbg
     set i 0
     foreach x $s1 {
         if {$i % 2 == 0} {
@@ -231,8 +232,8 @@ proc draw_lna_core_in {} {
     }
     foreach {x y} $leads {
         inmir::via1 $x $y
-        inmir::vbar metal2 $x $t(ibias) $y 0.32
-        inmir::via1 $x $t(ibias)
+        inmir::vbar metal2 $x $t(nbg) $y 0.32
+        inmir::via1 $x $t(nbg)
     }
 
     # the upper gate bar fed from the trunk at every eighth strip: metal4 over a source
@@ -391,6 +392,27 @@ proc draw_lna_core_in {} {
     inmir::rect metal2 22.2 13.9 24.3 14.3
     inmir::vbar metal2 24.15 13.9 $t(nb)
     inmir::via1 24.15 $t(nb)
+
+    # Rhold beside Rlvl: ibias at its top, joined to Rlvl's top; nbg at its bottom, led
+    # up to the nbg track and across to Chold's top plate
+    box 25.0um 16.4um 25.0um 16.4um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 mir_rhold l 3.2 guard 0
+    inmir::rect metal1 22.2 22.9 25.69 23.7
+    inmir::via1 25.345 17.1 0.6
+    inmir::vbar metal2 25.345 17.1 $t(nbg)
+    inmir::via1 25.345 $t(nbg)
+
+    # Chold, one 12 um unit below the resistors' top heads, 1.66 um from g's strip:
+    # top plate (met4) nbg, led out above the plate to a via stack on the nbg column;
+    # bottom plate (met3) up to the s strap
+    box 26.2um 3.5um 26.2um 3.5um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mir_chold w 12 l 12
+    inmir::via2 25.345 19.5
+    inmir::via3 25.345 19.5
+    inmir::rect metal3 25.155 19.1 25.535 19.9
+    inmir::rect metal4 25.155 19.31 27.4 19.69
+    inmir::rect metal4 26.4 15.0 27.4 19.69
+    inmir::rect metal3 37.0 15.5 39.0 $st1
 
     # Cf: two 22.4 um units; bottom plates (met3) vss, top plates (met4) f.  With
     # nx 2 the generator puts its bounding box 25.46 um right of the drawn plates.
@@ -675,10 +697,10 @@ proc draw_lna_core {} {
     inmir::rect metal3 3.0 43.2 143.0 48.8
     inmir::rect metal2 0 0 2.0 [expr {$cas_y + 31.78}]
 
-    # the mirror's filter node and Mb's drain (tracks at y 26.75 and 27.75 um) keep the
-    # names that signoff's flat netlist gives them, so that the benches probe
-    # v(xdut.xcore.xmir_f) in either extraction
-    foreach {name y} {xmir_f 26.75 xmir_nb 27.75} {
+    # the mirror's filter node, Mb's drain and Mb's gate (tracks at y 26.75, 27.75 and
+    # 30.75 um) keep the names that signoff's flat netlist gives them, so that the
+    # benches probe v(xdut.xcore.xmir_f) in either extraction
+    foreach {name y} {xmir_f 26.75 xmir_nb 27.75 xmir_nbg 30.75} {
         inmir::rect metal1 60.0 [expr {$y - 0.25}] 60.5 [expr {$y + 0.25}]
         label $name c metal1
     }
