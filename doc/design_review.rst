@@ -27,7 +27,8 @@ Review of the plan
    * - R1
      - supply ripple reaches M1 through the bias source's 1 pF
      - row at its limit
-     - two filters from Mb's gate node: Rf into g (0.77 MHz with Cdc), R1 with Cf for Mc
+     - two filters from ibias: Rf into g (0.77 MHz with Cdc), R1 with Cf for Mc (ibias
+       was Mb's gate until Mb's gate was held to s at RF, after X6)
      - The ripple bench at every corner prints the 16 MHz amplitude at g, f, x and cg_on
        beside sideband_dbc, and ripple_bias (the bias source alone) is the project's own
        row sideband_bias_hi. The sideband reads -60.1 dBc (ff_cold) to -63.8 dBc (ss_hot)
@@ -385,7 +386,10 @@ Figures from the sign-off run of the repaired circuit unless another run is name
      - bias
      - M1 and Mb in one 180-finger row, Mb's pairs at M1's quarter points with their
        sources on M1's source strips (s); Mc between two dummies, its source on s too
-       (doc/notes/mirror-edge-fingers.md)
+       (doc/notes/mirror-edge-fingers.md). On s, Mb rectified M1's RF current and pulled
+       M1's bias down at large inputs (low-range P1dB -7.83 dBm, ``make compression``),
+       so Mb's gate is now held to s at RF by Rhold (2.03 kohm) and Chold (0.29 pF)
+       (doc/notes/mirror-source-rectification.md, doc/notes/mirror-gate-hold-loop.md)
      - LVS match. M1's current, extracted (ac, node voltages) against schematic
        (headroom, --schematic): 4.750 / 4.750 mA at tt, 4.698 / 4.789 ss_hot,
        4.777 / 4.893 ss_cold, 4.729 / 4.610 ff_cold; the 2 % at the corners follows the

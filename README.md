@@ -7,11 +7,12 @@ runs from the 1.8 V digital supply (1.62 to 1.98 V, -40 to 85 C) and drives the 
 transconductor of the radio's single-balanced current-switching mixer.
 
 ```
- rfin ─Cdc─ Lg ──┬── Rg(est) ── g ─┐             vdd ──┬──────┬──────────
+ rfin ─Cdc─ Lg ──┬──── Rg ───── g ─┐             vdd ──┬──────┬──────────
   (50 Ω)        Cex                │                   Ltank  Ctank
                  │            ┌── M1 ── x ── split cascode ──┴─ rfout ──── mixer_gm (load)
                  s ───────────┴── Ls ── vss   A: cg_on → out   B1..B3: cg_hi → out
- ibias ─ Rlvl ─ Mb      Rf ─ g                                 C1..C3: cg_lo → vdd
+ ibias ─ Rlvl ─ Mb(s)   Rf ─ g                                 C1..C3: cg_lo → vdd
+   ├─ Rhold ─ Mb's gate (Chold to s)
            ├─ R1 ─ f(Cf) ─ Mc ─ icas ─┐
  en, range ────────────────────── lna_casbias: Vcas stack, reservoir, drivers → cg_on cg_hi cg_lo, enb
 ```
@@ -22,16 +23,26 @@ stay, and the step is 20 log10(4) = 12.04 dB. One block a file in `cells/`: `lna
 (M1), `lna_cascode`, `lna_mirror`, `lna_core` (the three, the drawn core), `lna_casbias`,
 `mixer_gm` (the load), `lumped.spice` (`ind_q10`: Lg, Ls and Ltank as Q = 10 lumped
 models) and the top `lna.spice` (the parts outside the core: the tank with its snubber,
-M1's estimated gate resistance and the wire estimates of the core's ports). In
-lna_casbias the conducting cascode gates are held at RF by the 25 pF reservoir through
-their 512 um and 256 um switches, and the snubber (100 ohm behind 0.1 pF from rfout to
-vdd) gives the output its loss at 10 GHz (doc/notes/cascode-gate-ac-ground.md).
+M1's gate resistance worked out from the drawn gate, 1.29 ohm, the source strap's metal
+and the wire estimates of the core's ports). In lna_casbias the conducting cascode gates
+are held at RF by the 25 pF reservoir through their 512 um and 256 um switches, the off
+switched net is parked on vpark, a level near V(x) that follows the nfet threshold, so
+that no off unit stands more than a supply from gate to drain, and MPD takes back the
+charge that MPON leaves on cg_on when a range change opens it. The snubber (100 ohm
+behind 0.1 pF from rfout to vdd) gives the output its loss at 10 GHz
+(doc/notes/cascode-gate-ac-ground.md).
 
-The core is drawn by `layout/lna_core.tcl` with the kit's Magic generators: M1's 176
-fingers in one row with Mb's pairs at its ends and Mc beside, the mirror's resistors and
-Cf below, and the seven cascode units above in two rows of 77 finger pairs whose pattern
-is point-symmetric, so that the seven units share one centroid. g enters at the bottom
-edge and out leaves at the top, 77 um apart. The cell is 146.0 x 77.6 um.
+The core is drawn by `layout/lna_core.tcl` with the kit's Magic generators. M1's 176
+fingers and Mb's two pairs form one row of 180 fingers, with Mb at M1's quarter points on
+M1's source strips (s); Mb's gate is held to s at RF by Rhold and Chold, because on s it
+otherwise rectified M1's RF current (doc/notes/mirror-source-rectification.md). Mc sits
+between dummies beside the row. Every finger of M1 is contacted at both ends, the lower
+gate bar is fed at every drain column and the upper one by 21 metal4 bridges
+(doc/notes/input-gate-resistance-drawn.md), and metalled substrate ties and a p-tap ring
+surround the row. The mirror's resistors, Chold and Cf lie below, and the seven cascode
+units above in two rows of 77 finger pairs whose pattern is point-symmetric, so that the
+seven units share one centroid. g enters at the bottom edge and out leaves at the top,
+77 um apart. The cell is 146.0 x 77.6 um.
 
 ![the drawn core](doc/plots/lna_core_layout.png)
 
@@ -49,29 +60,36 @@ doc/results-extracted.md.
 
 | row | limit | tt (extracted core) | worst corner (extracted core) |
 |---|---|---|---|
-| gain_hi: high-range gain at 2.45 GHz | >= 12 dB | 25.23 dB | 20.59 dB, ss_hot |
-| step: gain step, 20 mismatch samples a corner | 10 to 14 dB | 12.15 to 12.30 dB | 11.91 dB ss_hot sample 5, 12.36 dB ff_cold sample 18 |
-| step_core (lna_core.toml): through the extracted core, 20 samples a corner | 10 to 14 dB | 12.15 to 12.30 dB | 11.91 dB ss_hot sample 5, 12.36 dB ff_cold sample 18 |
-| s11_hi / s11_lo (one-port, mixer load only) | <= -8 dB | -14.98 / -15.47 dB | -14.84 dB ff_cold / -15.40 dB ss_hot |
-| nf_hi (.noise, 290 K reference) | <= 5.0 dB | 2.36 dB | 3.05 dB, ss_hot |
-| iip3_lo (2.43 and 2.47 GHz at -27 dBm each, low range) | >= -12 dBm | 0.34 dBm | -0.96 dBm, ss_hot |
-| sideband_hi (20 mV 16 MHz on vdd) | <= -45 dBc | -61.0 dBc | -60.1 dBc, ff_cold |
-| power_tt (high range, bias included) | <= 12 mW | 8.54 mW | (tt only) |
-| mu_hi / mu_lo, least over 0.1 to 10 GHz | > 1 | 1.0020 / 1.0025 | 1.0016 ff_cold / 1.0024 ss_cold |
-| function_tt, function: gain after enable and a range round trip | >= 12 dB | 25.20 dB | 20.37 dB, ss_hot |
-| function_step_tt, function_step | 10 to 14 dB | 12.19 dB | 11.94 dB ss_hot, 12.25 dB ff_cold |
-| model_gain: Verilog-A model against the transistors, high-range gain at 2.40, 2.45, 2.48 GHz | <= 1 dB | 0.008 dB | 0.011 dB, ss_hot |
+| gain_hi: high-range gain at 2.45 GHz | >= 12 dB | 24.96 dB | 20.44 dB, ss_hot |
+| step: gain step, 20 mismatch samples a corner | 10 to 14 dB | 12.08 to 12.22 dB | 11.87 dB ss_hot sample 18, 12.30 dB ff_cold sample 15 |
+| step_core (lna_core.toml): through the extracted core, 20 samples a corner | 10 to 14 dB | 12.08 to 12.22 dB | 11.87 dB ss_hot sample 18, 12.30 dB ff_cold sample 15 |
+| s11_hi / s11_lo (one-port, mixer load only) | <= -8 dB | -14.83 / -15.76 dB | -14.83 dB tt / -15.32 dB ss_hot |
+| nf_hi (.noise, 290 K reference) | <= 5.0 dB | 2.34 dB | 2.99 dB, ss_hot |
+| iip3_lo (2.43 and 2.47 GHz, read where IM3 rises 3.0 +- 0.1 dB/dB, low range) | >= -12 dBm | 0.37 dBm (at -30 dBm) | -1.11 dBm, ss_cold (at -33 dBm) |
+| sideband_hi (20 mV 16 MHz on vdd) | <= -45 dBc | -61.5 dBc | -60.5 dBc, ff_cold |
+| power_tt (high range, bias included) | <= 12 mW | 8.98 mW | (tt only) |
+| mu_hi / mu_lo, least over 0.1 to 10 GHz | > 1 | 1.0017 / 1.0024 | 1.0014 ff_cold / 1.0023 ss_cold |
+| function_tt, function: gain after enable and a range round trip | >= 12 dB | 24.92 dB | 20.20 dB, ss_hot |
+| function_step_tt, function_step | 10 to 14 dB | 12.12 dB | 11.89 dB ss_hot, 12.21 dB ff_cold |
+| model_gain: Verilog-A model against the transistors, high-range gain at 2.40, 2.45, 2.48 GHz | <= 1 dB | 0.003 dB | 0.012 dB, ff_cold |
 
-The project's own rows, on the same run: the gain settles within 0.1 dB in 46 ns after a
-high-to-low edge and 44 ns after a low-to-high edge at tt (66 and 60 ns at worst, ss_cold
-and ss_hot; limit 100 ns); the dip of cg_on is under 1.2 mV (limit 20 mV); 20 range
-edges at 50 ns leave the low-range gain within 0.011 dB of its settled value (limit
-0.1 dB); the sideband with the ripple on the bias source alone is -72.8 dBc at tt
-(-70.2 dBc at ff_cold, limit -45 dBc); the model's low-range P1dB is -4.5 dBm at tt and
--6.6 dBm at worst (ss_hot, own row model_p1db_lo, limit -8 dBm). Stretch rows: NF
-2.36 dB at tt (4.0 dB), S11 at every corner -14.8 dB at worst (-10 dB). The crossings of
-the ranges are in doc/crossings.md. The datasheet's gain and S11 curves, from `make plots`
-(extracted core, tt):
+The project's own rows, on the same run:
+
+| rows | limit | tt | worst corner |
+|---|---|---|---|
+| settle_hilo / settle_lohi: gain within 0.1 dB after a range edge | <= 100 ns | 45.3 / 44.2 ns | 70.1 / 70.3 ns, ss_cold |
+| cg_on_excursion / cg_on_excursion_toggle: unit A's gate either way from its settled level | -20 to 20 mV | +4.7 / -7.0 mV | +8.5 mV ss_cold / +9.9 mV ss_hot |
+| toggle_gain: low-range gain after 20 range edges at 50 ns | -0.1 to 0.1 dB | -0.005 dB | -0.008 dB, ss_cold |
+| sideband_bias_hi: ripple on the bias source alone | <= -45 dBc | -73.6 dBc | -70.9 dBc, ff_cold |
+| model_p1db_lo: the model's low-range P1dB | >= -8 dBm | -3.38 dBm | -6.62 dBm, ss_hot |
+| enable_settle: en rising to a gain within 0.1 dB | <= 2000 ns | 1339 ns | 1675 ns, ss_hot |
+| disabled_current: the vdd pin with en low | <= 1000 nA | 5.1 nA | 9.8 nA, ss_hot |
+| stress_*: 24 rows, peak drain-source, gate-source and gate-drain voltage of M1 and of units A, B and C, high range at -22 dBm and low range at -10 dBm | <= 1.98 V | 1.66 V (gate-drain of B, low range) | 1.73 V, drain-source of A and B, high range, ff_cold |
+
+Stretch rows: NF 2.34 dB at tt (4.0 dB), S11 at every corner -14.8 dB at worst (-10 dB).
+M1's gate resistance as drawn is 1.29 ohm, and its share of the noise factor is 0.027 at
+tt and 0.032 at ss_hot (noise bench). The crossings of the ranges are in doc/crossings.md.
+The datasheet's gain and S11 curves, from `make plots` (extracted core, tt):
 
 ![gain and S11 at tt](doc/plots/gain_s11_tt.png)
 
@@ -94,7 +112,9 @@ block simulations on the extracted core at each corner, fits the parameters, com
 model and compares its high-range gain with the transistors' (the row model_gain). It
 also sweeps the model's single-tone compression in both ranges from -40 to +15 dBm and
 prints each range's P1dB. `make model-sweep` records the tt sweep and its comparison with
-the transistors' compression run (`make compression`) in doc/records/.
+the transistors' compression run (`make compression`) in doc/records/: the model's P1dB is
+-9.18 dBm (high range) and -3.38 dBm (low range) against the transistors' -9.87 and
+-4.12 dBm, within +0.69 and +0.75 dB.
 
 What is not met is listed in `signoff/pending` (printed by CI). The design reviews'
 findings and their answers are in doc/design_review.rst. Each design failure met so far
@@ -111,11 +131,12 @@ has a note in doc/notes/. The datasheet is doc/datasheet.md.
 
 Other targets: `make layout` (the GDS and the merged extraction in build/layout),
 `make tables` and `make size` (gm/ID tables and first-cut sizes from ngspice sweeps),
-`make variants` (design-review variant runs R5, R6), `make headroom` (saturation margins
+`make variants` (design-review variant runs R5, R6, X7), `make headroom` (saturation margins
 on the schematic), `make crossings` (the crossings of the ranges, outside CI),
 `make plots` and `make datasheet` (the datasheet's curves and tables from the last whole
-run), `make compression` (the transistors' compression at tt), `make model-sweep` (the
-model's sweeps at tt against it), `make touchstone` (S-parameters of both ranges at tt in
+run), `make compression` (the transistors' compression at tt), `make blocker` (a -60 dBm
+wanted tone beside a -10 dBm blocker at tt, doc/records/blocker-extracted.md),
+`make model-sweep` (the model's sweeps at tt against it), `make touchstone` (S-parameters of both ranges at tt in
 build/touchstone), `make corner-table`, `make bench-NAME` (one bench at tt).
 
 ## Tools the project needs
@@ -124,7 +145,9 @@ build/touchstone), `make corner-table`, `make bench-NAME` (one bench at tt).
   runs the benches at the typical, slow and fast corners with fixed-seed mismatch and
   holds every figure to the locked rows in signoff/lna.limits.toml and
   signoff/lna_core.limits.toml; for the drawn core it also runs Magic's and KLayout's DRC,
-  netgen LVS and the extraction. Its last line is the verdict, and **only SIGNOFF PASS
+  netgen LVS and the extraction. The locked signoff/lna_casbias.limits.toml and
+  signoff/lna_onchip.limits.toml belong to configurations not built yet, which
+  signoff/pending lists. Its last line is the verdict, and **only SIGNOFF PASS
   is signed off**: SIGNOFF OPEN means that everything that failed is on
   signoff/pending.
 - ngspice 45, Magic 8.3, OpenVAF (the model's compiler), the SKY130 kit under PDK_ROOT

@@ -12,7 +12,8 @@ chain's slow time constant was then about (R1 + Rf) * Cdc = 1.2 us, so a 1 % set
 over 5 us against the 2 us allowed for an enable. The mirror's block bench had no Cdc on
 g and settled in 1.1 us.
 
-**Fix.** Two filters run from Mb's gate node. Rf (20 kOhm) goes straight into g, where
+**Fix.** Two filters run from Mb's gate node, ibias (since held apart from Mb's gate by
+Rhold, doc/notes/mirror-gate-hold-loop.md). Rf (20 kOhm) goes straight into g, where
 Cdc and Cgs make the 0.77 MHz pole (tau 0.21 us), and R1 (100 kOhm) with Cf (2 pF) feeds
 Mc's gate f (0.8 MHz, tau 0.2 us). Both poles stay at or below 1 MHz (R1), Rf stays at
 20 kOhm (R10), and neither time constant exceeds 0.3 us.

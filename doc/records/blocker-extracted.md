@@ -6,10 +6,10 @@ High range. The wanted tone at 2.45 GHz is -60.0 dBm available from the 50 ohm s
 
 | figure | value |
 |---|---|
-| undisturbed gain | 17.90 dB |
-| gain during the blocker | 15.62 dB |
-| compression of the wanted tone | 2.28 dB |
+| undisturbed gain | 17.88 dB |
+| gain during the blocker | 15.48 dB |
+| compression of the wanted tone | 2.39 dB |
 | recovery within 0.5 dB after the blocker | 1.6 ns |
-| gain at the end of the record | 17.92 dB |
-| rfout during the blocker | 0.46 to 3.16 V |
-| blocker left in the difference | -83.9 dBc |
+| gain at the end of the record | 17.95 dB |
+| rfout during the blocker | 0.46 to 3.15 V |
+| blocker left in the difference | -87.3 dBc |

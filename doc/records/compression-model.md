@@ -6,5 +6,5 @@ Model: signoff sim signoff/lna.toml model --corner tt, Verilog-A model fitted to
 
 | range | model P1dB, dBm | transistors' P1dB, dBm | difference, dB | model monotonic to P1dB + 10 dB | within 1 dB |
 |---|---|---|---|---|---|
-| high | -9.36 | -10.61 | +1.24 | yes | no |
-| low | -4.99 | -7.83 | +2.85 | yes | no |
+| high | -9.18 | -9.87 | +0.69 | yes | yes |
+| low | -3.38 | -4.12 | +0.75 | yes | yes |
