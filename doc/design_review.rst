@@ -220,7 +220,7 @@ Review of the first landing
        -36, -33 and -30 dBm each after 400 ns of start-up, and the row's figure is read at
        the upper level of the highest pair whose IM3 rises 3.0 +- 0.1 dB/dB
        (doc/notes/iip3-level-slope.md); with no such pair the figure fails. IIP3 reads
-       0.21 dBm at tt and -0.98 dBm at worst (ss_cold), with the slope printed beside it
+       0.37 dBm at tt (at -30 dBm) and -1.11 dBm at worst (ss_cold, at -33 dBm), with the slope printed beside it
        as im3_slope_db_per_db. The release run took -27 dBm, where IM3 rose 2.58 to
        2.86 dB/dB.
      - answered
@@ -412,7 +412,7 @@ Figures from the sign-off run of the repaired circuit unless another run is name
      - S11 misses the -15 dB goal at the crossing ff, 1.62 V, 85 C, res and cap low
      - target
      - retune Ls, Cex and Lg on the whole extracted amplifier
-     - S11 is now -14.79 dB (high) and -15.31 dB (low) at worst over the locked corners,
+     - S11 is now -14.83 dB (high) and -15.32 dB (low) at worst over the locked corners,
        without a retune.
      - open: "The on-chip amplifier drawn"
    * - X5
@@ -424,10 +424,10 @@ Figures from the sign-off run of the repaired circuit unless another run is name
        both ranges, each at most 1.98 V; the blocker case as ``make blocker``
      - Every stress row is met at every corner; the largest is 1.73 V (drain-source of
        A and B, high range, ff_cold) and the off units' gate-drain reads at most
-       1.72 V (low range, ff_cold). Blocker at tt (doc/records/blocker-extracted.md,
-       before this issue's circuit repairs): the wanted tone loses 2.28 dB during a
+       1.73 V (low range, ff_cold). Blocker at tt (doc/records/blocker-extracted.md): the
+       wanted tone loses 2.39 dB during a
        -10 dBm blocker and is back within 0.5 dB 1.6 ns after it, the resolution of the
-       4.1 ns DFT; rfout swings 0.46 to 3.16 V (doc/notes/meas-blocker-recovery.md).
+       4.1 ns DFT; rfout swings 0.46 to 3.15 V (doc/notes/meas-blocker-recovery.md).
      - answered
    * - X8
      - parts of the model were set by hand or extrapolated
@@ -435,8 +435,10 @@ Figures from the sign-off run of the repaired circuit unless another run is name
      - fits past P1dB at each corner, one input network, the low range compared
      - Partly met now: the saturation fit failed at ss_cold on the repaired core, and it
        now takes -10 dBm with the lower of -4 and 0 dBm past the stage's 1 dB point
-       (doc/notes/model-saturation-level.md). model_gain 0.011 dB at worst;
-       model_p1db_lo -7.29 dBm at ss_hot (limit -8 dBm).
+       (doc/notes/model-saturation-level.md). model_gain 0.012 dB at worst;
+       model_p1db_lo -6.62 dBm at ss_hot (limit -8 dBm); at tt the model's P1dB is
+       within +0.69 dB (high range) and +0.75 dB (low range) of ``make compression``'s
+       (doc/records/compression-model.md).
      - open: "The on-chip amplifier drawn"
    * - X9
      - the load is biased from a resistor off vdd
@@ -457,7 +459,7 @@ Figures from the sign-off run of the repaired circuit unless another run is name
        within 0.1 dB of its value 2.7 us after en) and disabled_current (the vdd pin
        with en low, at most 1 uA, from a transient); the reference stays sunk by Sb while
        en is low, which the datasheet states
-     - enable_settle 1338 ns at tt, 1032 to 1674 ns over the corners (ss_hot the
+     - enable_settle 1339 ns at tt, 1033 to 1675 ns over the corners (ss_hot the
        slowest); disabled_current 0.8 to 9.8 nA; the reference sunk with en low 107.8 to
        109.8 uA.
      - answered
@@ -493,9 +495,9 @@ Review of the plan for drawing the whole amplifier
        weak inversion (4.3 uA, 1 pF of MIM), through 8 um park switches; the
        make-before-break order stays (doc/notes/casbias-park-level.md)
      - vpark sits at 0.42 to 0.56 V over the corners; the stress rows' off-unit
-       gate-drain voltage reads at most 1.72 V (low range at -10 dBm, ff_cold) and
+       gate-drain voltage reads at most 1.73 V (low range at -10 dBm, ff_cold) and
        1.44 V (high range, ff_cold). settle_hilo and settle_lohi at most 70.3 ns,
-       toggle_gain within 0.009 dB, step 11.88 to 12.31 dB with mismatch.
+       toggle_gain within 0.009 dB, step 11.87 to 12.31 dB with mismatch.
      - answered
    * - P2
      - the drawn gate resistance would be in no simulation of lna_onchip

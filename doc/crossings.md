@@ -29,7 +29,9 @@ fed along both bars, Mb inside M1's row) and lna_casbias, mixer_gm and the parts
 lna.spice as schematic, with the off switched net parked near V(x) and MPON's charge taken
 back by MPD (doc/notes/casbias-park-level.md, doc/notes/casbias-cg-on-excursion.md). The
 tree was bb6c684 with uncommitted changes to tools/post_iip3.py and
-tools/datasheet_tables.py, which the crossings do not run.
+tools/datasheet_tables.py, which the crossings do not run. The run predates the hold of
+Mb's gate to s at RF (doc/notes/mirror-source-rectification.md), which moved ac, sp, noise
+and ripple at the four locked corners by at most 0.07 dB.
 
 | crossing | process | vdd (V) | temp (C) | res, cap | why | least ac margin (dB) |
 |---|---|---|---|---|---|---|

@@ -16,5 +16,5 @@ gate-source capacitance takes it 2.6 mV under ground.
 to 0.55 V that follows the threshold, in lna_casbias. It must park cg_lo in the high
 range as well as cg_hi in the low range. It does so through the park switches to vpark
 (casbias-park-level.md), and in the sign-off run of the repaired circuit (2026-12-24,
-extracted core) the off units' gate-drain peaks read at most 1.72 V (B1..B3, low range at
+extracted core) the off units' gate-drain peaks read at most 1.73 V (B1..B3, low range at
 -10 dBm, ff_cold) and 1.44 V (C1..C3, high range at -22 dBm, ff_cold).
