@@ -307,7 +307,9 @@ Review of the layout and model plan
      - func on signoff's per-finger netlist passed its 10-minute limit at tt, and on the
        merged one it took 193 s. The whole .ci/run in a clean clone with an empty HOME
        took 8 min 31 s on 8 cores on 2026-12-24 at commit fddfac5 (both configurations
-       whole, with the model bench at every corner and the three planted faults).
+       whole, with the model bench at every corner and the three planted faults). With
+       the stress, enable and three-level IIP3 benches added, it took 12 min 2 s at
+       commit 8ff614a (196 tests passed and 1 listed miss, SIGNOFF PASS on both).
      - answered
    * - L6
      - a missing contact is no planted fault
