@@ -10,6 +10,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGIC   ?= magic
+comma   := ,
+space   := $(empty) $(empty)
 CONFIG  := signoff/lna.toml
 CORE    := signoff/lna_core.toml
 BENCHES := ac sp_hi sp_lo noise iip3 ripple ripple_bias power func toggle enable stress model
@@ -129,14 +131,19 @@ model-sweep: deps layout
 	  --model-run "signoff sim signoff/lna.toml model --corner tt, Verilog-A model fitted to the extracted core" \
 	  --transistor-run "make compression, lna_core extracted with merged fingers, other blocks schematic"
 
-# the blocker case at tt: a -60 dBm wanted tone in the high range beside a -10 dBm blocker,
-# run with and without the wanted tone; the record is doc/records/blocker-extracted.md
-BLOCKER_RUN := build/blocker/spec/blocker/tt
+# the blocker case at tt and ss_cold: a -60 dBm wanted tone in the high range beside a
+# -10 dBm blocker, run with and without the wanted tone; the records are
+# doc/records/blocker-extracted-CORNER.md
+BLOCKER_CORNERS := tt ss_cold
 blocker: deps layout
-	$(SIGNOFF) sim $(CONFIG) blocker --corner tt --samples 0 --out build/blocker
+	$(SIGNOFF) sim $(CONFIG) blocker --corner $(subst $(space),$(comma),$(BLOCKER_CORNERS)) --samples 0 -j 2 --out build/blocker
 	mkdir -p doc/records
-	$(PY) tools/post_blocker.py --dir $(BLOCKER_RUN) --on 200e-9 --off 600e-9 --md doc/records/blocker-extracted.md \
-	  --run "signoff sim signoff/lna.toml blocker --corner tt" --netlists "lna_core extracted with merged fingers, other blocks schematic"
+	for c in $(BLOCKER_CORNERS); do \
+	  $(PY) tools/post_blocker.py --dir build/blocker/spec/blocker/$$c --on 200e-9 --off 600e-9 --fine-db 0.1 \
+	    --probe 'v(xdut.xcb.vcas)' --probe 'v(xdut.cg_on)' --probe 'v(xdut.g)' --probe 'v(xdut.x)' --corner $$c --md doc/records/blocker-extracted-$$c.md \
+	    --run "signoff sim signoff/lna.toml blocker --corner $$c" \
+	    --netlists "lna_core extracted with merged fingers, other blocks schematic" || exit 1; \
+	done
 
 # Touchstone files of both ranges at tt (build/touchstone, not committed), read back
 # with scikit-rf

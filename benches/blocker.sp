@@ -16,14 +16,14 @@ Vw srcw 0 dc 0 sin(0 632.46u 2.45e9)
 Vb1 srcb srcw dc 0 sin(0 200m 2.40e9 200n)
 Vb2 src srcb dc 0 sin(0 -200m 2.40e9 600n)
 Rs src rfin 50
-.save v(srcw) v(src) v(rfout)
+.save v(srcw) v(src) v(rfout) v(xdut.xcb.vcas) v(xdut.cg_on) v(xdut.g) v(xdut.x)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4
 tran 2p 800n 0 2p
-wrdata blocker.txt v(srcw) v(src) v(rfout)
+wrdata blocker.txt v(srcw) v(src) v(rfout) v(xdut.xcb.vcas) v(xdut.cg_on) v(xdut.g) v(xdut.x)
 alter @vw[sin] = [ 0 0 2.45e9 ]
 tran 2p 800n 0 2p
 wrdata blocker_alone.txt v(srcw) v(src) v(rfout)

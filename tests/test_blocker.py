@@ -37,6 +37,18 @@ def gain(t, c=C, tau=TAU, ripple=0.3):
     return g
 
 
+PROBE = "v(xdut.xcb.vcas)"
+SHIFT, TAU_P = 12e-3, 30e-9  # the probed node rises 12 mV under the blocker, falls back with TAU_P
+
+
+def probe(t, shift=SHIFT, tau=TAU_P):
+    v = np.full_like(t, 1.4)
+    v[(t >= ON) & (t < OFF)] += shift
+    after = t >= OFF
+    v[after] += shift * np.exp(-(t[after] - OFF) / tau)
+    return v
+
+
 def write_pair(folder, c=C, tau=TAU, t_end=T_END, blocker_alone=1.0, gain_alone=1.0):
     """blocker.txt with the wanted tone and blocker_alone.txt without it, on two seeded grids.
 
@@ -51,8 +63,8 @@ def write_pair(folder, c=C, tau=TAU, t_end=T_END, blocker_alone=1.0, gain_alone=
         b = np.where(on, AB * (blocker_alone if alone else 1.0) * np.sin(2 * np.pi * FB * (t - ON)), 0.0)
         g = gain(t, c, tau) * (gain_alone if alone else 1.0)
         out = 1.2 + g * (w + b) + 0.05 * b ** 3 + np.where(on, 2e-3 * np.cos(2 * np.pi * FW * t + 0.4), 0.0)
-        mc.write_wrdata(os.path.join(folder, name), ["time", "v(srcw)", "v(src)", "v(rfout)"],
-                        [t, w, w + b, out])
+        mc.write_wrdata(os.path.join(folder, name), ["time", "v(srcw)", "v(src)", "v(rfout)", PROBE],
+                        [t, w, w + b, out, probe(t)])
         peaks[name] = float(np.max(out[on]))
     return peaks
 
@@ -155,3 +167,63 @@ def test_blocker_exits_nonzero_as_a_process(tmp_path):
     res = subprocess.run([sys.executable, os.path.join(TOOLS, "post_blocker.py")] + ARGS, cwd=ROOT,
                          env=env, capture_output=True, text=True, timeout=60)
     assert res.returncode != 0 and res.stdout == "" and "missing file" in res.stderr, res
+
+
+def test_blocker_fine_band_reads_longer(tmp_path, capsys):
+    write_pair(str(tmp_path))
+    figs = ok(post_blocker, ["--dir", str(tmp_path), "--fine-db", "0.1"] + ARGS, capsys)
+    assert figs["recovery_ns"] == pytest.approx(recovery_ns(), abs=0.05)
+    assert figs["recovery_fine_ns"] == pytest.approx(recovery_ns(tol_db=0.1), abs=0.05)
+    assert figs["recovery_fine_ns"] > figs["recovery_ns"] + 5
+    refused(post_blocker, ["--dir", str(tmp_path), "--fine-db", "0.5"] + ARGS, capsys, "under --tol-db")
+    refused(post_blocker, ["--dir", str(tmp_path), "--fine-db", "-0.1"] + ARGS, capsys, "must be positive")
+
+
+def half_ns(shift=SHIFT, tau=TAU_P, span=10e-9):
+    # a span's mean of shift e^(-t/tau) from a: shift tau/span e^(-a/tau) (1 - e^(-span/tau));
+    # half of shift at a = tau ln(2 tau (1 - e^(-span/tau)) / span); the time is its middle
+    a = tau * math.log(2 * tau * (1 - math.exp(-span / tau)) / span)
+    return 1e9 * (a + span / 2)
+
+
+@pytest.mark.parametrize("tau", [10e-9, 30e-9])
+def test_blocker_probe_known_answer(tmp_path, capsys, tau):
+    write_pair(str(tmp_path))
+    # rewrite the main run's probe with this tau
+    path = tmp_path / "blocker.txt"
+    rows = np.loadtxt(path, skiprows=1)
+    rows[:, 4] = probe(rows[:, 0], tau=tau)
+    mc.write_wrdata(str(path), ["time", "v(srcw)", "v(src)", "v(rfout)", PROBE], list(rows.T))
+    figs = ok(post_blocker, ["--dir", str(tmp_path), "--probe", PROBE] + ARGS, capsys)
+    assert figs["shift_xdut_xcb_vcas_mv"] == pytest.approx(12.0, abs=0.01)
+    assert figs["half_xdut_xcb_vcas_ns"] == pytest.approx(half_ns(tau=tau), abs=0.2)
+
+
+def test_blocker_probe_falling_shift_and_refusals(tmp_path, capsys):
+    write_pair(str(tmp_path))
+    path = tmp_path / "blocker.txt"
+    rows = np.loadtxt(path, skiprows=1)
+    rows[:, 4] = probe(rows[:, 0], shift=-5e-3)
+    mc.write_wrdata(str(path), ["time", "v(srcw)", "v(src)", "v(rfout)", PROBE], list(rows.T))
+    figs = ok(post_blocker, ["--dir", str(tmp_path), "--probe", PROBE] + ARGS, capsys)
+    assert figs["shift_xdut_xcb_vcas_mv"] == pytest.approx(-5.0, abs=0.01)
+    assert figs["half_xdut_xcb_vcas_ns"] == pytest.approx(half_ns(), abs=0.2)
+    # a node that never comes back, and one that is not in the record
+    rows[:, 4] = probe(rows[:, 0], tau=1e-6)
+    mc.write_wrdata(str(path), ["time", "v(srcw)", "v(src)", "v(rfout)", PROBE], list(rows.T))
+    refused(post_blocker, ["--dir", str(tmp_path), "--probe", PROBE] + ARGS, capsys, "not back within half")
+    refused(post_blocker, ["--dir", str(tmp_path), "--probe", "v(nowhere)"] + ARGS, capsys, "nowhere")
+
+
+def test_blocker_probe_under_floor(tmp_path, capsys):
+    # a 50 uV shift that never returns is under the 0.1 mV floor: nothing to time
+    write_pair(str(tmp_path))
+    path = tmp_path / "blocker.txt"
+    rows = np.loadtxt(path, skiprows=1)
+    rows[:, 4] = probe(rows[:, 0], shift=50e-6, tau=1e-6)
+    mc.write_wrdata(str(path), ["time", "v(srcw)", "v(src)", "v(rfout)", PROBE], list(rows.T))
+    figs = ok(post_blocker, ["--dir", str(tmp_path), "--probe", PROBE] + ARGS, capsys)
+    assert figs["shift_xdut_xcb_vcas_mv"] == pytest.approx(0.05, abs=0.001)
+    assert figs["half_xdut_xcb_vcas_ns"] == 0.0
+    refused(post_blocker, ["--dir", str(tmp_path), "--probe", PROBE, "--probe-floor", "20e-6"] + ARGS, capsys,
+            "not back within half")

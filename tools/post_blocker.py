@@ -52,11 +52,22 @@ def measure(argv=None):
     parser.add_argument("--tw", type=float, default=100e-9,
                         help="gain windows, s, whole cycles of both tones (100 ns: 245 and 240)")
     parser.add_argument("--tol-db", type=float, default=0.5, help="recovery band about the undisturbed gain")
+    parser.add_argument("--fine-db", type=float,
+                        help="a second, narrower band: recovery_fine_ns, until the gain stays within it")
+    parser.add_argument("--probe", action="append", default=[],
+                        help="a node of the main run: its mean shift over the blocker's last window "
+                        "(shift_NODE_mv), and the time after the blocker until the shift of its "
+                        "mean over --probe-span falls under half of that (half_NODE_ns)")
+    parser.add_argument("--probe-span", type=float, default=10e-9,
+                        help="moving mean of a probed node, s")
+    parser.add_argument("--probe-floor", type=float, default=0.1e-3,
+                        help="a probed shift under this (V) has nothing to return from: half_NODE_ns is 0")
     parser.add_argument("--env-cycles", type=int, default=10,
                         help="cycles of the wanted tone in the sliding DFT of the recovery")
     parser.add_argument("--md", help="also write the record to this markdown file")
     parser.add_argument("--run", help="the command that made the records, for --md")
     parser.add_argument("--netlists", help="what the run simulated, for --md")
+    parser.add_argument("--corner", help="the corner of the run, for --md")
     args = parser.parse_args(argv)
     if args.md and not (args.run and args.netlists):
         raise rm.MeasError("--md needs --run and --netlists: the command and what it simulated")
@@ -65,6 +76,8 @@ def measure(argv=None):
                            f"{args.tw:.4g} s window")
     if not args.tol_db > 0:
         raise rm.MeasError(f"--tol-db {args.tol_db}: must be positive")
+    if args.fine_db is not None and not 0 < args.fine_db < args.tol_db:
+        raise rm.MeasError(f"--fine-db {args.fine_db}: must be positive and under --tol-db")
 
     folder = rm.run_dir(args.dir)
     record = rm.read_transient(folder, args.file)
@@ -125,11 +138,15 @@ def measure(argv=None):
     if span < 2 * GUARD:
         raise rm.MeasError(f"{record.path}: the record ends {t[-1] - args.off:.4g} s after the blocker; "
                            f"the recovery needs at least {2 * GUARD + half:.3g} s")
-    recovery = post_func.gain_settle(t, wanted, diff, fw, args.env_cycles, args.off, t_end,
-                                     gains["undisturbed"], abs(w_in), args.tol_db, record.path)
-    if recovery > span - GUARD:
-        raise rm.MeasError(f"{record.path}: the wanted gain is not back within {args.tol_db:g} dB of "
-                           f"{gains['undisturbed']:.3f} dB for the last {GUARD * 1e9:.0f} ns of the record")
+    recoveries = []
+    for tol in [args.tol_db] + ([args.fine_db] if args.fine_db is not None else []):
+        r = post_func.gain_settle(t, wanted, diff, fw, args.env_cycles, args.off, t_end,
+                                  gains["undisturbed"], abs(w_in), tol, record.path)
+        if r > span - GUARD:
+            raise rm.MeasError(f"{record.path}: the wanted gain is not back within {tol:g} dB of "
+                               f"{gains['undisturbed']:.3f} dB for the last {GUARD * 1e9:.0f} ns of the record")
+        recoveries.append(r)
+    recovery = recoveries[0]
     (d_end,) = rm.dft_tones(t, diff, [fw], end, tw, record.path)
     (w_end,) = rm.dft_tones(t, wanted, [fw], end, tw, record.path)
 
@@ -140,20 +157,55 @@ def measure(argv=None):
                ("gain_blocked_db", gains["blocked"]),
                ("compression_db", gains["undisturbed"] - gains["blocked"]),
                ("recovery_ns", recovery * 1e9),
+               *([("recovery_fine_ns", recoveries[1] * 1e9)] if len(recoveries) > 1 else []),
                ("gain_end_db", rm.db20(d_end) - rm.db20(w_end)),
                ("rfout_peak_v", float(np.max(out[during]))),
                ("rfout_least_v", float(np.min(out[during]))),
                ("blocker_left_dbc", cancel_db)]
+    for node in args.probe:
+        figures += probe_shift(t, record.real(node), node, undisturbed, blocked, tw, args.off,
+                               t[-1], args.probe_span, args.probe_floor, record.path)
     if args.md:
         write_record(args.md, args, figures)
     return figures
+
+
+def probe_shift(t, v, node, undisturbed, blocked, tw, t_off, t_end, span, floor, path):
+    """A node's mean over the blocker's last window less its mean before the blocker, and the
+    time after the blocker until its moving mean comes back within half of that shift."""
+    tag = rm.sanitise(node)
+    before = _mean(t, v, undisturbed, undisturbed + tw, path)
+    shift = _mean(t, v, blocked, blocked + tw, path) - before
+    if abs(shift) < floor:
+        return [(f"shift_{tag}_mv", shift * 1e3), (f"half_{tag}_ns", 0.0)]
+    starts = np.arange(t_off, t_end - span, span / 100.0)
+    if len(starts) < 2:
+        raise rm.MeasError(f"{path}: no room for a {span:.3g} s mean of {node} after the blocker")
+    area = np.concatenate(([0.0], np.cumsum((v[1:] + v[:-1]) * np.diff(t) / 2.0)))
+    moved = (np.interp(starts + span, t, area) - np.interp(starts, t, area)) / span - before
+    back = np.abs(moved) <= abs(shift) / 2.0
+    if not np.any(back) or not back[-1]:
+        raise rm.MeasError(f"{path}: {node} is not back within half of its {shift * 1e3:.3g} mV shift "
+                           "by the end of the record")
+    k = np.flatnonzero(~back)
+    half = 0.0 if len(k) == 0 else starts[k[-1] + 1] + span / 2.0 - t_off
+    return [(f"shift_{tag}_mv", shift * 1e3), (f"half_{tag}_ns", half * 1e9)]
+
+
+def _mean(t, v, a, b, path):
+    sel = (t >= a) & (t <= b)
+    if np.count_nonzero(sel) < 2:
+        raise rm.MeasError(f"{path}: fewer than two points between {a:.4g} and {b:.4g} s")
+    ts, vs = t[sel], v[sel]
+    return float(np.sum((vs[1:] + vs[:-1]) * np.diff(ts)) / 2.0 / (ts[-1] - ts[0]))
 
 
 def write_record(path, args, figures):
     f = dict(figures)
     lines = [
         "<!-- generated by tools/post_blocker.py (make blocker); do not edit -->",
-        "# Blocker case: the wanted tone beside a strong blocker",
+        "# Blocker case: the wanted tone beside a strong blocker"
+        + (f", {args.corner}" if args.corner else ""),
         "",
         f"Run: `{args.run}`, {args.netlists}, on {datetime.date.today().isoformat()}.",
         f"High range. The wanted tone at {args.f_wanted / 1e9:g} GHz is {f['wanted_dbm']:.1f} dBm "
@@ -174,11 +226,18 @@ def write_record(path, args, figures):
         f"| gain during the blocker | {f['gain_blocked_db']:.2f} dB |",
         f"| compression of the wanted tone | {f['compression_db']:.2f} dB |",
         f"| recovery within {args.tol_db:g} dB after the blocker | {f['recovery_ns']:.1f} ns |",
+        *([f"| recovery within {args.fine_db:g} dB after the blocker | {f['recovery_fine_ns']:.1f} ns |"]
+          if "recovery_fine_ns" in f else []),
         f"| gain at the end of the record | {f['gain_end_db']:.2f} dB |",
         f"| rfout during the blocker | {f['rfout_least_v']:.2f} to {f['rfout_peak_v']:.2f} V |",
         f"| blocker left in the difference | {f['blocker_left_dbc']:.1f} dBc |",
-        "",
     ]
+    for node in args.probe:
+        tag = rm.sanitise(node)
+        lines.append(f"| {node}: mean shift in the blocker's last window | {f[f'shift_{tag}_mv']:+.2f} mV |")
+        lines.append(f"| {node}: back within half of that shift after the blocker | "
+                     f"{f[f'half_{tag}_ns']:.0f} ns |")
+    lines.append("")
     with open(path, "w", encoding="utf-8") as fh:
         fh.write("\n".join(lines))
 
