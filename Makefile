@@ -36,20 +36,26 @@ size: deps
 # the drawn core: Magic draws it from the kit's generators, then the project's own
 # extraction with merged fingers (build/layout, never committed)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/lna_core.gds build/layout/lna_core.merged.spice
+layout: build/layout/lna_core.gds build/layout/lna_core.merged.spice build/layout/lna_core.drawn.txt
 
 build/layout/lna_core.gds: layout/lna_core.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
 
-build/layout/lna_core.merged.spice: build/layout/lna_core.gds layout/extract.tcl tools/merge_fingers.py
+build/layout/lna_core.merged.spice: build/layout/lna_core.gds layout/extract.tcl tools/merge_fingers.py tools/drawn_resistance.py
 	rm -rf build/layout/extract && mkdir -p build/layout/extract
 	cp build/layout/lna_core.gds build/layout/extract/
 	cd build/layout/extract && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	grep -q '^.subckt lna_core ' build/layout/extract/lna_core.flat.spice
 	python3 tools/merge_fingers.py build/layout/extract/lna_core.flat.spice $@ \
-	  --drawn build/layout/extract/lna_core.ext --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+	  --drawn build/layout/extract/lna_core.ext --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech \
+	  --body build/layout/lna_core.gds
+
+# M1's gate resistance and body resistance solved from the GDS; tests/test_drawn_resistance.py
+# holds lna.spice's Rg to it
+build/layout/lna_core.drawn.txt: build/layout/lna_core.gds tools/drawn_resistance.py
+	python3 tools/drawn_resistance.py build/layout/lna_core.gds --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech --out $@
 
 # a PNG of the drawn core for the datasheet
 layout-png: build/layout/lna_core.gds
@@ -65,12 +71,12 @@ typical: deps layout
 	$(PY) tools/results_table.py build/signoff > build/typical.md
 	cat build/typical.md
 
-# design-review variant runs at tt (R5 step sensitivity, R6 gate resistor); results
-# are recorded in doc/design_review.rst
-variants: deps
+# design-review variant runs (R5 step sensitivity and R6 gate resistor at tt, X7 M1's body
+# network at tt and ss_hot); results are recorded in doc/design_review.rst
+variants: deps layout
 	$(PY) tools/variants.py | tee build/variants.md
 
-pytest: deps
+pytest: deps layout
 	$(PY) -m pytest -q tests
 
 signoff: deps layout

@@ -18,25 +18,22 @@ XLg n1 gx ind_q10 l=7.1n
 XCex gx s sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 * source degeneration
 XLs s sw ind_q10 l=0.4n
-* M1's gate resistance from the drawing (layout/lna_core.tcl), port to channel; the kit's
-* models have rgatemod = 0 and the extraction is capacitance only. Sheets and contacts
-* from $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, extract style ngspice: poly 48.2,
-* metal1 0.125, metal3 and metal4 0.047 ohm/sq; a licon on poly 152, mcon 9.3, via1 4.5,
-* via2 and via3 3.41 ohm a cut
-*   finger end: 0.11 um of finger and 0.08 um of bar to the licon, about 1.1 sq (52),
-*     licon 152, mcon 9.3: 213 ohm; 174 ends above and 174 below:     1.22 ohm each side
-*   lower bar: a via1 and a via2 at 86 drain columns (7.9 ohm each):   0.09
-*   upper bar: 21 metal4 bridges (via1, via2, via3, 3.5 um of metal4, 11.8 ohm each,
-*     0.56) beside the bars' joins at the row ends (0.9 ohm each): 0.25, bar 3.84 um
-*     between bridges 0.48/12:                                           0.04
-*   above 1.22 + 0.25 + 0.04 = 1.51 against below 1.22 + 0.09 + 0.01 = 1.32:  0.70
-*   channel, fed at both ends: 48.2*(2/0.15)/12/176                     0.30
-*   trunk, metal3 and metal4 2.54 um tall, fed at its middle: two 44 um arms of 0.41,
-*     each /3 for its share of the current, in parallel:                 0.07
-*   port column, metal3 and metal4 6 um wide 31.5 um long (0.12), metal4 2.8 um wide
-*     across the s strap (0.10):                                         0.22
-*   Rg = 0.70 + 0.30 + 0.07 + 0.22 = 1.29 ohm
-Rg gx g 1.29
+* M1's gate resistance from the drawing, port to channel, solved by tools/drawn_resistance.py
+* on the GDS (make layout, build/layout/lna_core.drawn.txt; tests/test_drawn_resistance.py
+* fails when this value is more than 5 % off). The kit's models have rgatemod = 0 and the
+* extraction is capacitance only. Sheets and contacts from $PDK_ROOT/sky130A/libs.tech/magic/
+* sky130A.tech, extract style ngspice: poly 48.2, li 12.8, metal1 0.125, metal3 and metal4
+* 0.047 ohm/sq; a licon on poly 152, mcon 9.3, via1 4.5, via2 and via3 3.41 ohm a cut
+*   finger end: 0.11 um of finger (35 ohm) and 0.08 um of bar to the licon (23), licon
+*     and mcon: 219 ohm; 174 ends on each bar, 348 in parallel:            0.63
+*   channel, fed at both ends: 48.2*(2/0.15)/12/176                       0.30
+*   port column (metal3 and metal4 6 um wide, then metal4 2.8 um wide across the
+*     s strap) and the trunk (metal3 and metal4 2.54 um tall) fed at its middle: 0.21
+*   lower bar fed by a via1 and a via2 at 86 drain columns (7.9 ohm each), upper bar by
+*     20 metal4 bridges (via1, via2, via3 and 2.8 um of metal4, 11.7 ohm each) and the
+*     metal1 joins at the row ends, with the bars' metal1 and poly:        0.24
+*   Rg = 0.63 + 0.30 + 0.21 + 0.24 = 1.38 ohm, as solved
+Rg gx g 1.38
 * the s strap's metal, estimated from the drawing: 11 um to the port (0.08), 87 um of
 * metal3 and metal4 3.3 um tall taking the current along it (0.62/3), 91 source columns
 * of 4.5 um metal2 with their vias (0.04): 0.34 ohm

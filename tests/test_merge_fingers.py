@@ -127,3 +127,106 @@ def test_dummies_of_two_sizes_on_one_net_fail(tmp_path):
     with pytest.raises(SystemExit) as exc:
         mf.main([str(src), str(out), "--drawn", str(ext)])
     assert "different sizes" in str(exc.value)
+
+
+TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.tech")
+
+
+def drawn_row(path, length=10.0, gap=1.0, contacts=10, tie_inside=False, below=True):
+    # a row of diffusion 2 um tall and `length` long with two gates on g, ties `gap` above and
+    # below it: p-tap 0.5 um tall along the row with `contacts` licons and mcons over it, li and
+    # metal1 as tall, and a via1 at each end of the metal1 labelled vss
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("row")
+
+    def rect(ld, x1, y1, x2, y2):
+        top.shapes(layout.layer(*ld)).insert(db.DBox(x1, y1, x2, y2))
+
+    rect((65, 20), 0, 0, length, 2)
+    for x in (length / 3, 2 * length / 3):
+        rect((66, 20), x - 0.075, -0.3, x + 0.075, 2.3)
+    rect((66, 20), length / 3 - 0.075, 2.3, 2 * length / 3 + 0.075, 2.5)
+    rect((66, 44), length / 2 - 0.085, 2.315, length / 2 + 0.085, 2.485)
+    rect((67, 20), length / 2 - 0.2, 2.3, length / 2 + 0.2, 2.5)
+    rect((67, 44), length / 2 - 0.085, 2.315, length / 2 + 0.085, 2.485)
+    rect((68, 20), length / 2 - 0.2, 2.3, length / 2 + 0.2, 2.5)
+    top.shapes(layout.layer(68, 5)).insert(db.DText("g", db.DTrans(db.DVector(length / 2, 2.4))))
+    ties = [(2 + gap, 2.5 + gap)] + ([(-gap - 0.5, -gap)] if below else [])
+    if tie_inside:
+        rect((65, 44), length / 2 - 0.25, 0.5, length / 2 + 0.25, 1.5)
+    for y1, y2 in ties:
+        rect((65, 44), 0, y1, length, y2)
+        rect((94, 20), -0.2, y1 - 0.2, length + 0.2, y2 + 0.2)
+        for k in range(contacts):
+            x = (k + 0.5) * length / contacts
+            for ld in ((66, 44), (67, 44)):
+                rect(ld, x - 0.085, y1 + 0.165, x + 0.085, y1 + 0.335)
+        rect((67, 20), 0, y1, length, y1 + 0.5)
+        rect((68, 20), 0, y1, length, y1 + 0.5)
+        for x in (0.2, length - 0.2):
+            rect((68, 44), x - 0.13, y1 + 0.12, x + 0.13, y1 + 0.38)
+        top.shapes(layout.layer(68, 5)).insert(db.DText("vss", db.DTrans(db.DVector(1.0, y1 + 0.25))))
+    layout.write(str(path))
+    return path
+
+
+def test_body_resistance_of_a_drawn_row(tmp_path):
+    # 10 um row, 2 um tall, ties 1 um away: each side 4400*(1 + 2/6)/10 = 586.7 ohm of
+    # p-substrate and 10 contacts of 585 ohm (58.5) and 10 mcons (0.93); the sides in
+    # parallel 323.0 ohm, and the metal1 fed at both ends adds about 0.125*10/0.5/12/2 = 0.1
+    import drawn_resistance as dr
+    kit = dr.kit_values(TECH)
+    ohm = dr.body_resistance(dr.Drawing(str(drawn_row(tmp_path / "row.gds"))), kit)
+    assert ohm == pytest.approx((4400 * (1 + 2 / 6) / 10 + 58.5 + 0.93) / 2, rel=5e-3)
+
+
+def test_body_resistance_grows_with_the_gap(tmp_path):
+    # 2 um away: each side 4400*(2 + 2/6)/10 = 1026.7 ohm, in parallel with the contacts 543.1
+    import drawn_resistance as dr
+    kit = dr.kit_values(TECH)
+    ohm = dr.body_resistance(dr.Drawing(str(drawn_row(tmp_path / "row.gds", gap=2.0))), kit)
+    assert ohm == pytest.approx((4400 * (2 + 2 / 6) / 10 + 58.5 + 0.93) / 2, rel=5e-3)
+
+
+@pytest.mark.parametrize("kwargs,why", [
+    ({"tie_inside": True}, "inside the row"),
+    ({"below": False}, "no vss tie below"),
+    ({"contacts": 3}, "no contact"),
+])
+def test_body_resistance_refuses_what_it_cannot_model(tmp_path, kwargs, why):
+    import drawn_resistance as dr
+    kit = dr.kit_values(TECH)
+    with pytest.raises(dr.DrawingError) as exc:
+        dr.body_resistance(dr.Drawing(str(drawn_row(tmp_path / "row.gds", **kwargs))), kit)
+    assert why in str(exc.value)
+
+
+def test_merge_puts_the_body_on_its_own_node(tmp_path):
+    text = (".subckt c x g s vss\n"
+            "X0 x g s vss sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.15\n"
+            "X1 s g x vss sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.15\n"
+            "X2 x s vss vss sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.15\n"
+            ".ends\n")
+    src = tmp_path / "in.spice"
+    src.write_text(text)
+    out = tmp_path / "out.spice"
+    gds = drawn_row(tmp_path / "row.gds")
+    assert mf.main([str(src), str(out), "--body", str(gds), "--tech", TECH]) == 0
+    lines = out.read_text().splitlines()
+    m1 = next(l for l in lines if l.startswith("X0 "))
+    assert m1.split()[4] == "bm1" and "m=2" in m1
+    assert next(l for l in lines if l.startswith("X2 ")).split()[4] == "vss"
+    body = [l for l in lines if l.startswith("Rbody ")]
+    assert len(body) == 1 and body[0].split()[1:3] == ["bm1", "vss"]
+    assert float(body[0].split()[3]) == pytest.approx(323.0, rel=5e-3)
+    assert any("4400*(1.00 + 2.00/6)/10.00 = 586.7 ohm" in l for l in lines)
+
+
+def test_merge_refuses_a_body_with_no_device(tmp_path):
+    src = tmp_path / "in.spice"
+    src.write_text(".subckt c x g s vss\nX0 x s g vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=2 l=0.15\n.ends\n")
+    with pytest.raises(SystemExit) as exc:
+        mf.main([str(src), str(tmp_path / "out.spice"), "--body", str(drawn_row(tmp_path / "row.gds")), "--tech", TECH])
+    assert "no MOS with its gate on g" in str(exc.value)

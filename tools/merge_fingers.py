@@ -11,6 +11,8 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumk])
 SCALE = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 # the diffusion of each MOS kind, as named in the kit's extract style
 DIFFUSION = {"nfet": "ndiff", "pfet": "pdiff"}
+# the node of the input device's body when it is drawn apart
+BODY_NODE = "bm1"
 # printed junctions carry about six digits
 AREA_TOL, PERIM_TOL = 2e-3, 2e-2
 
@@ -192,6 +194,50 @@ def merge(lines, drawn=None):
     return lines_out, sum(g["n"] for g in groups.values()), len(groups)
 
 
+def body_arithmetic(kit, detail, ohm):
+    # comment lines that let a reader check the solved figure by hand
+    x1, y1, x2, y2 = detail["row"]
+    length, width = x2 - x1, y2 - y1
+    gaps = {side: (t[1] - y2) if side == "top" else (y1 - t[3]) for side, t in detail["ties"].items()}
+    sheet = kit["substrate"]
+    sides = {side: sheet * (gap + width / 6) / length for side, gap in gaps.items()}
+    contacts = {side: kit["tapcon"] / n for side, n in detail["contacts"].items()}
+    return [
+        f"M1's body to vss as drawn (tools/drawn_resistance.py on the GDS, {ohm:.4g} ohm solved): the row",
+        f"{length:.2f} x {width:.2f} um, ties {gaps['top']:.2f} um above and {gaps['bottom']:.2f} um below it, p-substrate",
+        f"{sheet:g} ohm/sq: above {sheet:g}*({gaps['top']:.2f} + {width:.2f}/6)/{length:.2f} = {sides['top']:.1f} ohm and "
+        f"{detail['contacts']['top']} tap contacts",
+        f"of {kit['tapcon']:g} ohm ({contacts['top']:.1f}), below {sides['bottom']:.1f} and {detail['contacts']['bottom']} contacts "
+        f"({contacts['bottom']:.1f}), in parallel",
+        f"{1 / (1 / (sides['top'] + contacts['top']) + 1 / (sides['bottom'] + contacts['bottom'])):.1f} ohm; the rest is the ties' li, "
+        "metal1 and via1, fed at the ring's sides",
+    ]
+
+
+def body_network(lines, gate, node, tie, ohm, arithmetic):
+    # the bulk of every MOS with its gate on `gate` moves to `node`, reached from `tie` through the
+    # drawn body resistance; the resistor follows the last of them, with its arithmetic above it
+    out, moved = [], 0
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X") and len(fields) > 5 and MOS.match(fields[5]) and fields[2] == gate:
+            if fields[4] != tie:
+                raise ValueError(f"{fields[0]}: bulk on {fields[4]}, not {tie}")
+            fields[4] = node
+            line = " ".join(fields) + "\n"
+            out.append(line)
+            moved = len(out)
+            continue
+        out.append(line)
+    if not moved:
+        raise ValueError(f"no MOS with its gate on {gate} for the body network")
+    if any(l.split()[1:2] == [node] or f" {node} " in l for l in lines):
+        raise ValueError(f"net {node} is already in the netlist")
+    note = [f"* {text}\n" for text in arithmetic]
+    out[moved:moved] = note + [f"Rbody {node} {tie} {ohm:.4g}\n"]
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Join each extracted device's fingers into one line with m.")
     parser.add_argument("netlist", help="Magic's flat extraction (ext2spice)")
@@ -199,19 +245,31 @@ def main(argv=None):
     parser.add_argument("--drawn", help="the .ext of the same extraction: each net's junctions are held to its drawn diffusion")
     parser.add_argument("--tech", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.tech"),
                         help="the kit's Magic technology file, for the order of the resist classes")
+    parser.add_argument("--body", metavar="GDS",
+                        help="the drawn layout: the input device's bulk (gate on --gate) goes on its own node, "
+                             "reached from vss through the body resistance worked out from the drawing")
+    parser.add_argument("--gate", default="g", help="the gate net of the device whose body is drawn apart")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         with open(args.netlist) as fh:
             lines = fh.readlines()
         drawn = drawn_diffusion(args.drawn, args.tech) if args.drawn else None
         text, fingers, devices = merge(lines, drawn)
-    except (OSError, ValueError) as exc:
+        if args.body:
+            import drawn_resistance
+            kit = drawn_resistance.kit_values(args.tech)
+            detail = {}
+            ohm = drawn_resistance.body_resistance(drawn_resistance.Drawing(args.body), kit, args.gate, "vss", detail=detail)
+            text = body_network(text, args.gate, BODY_NODE, "vss", ohm, body_arithmetic(kit, detail, ohm))
+    except (OSError, ValueError, RuntimeError) as exc:
         sys.exit(f"merge_fingers: {args.netlist}: {exc}")
     if devices == 0:
         sys.exit(f"merge_fingers: {args.netlist}: no MOS line to merge")
     with open(args.out, "w") as fh:
         fh.writelines(text)
     held = ", junctions held to the drawn diffusion" if drawn else ""
+    if args.body:
+        held += f", body of the devices on {args.gate} through {ohm:.4g} ohm"
     print(f"merge_fingers: {fingers} fingers into {devices} devices{held} -> {args.out}")
     return 0
 
