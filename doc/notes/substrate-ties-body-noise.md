@@ -23,7 +23,7 @@ version of this note said that the penalty grows with the resistance. It does no
 and s each see a branch whose real part, R (wC)^2 / (1 + (wRC)^2), rises with R only while
 R is well below the junctions' reactance at 2.45 GHz (some hundreds of ohm) and falls
 beyond it. The branch takes signal from x and s, and it injects the resistor's own noise
-there. At tt Rbody's own noise is 0.035 of the 0.056 rise in the noise factor (noise
+there. At tt Rbody's own noise is 0.035 of the 0.053 rise in the noise factor (noise
 bench, share of xdut.xcore's resistor), and the rest is the signal that the branch takes.
 
 **Fix.** Every row now sees the body as drawn. tools/merge_fingers.py puts M1's bulk on
