@@ -303,7 +303,6 @@ def gate_resistance(drawing, kit, net="g", detail=None):
 
     # via stacks from the metal1 bars: onto the trunk's metal3 (feeds) or through a metal4
     # bridge down to the trunk (bridges)
-    trunk = None
     stacks = []
     for side in ("top", "bottom"):
         via2s, via3s = cut_points[(side, "via2")], cut_points[(side, "via3")]
@@ -336,7 +335,7 @@ def gate_resistance(drawing, kit, net="g", detail=None):
             continue
         # the bridge's metal4 from the stack to the trunk's near edge
         column = shapes["met4"] & db.Region(db.Box(round((x - 1) / dbu), round(min(y, ty2) / dbu), round((x + 1) / dbu), round(max(y, ty2) / dbu)))
-        run = column_resistance(boxes(column.merged(), dbu), min(y, ty2), max(y, ty2), kit["met4"], axis="y")
+        run = column_resistance(boxes(column.merged(), dbu), min(y, ty2), max(y, ty2), kit["met4"])
         if run is None or trunk["met4"].height(x) <= 0:
             raise DrawingError(f"the bridge at x {x:.2f} does not reach the trunk's metal4")
         xs[("trunk", "met4")].add(round(x, 3))
@@ -400,7 +399,7 @@ def gate_resistance(drawing, kit, net="g", detail=None):
     return w.solve("port")
 
 
-def column_resistance(rects, y1, y2, sheet, axis="y"):
+def column_resistance(rects, y1, y2, sheet):
     # a conductor along y from y1 to y2: the sheet times the integral of dy over its width
     cuts = sorted({y1, y2} | {v for r in rects for v in (r[1], r[3]) if y1 < v < y2})
     total = 0.0

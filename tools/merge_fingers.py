@@ -210,7 +210,7 @@ def body_arithmetic(kit, detail, ohm):
         f"of {kit['tapcon']:g} ohm ({contacts['top']:.1f}), below {sides['bottom']:.1f} and {detail['contacts']['bottom']} contacts "
         f"({contacts['bottom']:.1f}), in parallel",
         f"{1 / (1 / (sides['top'] + contacts['top']) + 1 / (sides['bottom'] + contacts['bottom'])):.1f} ohm; the rest is the ties' li, "
-        "metal1 and via1, fed at the ring's sides",
+        "metal1 and via1 to the vss straps",
     ]
 
 
