@@ -40,7 +40,7 @@ size: deps
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/lna_core.gds build/layout/lna_core.merged.spice build/layout/lna_core.drawn.txt
 
-build/layout/lna_core.gds: layout/lna_core.tcl
+build/layout/lna_core.gds: layout/lna_core.tcl layout/primitives.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@

@@ -1,59 +1,11 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lna_core.tcl
 # run from build/layout (make layout); writes lna_core.gds there
-# lna_core_in: M1 with the bias mirror, um coordinates
-# lna_core_cas: the split cascode above it, in magic's internal unit of 5 nm
+# lna_core_in: M1 with the bias mirror; lna_core_cas: the split cascode above it
 
 set ::lna_core_script 1
+source [file join [file dirname [info script]] primitives.tcl]
 
 namespace eval inmir {}
-
-proc inmir::rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc inmir::via1 {x y {h 0.26} {w 0.32}} {
-    set y1 [expr {$y - $h / 2.0}]
-    set y2 [expr {$y + $h / 2.0}]
-    set x1 [expr {$x - $w / 2.0}]
-    set x2 [expr {$x + $w / 2.0}]
-    inmir::rect metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    inmir::rect metal2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    inmir::rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-}
-
-proc inmir::via2 {x y} {
-    inmir::rect metal2 [expr {$x - 0.16}] [expr {$y - 0.185}] [expr {$x + 0.16}] [expr {$y + 0.185}]
-    inmir::rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    inmir::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc inmir::via3 {x y} {
-    inmir::rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    inmir::rect metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    inmir::rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc inmir::vbar {layer x y1 y2 {w 0.28}} {
-    inmir::rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
-}
-
-# nfet of nf fingers of width w, diffusion starting at x0, centred on yc;
-# returns the x of its source/drain stripes
-proc inmir::nfet {name w nf x0 yc} {
-    set hy [expr {$w / 2.0 + 0.44}]
-    box ${x0}um [expr {$yc - $hy}]um ${x0}um [expr {$yc - $hy}]um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l 0.15 nf $nf guard 0
-    # a single finger has its contacts 0.44 um apart, not 0.48
-    if {$nf == 1} {
-        return [list [expr {$x0 + 0.145}] [expr {$x0 + 0.585}]]
-    }
-    set stripes {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend stripes [expr {$x0 + 0.145 + 0.48 * $k}]
-    }
-    return $stripes
-}
 
 # M1's gate, contacted at every finger along both poly end bars; Mb's pairs sit in the
 # same diffusion, their poly apart from the bars. fingers k: centre x0 + 0.385 + 0.48 k;
@@ -74,12 +26,12 @@ proc inmir::m1_gate {x0 nf yc mb_at bl br} {
         set b [lindex $xf [expr {$j + 1}]]
         lappend top [expr {$a - 0.285}] [expr {$b + 0.375}]
         lappend bottom [expr {$a - 0.375}] [expr {$b + 0.285}]
-        inmir::rect poly [expr {$a - 0.165}] [expr {$yc - 1.44}] [expr {$b + 0.075}] [expr {$yc - 1.11}]
+        draw::rect poly [expr {$a - 0.165}] [expr {$yc - 1.44}] [expr {$b + 0.075}] [expr {$yc - 1.11}]
     }
     lappend top [expr {$last + 0.165}]
     lappend bottom [expr {$last + 0.165}]
-    foreach {x1 x2} $top { inmir::rect poly $x1 [expr {$yc + 1.11}] $x2 [expr {$yc + 1.44}] }
-    foreach {x1 x2} $bottom { inmir::rect poly $x1 [expr {$yc - 1.44}] $x2 [expr {$yc - 1.11}] }
+    foreach {x1 x2} $top { draw::rect poly $x1 [expr {$yc + 1.11}] $x2 [expr {$yc + 1.44}] }
+    foreach {x1 x2} $bottom { draw::rect poly $x1 [expr {$yc - 1.44}] $x2 [expr {$yc - 1.11}] }
 
     # li bars over the contacts, 0.17 um clear of Mb's pads
     set top [list [expr {[lindex $xf 0] - 0.165}]]
@@ -92,8 +44,8 @@ proc inmir::m1_gate {x0 nf yc mb_at bl br} {
     }
     lappend top [expr {$last + 0.165}]
     lappend bottom [expr {$last + 0.165}]
-    foreach {x1 x2} $top { inmir::rect locali $x1 [expr {$yc + 1.19}] $x2 [expr {$yc + 1.36}] }
-    foreach {x1 x2} $bottom { inmir::rect locali $x1 [expr {$yc - 1.36}] $x2 [expr {$yc - 1.19}] }
+    foreach {x1 x2} $top { draw::rect locali $x1 [expr {$yc + 1.19}] $x2 [expr {$yc + 1.36}] }
+    foreach {x1 x2} $bottom { draw::rect locali $x1 [expr {$yc - 1.36}] $x2 [expr {$yc - 1.19}] }
 
     # a licon and an mcon at each end that has no pad of the generator, but beside Mb,
     # where the li bar ends too near (those two fingers take the next finger's contact)
@@ -105,29 +57,27 @@ proc inmir::m1_gate {x0 nf yc mb_at bl br} {
         if {$k % 2} { set side b; set y [expr {$yc - 1.275}] } else { set side t; set y [expr {$yc + 1.275}] }
         if {[lsearch $skip "$side$k"] >= 0} { continue }
         foreach layer {polycont viali} {
-            inmir::rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            draw::rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
         }
     }
 
     # metal1 gate bars above and below the row, joined at the row ends; notched round Mb's
     # pads, the lower one for Mb's gate lead
-    inmir::rect metal1 $bl [expr {$yc + 1.16}] [expr {$br + 0.6}] [expr {$yc + 2.16}]
-    inmir::rect metal1 $bl [expr {$yc - 2.16}] [expr {$br + 0.6}] [expr {$yc - 1.16}]
-    inmir::rect metal1 $bl [expr {$yc - 2.16}] [expr {$bl + 0.6}] [expr {$yc + 2.16}]
-    inmir::rect metal1 $br [expr {$yc - 2.16}] [expr {$br + 0.6}] [expr {$yc + 2.16}]
+    draw::rect metal1 $bl [expr {$yc + 1.16}] [expr {$br + 0.6}] [expr {$yc + 2.16}]
+    draw::rect metal1 $bl [expr {$yc - 2.16}] [expr {$br + 0.6}] [expr {$yc - 1.16}]
+    draw::rect metal1 $bl [expr {$yc - 2.16}] [expr {$bl + 0.6}] [expr {$yc + 2.16}]
+    draw::rect metal1 $br [expr {$yc - 2.16}] [expr {$br + 0.6}] [expr {$yc + 2.16}]
     set leads {}
     foreach j $mb_at {
         set a [lindex $xf $j]
         set b [lindex $xf [expr {$j + 1}]]
         set xi [expr {$x0 + 0.145 + 0.48 * ($j - 1)}]
-        box [expr {$b - 0.285}]um [expr {$yc + 1.0}]um [expr {$b + 0.285}]um [expr {$yc + 1.60}]um
-        erase metal1
-        box [expr {$xi - 0.30}]um [expr {$yc - 2.2}]um [expr {$a + 0.285}]um [expr {$yc - 1.0}]um
-        erase metal1
+        draw::erase metal1 [expr {$b - 0.285}] [expr {$yc + 1.0}] [expr {$b + 0.285}] [expr {$yc + 1.60}]
+        draw::erase metal1 [expr {$xi - 0.30}] [expr {$yc - 2.2}] [expr {$a + 0.285}] [expr {$yc - 1.0}]
         # the top pad's metal1 grown to the least area; the bottom pad led to ibias's column
-        inmir::rect metal1 [expr {$b - 0.145}] [expr {$yc + 1.16}] [expr {$b + 0.145}] [expr {$yc + 1.46}]
-        inmir::rect metal1 [expr {$a - 0.145}] [expr {$yc - 2.0}] [expr {$a + 0.145}] [expr {$yc - 1.16}]
-        inmir::rect metal1 [expr {$xi - 0.16}] [expr {$yc - 2.0}] [expr {$a + 0.145}] [expr {$yc - 1.65}]
+        draw::rect metal1 [expr {$b - 0.145}] [expr {$yc + 1.16}] [expr {$b + 0.145}] [expr {$yc + 1.46}]
+        draw::rect metal1 [expr {$a - 0.145}] [expr {$yc - 2.0}] [expr {$a + 0.145}] [expr {$yc - 1.16}]
+        draw::rect metal1 [expr {$xi - 0.16}] [expr {$yc - 2.0}] [expr {$a + 0.145}] [expr {$yc - 1.65}]
         lappend leads $xi [expr {$yc - 1.825}]
     }
     return $leads
@@ -147,7 +97,7 @@ proc draw_lna_core_in {} {
     set t(nbg) 30.75
     foreach {net x1 x2} {icas 79.8 103.5 enb 69.8 112.5 f 18.5 126.3 nb 10.0 99.0
         ibias 5.5 108.8 vss 0.3 113.3 nbg 25.185 76.145} {
-        inmir::rect metal1 $x1 [expr {$t($net) - 0.25}] $x2 [expr {$t($net) + 0.25}]
+        draw::rect metal1 $x1 [expr {$t($net) - 0.25}] $x2 [expr {$t($net) + 0.25}]
     }
 
     # g trunk (metal3 and metal4) over the lower gate bar, so that each drain column's feed
@@ -159,8 +109,8 @@ proc draw_lna_core_in {} {
     set st2 35.3
 
     # vss strap on the left edge
-    inmir::rect metal2 0 0 2.0 $top
-    inmir::via1 1.0 $t(vss)
+    draw::rect metal2 0 0 2.0 $top
+    draw::via1 1.0 $t(vss)
 
     # M1, 176 fingers, with Mb's two pairs at its quarter points: their centroid is M1's,
     # and under a bowl-shaped gradient a row's mean sits near its quarter points (0.29 of
@@ -168,7 +118,8 @@ proc draw_lna_core_in {} {
     set x0 12.0
     set mb_at {44 134}
     set nf [expr {176 + 2 * [llength $mb_at]}]
-    set s1 [inmir::nfet in_m1 2 $nf $x0 $yc]
+    # each fet's diffusion centred on yc, its cell 0.44 um lower for the gate pads
+    set s1 [draw::nfet in_m1 $x0 [expr {$yc - 1.44}] 2 0.15 $nf guard 0]
     set xr [expr {$x0 + 0.48 * $nf + 0.29}]
     set bl [expr {$x0 - 0.8}]
     set br [expr {$xr + 0.2}]
@@ -184,27 +135,27 @@ proc draw_lna_core_in {} {
     # round M1 (sides at x 10.0 and past the row's right end)
     set ring_r [expr {$xr + 1.2}]
     foreach y0 [list [expr {$yc + 2.4}] [expr {$yc - 2.9}]] {
-        inmir::rect psubdiff 0.5 $y0 110.5 [expr {$y0 + 0.5}]
-        inmir::rect psc 0.7 [expr {$y0 + 0.165}] 110.3 [expr {$y0 + 0.335}]
-        inmir::rect locali 0.5 [expr {$y0 + 0.085}] 110.5 [expr {$y0 + 0.415}]
-        inmir::rect viali 0.7 [expr {$y0 + 0.165}] 110.3 [expr {$y0 + 0.335}]
-        inmir::rect metal1 0.5 [expr {$y0 + 0.05}] 110.5 [expr {$y0 + 0.45}]
-        inmir::via1 1.0 [expr {$y0 + 0.25}]
+        draw::rect psubdiff 0.5 $y0 110.5 [expr {$y0 + 0.5}]
+        draw::rect psc 0.7 [expr {$y0 + 0.165}] 110.3 [expr {$y0 + 0.335}]
+        draw::rect locali 0.5 [expr {$y0 + 0.085}] 110.5 [expr {$y0 + 0.415}]
+        draw::rect viali 0.7 [expr {$y0 + 0.165}] 110.3 [expr {$y0 + 0.335}]
+        draw::rect metal1 0.5 [expr {$y0 + 0.05}] 110.5 [expr {$y0 + 0.45}]
+        draw::via1 1.0 [expr {$y0 + 0.25}]
     }
     foreach x1 [list 10.0 $ring_r] {
         set y1 [expr {$yc - 2.9}]
         set y2 [expr {$yc + 2.9}]
-        inmir::rect psubdiff $x1 $y1 [expr {$x1 + 0.5}] $y2
-        inmir::rect psc [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x1 + 0.335}] [expr {$y2 - 0.165}]
-        inmir::rect locali [expr {$x1 + 0.085}] $y1 [expr {$x1 + 0.415}] $y2
-        inmir::rect viali [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x1 + 0.335}] [expr {$y2 - 0.165}]
-        inmir::rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x1 + 0.45}] [expr {$y2 - 0.05}]
+        draw::rect psubdiff $x1 $y1 [expr {$x1 + 0.5}] $y2
+        draw::rect psc [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x1 + 0.335}] [expr {$y2 - 0.165}]
+        draw::rect locali [expr {$x1 + 0.085}] $y1 [expr {$x1 + 0.415}] $y2
+        draw::rect viali [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x1 + 0.335}] [expr {$y2 - 0.165}]
+        draw::rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x1 + 0.45}] [expr {$y2 - 0.05}]
     }
     # the ring's right side to the vss track, so that the tie metal is fed at both ends
     set xv [expr {$ring_r + 0.25}]
-    inmir::via1 $xv [expr {$yc - 2.65}]
-    inmir::vbar metal2 $xv $t(vss) [expr {$yc - 2.65}] 0.32
-    inmir::via1 $xv $t(vss)
+    draw::via1 $xv [expr {$yc - 2.65}]
+    draw::vbar metal2 $xv $t(vss) [expr {$yc - 2.65}] 0.32
+    draw::via1 $xv $t(vss)
 
     # columns: drains up to the x strap; sources down to the s strap; a feed from the lower
     # gate bar into the trunk at every other drain column; Mb's drains down to nb and
@@ -212,28 +163,27 @@ proc draw_lna_core_in {} {
     set i 0
     foreach x $s1 {
         if {$i % 2 == 0} {
-            inmir::via1 $x [expr {$yc - 0.55}] 0.66
-            inmir::vbar metal2 $x $st1 [expr {$yc - 0.19}] 0.32
-            for {set y [expr {$st1 + 0.4}]} {$y < $st2 - 0.3} {set y [expr {$y + 0.5}]} { inmir::via2 $x $y }
+            draw::via1 $x [expr {$yc - 0.55}] 0.66
+            draw::vbar metal2 $x $st1 [expr {$yc - 0.19}] 0.32
+            for {set y [expr {$st1 + 0.4}]} {$y < $st2 - 0.3} {set y [expr {$y + 0.5}]} { draw::via2 $x $y }
         } elseif {[lsearch $nb_strips $i] >= 0} {
-            inmir::via1 $x [expr {$yc - 0.55}] 0.66
-            inmir::vbar metal2 $x $t(nb) [expr {$yc - 0.19}] 0.32
-            inmir::via1 $x $t(nb)
+            draw::via1 $x [expr {$yc - 0.55}] 0.66
+            draw::vbar metal2 $x $t(nb) [expr {$yc - 0.19}] 0.32
+            draw::via1 $x $t(nb)
         } else {
-            inmir::via1 $x [expr {$yc + 0.55}] 0.66
-            inmir::vbar metal2 $x [expr {$yc + 0.19}] $top 0.32
-            foreach y {43.6 44.1 44.6 45.1} { inmir::via2 $x $y }
+            draw::via1 $x [expr {$yc + 0.55}] 0.66
+            draw::vbar metal2 $x [expr {$yc + 0.19}] $top 0.32
+            foreach y {43.6 44.1 44.6 45.1} { draw::via2 $x $y }
             if {[lsearch $ibias_strips $i] < 0} {
-                inmir::via1 $x [expr {$yc - 1.66}]
-                inmir::via2 $x [expr {$yc - 1.66}]
+                draw::stack $x [expr {$yc - 1.66}] metal3
             }
         }
         incr i
     }
     foreach {x y} $leads {
-        inmir::via1 $x $y
-        inmir::vbar metal2 $x $t(nbg) $y 0.32
-        inmir::via1 $x $t(nbg)
+        draw::via1 $x $y
+        draw::vbar metal2 $x $t(nbg) $y 0.32
+        draw::via1 $x $t(nbg)
     }
 
     # the upper gate bar fed from the trunk at every eighth strip: metal4 over a source
@@ -243,24 +193,22 @@ proc draw_lna_core_in {} {
         set near 0
         foreach j $mb_at { if {$i >= $j - 4 && $i <= $j + 6} { set near 1 } }
         if {$i % 8 == 4 && !$near} {
-            inmir::via1 $x [expr {$yc + 1.66}]
-            inmir::via2 $x [expr {$yc + 1.66}]
-            inmir::via3 $x [expr {$yc + 1.66}]
-            inmir::rect metal3 [expr {$x - 0.19}] [expr {$yc + 1.47}] [expr {$x + 0.19}] [expr {$yc + 2.12}]
-            inmir::vbar metal4 $x [expr {$gt2 - 0.5}] [expr {$yc + 1.85}] 0.38
+            draw::stack $x [expr {$yc + 1.66}] metal4
+            draw::rect metal3 [expr {$x - 0.19}] [expr {$yc + 1.47}] [expr {$x + 0.19}] [expr {$yc + 2.12}]
+            draw::vbar metal4 $x [expr {$gt2 - 0.5}] [expr {$yc + 1.85}] 0.38
         }
         incr i
     }
 
     # trunk, s strap and the x strap
     set trunk_r [expr {$xr + 14.0}]
-    inmir::rect metal3 $bl $gt1 $trunk_r $gt2
-    inmir::rect metal4 $bl $gt1 $br $gt2
+    draw::rect metal3 $bl $gt1 $trunk_r $gt2
+    draw::rect metal4 $bl $gt1 $br $gt2
     for {set x [expr {$bl + 0.5}]} {$x < $br - 0.2} {set x [expr {$x + 0.96}]} {
-        foreach y [list [expr {$gt1 + 0.5}] [expr {$gt2 - 0.6}]] { inmir::via3 $x $y }
+        foreach y [list [expr {$gt1 + 0.5}] [expr {$gt2 - 0.6}]] { draw::via3 $x $y }
     }
-    inmir::rect metal3 3.0 43.2 143.0 $top
-    inmir::rect metal3 0 $st1 $br $st2
+    draw::rect metal3 3.0 43.2 143.0 $top
+    draw::rect metal3 0 $st1 $br $st2
 
     # g from the bottom edge to the trunk's middle: metal3 and metal4 below the s strap,
     # metal4 alone across it, under 3 um wide (the s strap's metal4 gives way, its metal3
@@ -269,72 +217,72 @@ proc draw_lna_core_in {} {
     set gx2 57.5
     set gc1 53.1
     set gc2 55.9
-    inmir::rect metal3 $gx1 0 $gx2 [expr {$st1 - 0.5}]
-    inmir::rect metal4 $gx1 0 $gx2 [expr {$st1 - 0.5}]
-    inmir::rect metal4 $gc1 [expr {$st1 - 1.0}] $gc2 [expr {$gt1 + 0.6}]
+    draw::rect metal3 $gx1 0 $gx2 [expr {$st1 - 0.5}]
+    draw::rect metal4 $gx1 0 $gx2 [expr {$st1 - 0.5}]
+    draw::rect metal4 $gc1 [expr {$st1 - 1.0}] $gc2 [expr {$gt1 + 0.6}]
     for {set y 2.5} {$y < $st1 - 0.9} {set y [expr {$y + 2.0}]} {
-        foreach x {52.0 53.5 55.5 57.0} { inmir::via3 $x $y }
+        foreach x {52.0 53.5 55.5 57.0} { draw::via3 $x $y }
     }
 
     # metal4 doubles the s strap: 4.4 mA flows along it to the port
-    inmir::rect metal4 0 $st1 [expr {$gc1 - 0.5}] $st2
-    inmir::rect metal4 [expr {$gc2 + 0.5}] $st1 $br $st2
+    draw::rect metal4 0 $st1 [expr {$gc1 - 0.5}] $st2
+    draw::rect metal4 [expr {$gc2 + 0.5}] $st1 $br $st2
     set i 0
     foreach x $s1 {
-        if {$i % 2 && ($x < $gc1 - 0.8 || $x > $gc2 + 0.8)} { inmir::via3 $x [expr {($st1 + $st2) / 2.0}] }
+        if {$i % 2 && ($x < $gc1 - 0.8 || $x > $gc2 + 0.8)} { draw::via3 $x [expr {($st1 + $st2) / 2.0}] }
         incr i
     }
 
     # dummy at the left end: one metal1 sheet ties its gates, sources and drains to vss
     set d1 7.3
-    inmir::nfet in_dummy_l 2 2 $d1 $yc
-    inmir::rect metal1 $d1 [expr {$yc - 1.44}] [expr {$d1 + 1.25}] [expr {$yc + 1.44}]
-    inmir::rect metal1 0.5 [expr {$yc - 0.3}] $d1 [expr {$yc + 0.3}]
-    inmir::via1 1.0 $yc
+    draw::nfet in_dummy_l $d1 [expr {$yc - 1.44}] 2 0.15 2 guard 0
+    draw::rect metal1 $d1 [expr {$yc - 1.44}] [expr {$d1 + 1.25}] [expr {$yc + 1.44}]
+    draw::rect metal1 0.5 [expr {$yc - 0.3}] $d1 [expr {$yc + 0.3}]
+    draw::via1 1.0 $yc
 
     # Mc, one finger between two dummies, so that it is no edge finger: gate f, drain
     # icas, source on the s strap as Mb's is, so that it stays a copy of Mb; each dummy's
     # gate on its outer strip, the left one all on s, the right one from icas to vss
     set xc [expr {$xr + 2.45}]
-    set sc [inmir::nfet mir_mc 2 3 $xc $yc]
+    set sc [draw::nfet mir_mc $xc [expr {$yc - 1.44}] 2 0.15 3 guard 0]
     foreach x $sc net {s s icas vss} {
-        inmir::via1 $x $yc
+        draw::via1 $x $yc
         if {$net eq "s"} {
-            inmir::vbar metal2 $x $st1 $yc 0.32
-            for {set y [expr {$st1 + 0.4}]} {$y < $st2 - 0.3} {set y [expr {$y + 0.5}]} { inmir::via2 $x $y }
+            draw::vbar metal2 $x $st1 $yc 0.32
+            for {set y [expr {$st1 + 0.4}]} {$y < $st2 - 0.3} {set y [expr {$y + 0.5}]} { draw::via2 $x $y }
             continue
         }
-        inmir::vbar metal2 $x $t($net) $yc 0.32
-        inmir::via1 $x $t($net)
+        draw::vbar metal2 $x $t($net) $yc 0.32
+        draw::via1 $x $t($net)
     }
-    inmir::rect metal3 $br $st1 [expr {[lindex $sc 1] + 0.5}] $st2
+    draw::rect metal3 $br $st1 [expr {[lindex $sc 1] + 0.5}] $st2
     foreach k {0 2} x [list [lindex $sc 0] [lindex $sc 3]] {
         set xg [expr {$xc + 0.385 + 0.48 * $k}]
-        inmir::rect metal1 [expr {$x - 0.115}] [expr {$yc - 1.39}] [expr {$x + 0.115}] [expr {$yc - 0.9}]
-        inmir::rect metal1 [expr {min($x - 0.115, $xg - 0.145)}] [expr {$yc - 1.39}] [expr {max($x + 0.115, $xg + 0.145)}] [expr {$yc - 1.16}]
+        draw::rect metal1 [expr {$x - 0.115}] [expr {$yc - 1.39}] [expr {$x + 0.115}] [expr {$yc - 0.9}]
+        draw::rect metal1 [expr {min($x - 0.115, $xg - 0.145)}] [expr {$yc - 1.39}] [expr {max($x + 0.115, $xg + 0.145)}] [expr {$yc - 1.16}]
     }
     set xg [expr {$xc + 0.865}]
     set xv [expr {$xc + 2.1}]
-    inmir::rect metal1 [expr {$xg - 0.145}] [expr {$yc + 1.16}] $xv [expr {$yc + 1.39}]
-    inmir::via1 $xv [expr {$yc + 1.275}]
-    inmir::vbar metal2 $xv $t(f) [expr {$yc + 1.275}] 0.32
-    inmir::via1 $xv $t(f)
+    draw::rect metal1 [expr {$xg - 0.145}] [expr {$yc + 1.16}] $xv [expr {$yc + 1.39}]
+    draw::via1 $xv [expr {$yc + 1.275}]
+    draw::vbar metal2 $xv $t(f) [expr {$yc + 1.275}] 0.32
+    draw::via1 $xv $t(f)
 
     # disable switches: Sb on ibias, Sf on f, Sg on g
     set gate_nets {}
     set xs [expr {$xc + 2.9}]
     foreach {name w net} {mir_sb 2 ibias mir_sf 1 f mir_sg 0.42 g} {
-        set ss [inmir::nfet $name $w 1 $xs $yc]
+        set ss [draw::nfet $name $xs [expr {$yc - $w / 2.0 - 0.44}] $w 0.15 1 guard 0]
         lappend gate_nets [list $xs $w enb $t(enb)]
         foreach x $ss n [list vss $net] {
-            inmir::via1 $x $yc 0.26 0.26
+            draw::via1 $x $yc 0.26 0.26
             if {$n eq "g"} {
-                inmir::vbar metal2 $x [expr {$gt1 + 0.4}] $yc
-                inmir::via2 $x [expr {$gt1 + 0.4}]
+                draw::vbar metal2 $x [expr {$gt1 + 0.4}] $yc
+                draw::via2 $x [expr {$gt1 + 0.4}]
                 continue
             }
-            inmir::vbar metal2 $x $t($n) $yc
-            inmir::via1 $x $t($n)
+            draw::vbar metal2 $x $t($n) $yc
+            draw::via1 $x $t($n)
         }
         set xs [expr {$xs + 1.97}]
     }
@@ -345,98 +293,93 @@ proc draw_lna_core_in {} {
         set xg [expr {$xd + 0.365}]
         set xv [expr {$xd + 1.37}]
         set yp [expr {$yc + $w / 2.0 + 0.275}]
-        inmir::rect metal1 [expr {$xg - 0.145}] [expr {$yp - 0.115}] $xv [expr {$yp + 0.115}]
+        draw::rect metal1 [expr {$xg - 0.145}] [expr {$yp - 0.115}] $xv [expr {$yp + 0.115}]
         set yq [expr {$yc - $w / 2.0 - 0.39}]
-        inmir::rect metal1 [expr {$xg - 0.145}] [expr {$yq - 0.13}] [expr {$xg + 0.145}] $yq
-        inmir::via1 $xv $yp
-        inmir::vbar metal2 $xv $yt $yp
-        inmir::via1 $xv $yt
+        draw::rect metal1 [expr {$xg - 0.145}] [expr {$yq - 0.13}] [expr {$xg + 0.145}] $yq
+        draw::via1 $xv $yp
+        draw::vbar metal2 $xv $yt $yp
+        draw::via1 $xv $yt
     }
 
     # resistors, bottom band; heads at y 0.5 to 2.66 and 21.6 to 23.8
     set yb 0.5
     foreach {name x l} {mir_rf 42.0 19.1 mir_r1a 9.0 19.14 mir_r1b 11.5 19.14
         mir_r1c 14.0 19.14 mir_r1d 16.5 19.14 mir_r1e 19.0 19.14} {
-        box ${x}um ${yb}um ${x}um ${yb}um
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l guard 0
+        draw::device sky130_fd_pr__res_high_po_0p35 $name $x $yb l $l guard 0
     }
-    box 22.0um 13.4um 22.0um 13.4um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 mir_rlvl l 6.2 guard 0
+    draw::device sky130_fd_pr__res_high_po_0p69 mir_rlvl 22.0 13.4 l 6.2 guard 0
 
     # Rf's g end joins the g column
-    inmir::via1 42.175 23.1 0.6
-    inmir::vbar metal2 42.175 23.1 $t(ibias)
-    inmir::via1 42.175 $t(ibias)
-    inmir::via1 42.175 1.6 0.6
-    inmir::rect metal2 41.3 1.415 42.335 1.785
-    inmir::via2 41.5 1.6
-    inmir::rect metal3 40.5 1.3 $gx1 1.9
+    draw::via1 42.175 23.1 0.6
+    draw::vbar metal2 42.175 23.1 $t(ibias)
+    draw::via1 42.175 $t(ibias)
+    draw::via1 42.175 1.6 0.6
+    draw::rect metal2 41.3 1.415 42.335 1.785
+    draw::via2 41.5 1.6
+    draw::rect metal3 40.5 1.3 $gx1 1.9
 
     # R1 in five segments, ibias at the first top, f at the last bottom
-    inmir::via1 9.175 23.1 0.6
-    inmir::vbar metal2 9.175 23.1 $t(ibias)
-    inmir::via1 9.175 $t(ibias)
-    inmir::rect metal1 9.05 0.6 11.8 1.5
-    inmir::rect metal1 11.55 22.9 14.3 23.7
-    inmir::rect metal1 14.05 0.6 16.8 1.5
-    inmir::rect metal1 16.55 22.9 19.3 23.7
-    inmir::via1 19.175 1.3 0.6
-    inmir::vbar metal2 19.175 1.3 $t(f)
-    inmir::via1 19.175 $t(f)
+    draw::via1 9.175 23.1 0.6
+    draw::vbar metal2 9.175 23.1 $t(ibias)
+    draw::via1 9.175 $t(ibias)
+    draw::rect metal1 9.05 0.6 11.8 1.5
+    draw::rect metal1 11.55 22.9 14.3 23.7
+    draw::rect metal1 14.05 0.6 16.8 1.5
+    draw::rect metal1 16.55 22.9 19.3 23.7
+    draw::via1 19.175 1.3 0.6
+    draw::vbar metal2 19.175 1.3 $t(f)
+    draw::via1 19.175 $t(f)
 
     # Rlvl: ibias at its top, nb at its bottom
-    inmir::via1 22.345 23.1 0.6
-    inmir::vbar metal2 22.345 23.1 $t(ibias)
-    inmir::via1 22.345 $t(ibias)
-    inmir::via1 22.345 14.1 0.6
-    inmir::rect metal2 22.2 13.9 24.3 14.3
-    inmir::vbar metal2 24.15 13.9 $t(nb)
-    inmir::via1 24.15 $t(nb)
+    draw::via1 22.345 23.1 0.6
+    draw::vbar metal2 22.345 23.1 $t(ibias)
+    draw::via1 22.345 $t(ibias)
+    draw::via1 22.345 14.1 0.6
+    draw::rect metal2 22.2 13.9 24.3 14.3
+    draw::vbar metal2 24.15 13.9 $t(nb)
+    draw::via1 24.15 $t(nb)
 
     # Rhold beside Rlvl: ibias at its top, joined to Rlvl's top; nbg at its bottom, led
     # up to the nbg track and across to Chold's top plate
-    box 25.0um 16.4um 25.0um 16.4um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 mir_rhold l 3.2 guard 0
-    inmir::rect metal1 22.2 22.9 25.69 23.7
-    inmir::via1 25.345 17.1 0.6
-    inmir::vbar metal2 25.345 17.1 $t(nbg)
-    inmir::via1 25.345 $t(nbg)
+    draw::device sky130_fd_pr__res_high_po_0p69 mir_rhold 25.0 16.4 l 3.2 guard 0
+    draw::rect metal1 22.2 22.9 25.69 23.7
+    draw::via1 25.345 17.1 0.6
+    draw::vbar metal2 25.345 17.1 $t(nbg)
+    draw::via1 25.345 $t(nbg)
 
     # Chold, one 12 um unit below the resistors' top heads, 1.66 um from g's strip:
     # top plate (met4) nbg, led out above the plate to a via stack on the nbg column;
     # bottom plate (met3) up to the s strap
-    box 26.2um 3.5um 26.2um 3.5um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mir_chold w 12 l 12
-    inmir::via2 25.345 19.5
-    inmir::via3 25.345 19.5
-    inmir::rect metal3 25.155 19.1 25.535 19.9
-    inmir::rect metal4 25.155 19.31 27.4 19.69
-    inmir::rect metal4 26.4 15.0 27.4 19.69
-    inmir::rect metal3 37.0 15.5 39.0 $st1
+    draw::device sky130_fd_pr__cap_mim_m3_1 mir_chold 26.2 3.5 w 12 l 12
+    draw::via2 25.345 19.5
+    draw::via3 25.345 19.5
+    draw::rect metal3 25.155 19.1 25.535 19.9
+    draw::rect metal4 25.155 19.31 27.4 19.69
+    draw::rect metal4 26.4 15.0 27.4 19.69
+    draw::rect metal3 37.0 15.5 39.0 $st1
 
     # Cf: two 22.4 um units; bottom plates (met3) vss, top plates (met4) f.  With
     # nx 2 the generator puts its bounding box 25.46 um right of the drawn plates.
-    box 120.46um 0.5um 120.46um 0.5um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mir_cf w 22.4 l 22.4 nx 2
-    inmir::rect metal3 119.2 0.5 120.5 23.3
-    inmir::rect metal4 106.0 22.6 107.0 24.2
-    inmir::rect metal4 131.5 22.6 132.5 24.2
-    inmir::rect metal4 106.0 23.6 132.5 24.2
-    inmir::rect metal4 125.7 23.6 126.3 25.2
-    inmir::via3 126.0 24.9
-    inmir::rect metal3 125.8 24.71 126.2 26.25
-    inmir::via2 126.0 26.0
-    inmir::vbar metal2 126.0 26.0 $t(f)
-    inmir::via1 126.0 $t(f)
-    inmir::rect metal3 93.3 1.9 95.2 2.7
-    inmir::via2 93.6 2.3
-    inmir::vbar metal2 93.6 2.3 $t(vss)
-    inmir::via1 93.6 $t(vss)
+    draw::device sky130_fd_pr__cap_mim_m3_1 mir_cf 120.46 0.5 w 22.4 l 22.4 nx 2
+    draw::rect metal3 119.2 0.5 120.5 23.3
+    draw::rect metal4 106.0 22.6 107.0 24.2
+    draw::rect metal4 131.5 22.6 132.5 24.2
+    draw::rect metal4 106.0 23.6 132.5 24.2
+    draw::rect metal4 125.7 23.6 126.3 25.2
+    draw::via3 126.0 24.9
+    draw::rect metal3 125.8 24.71 126.2 26.25
+    draw::via2 126.0 26.0
+    draw::vbar metal2 126.0 26.0 $t(f)
+    draw::via1 126.0 $t(f)
+    draw::rect metal3 93.3 1.9 95.2 2.7
+    draw::via2 93.6 2.3
+    draw::vbar metal2 93.6 2.3 $t(vss)
+    draw::via1 93.6 $t(vss)
 
     # ibias, enb and icas down to the bottom edge
     foreach {net x} {ibias 60.3 enb 70.3 icas 80.3} {
-        inmir::rect metal2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $t($net)
-        inmir::via1 $x $t($net)
+        draw::rect metal2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $t($net)
+        draw::via1 $x $t($net)
     }
 
     # ports
@@ -449,9 +392,7 @@ proc draw_lna_core_in {} {
         icas metal2 80.0 0 80.6 1.0 \
         enb metal2 70.0 0 70.6 1.0 \
         vss metal2 0 0 2.0 $top] {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        label $net c $layer
-        port make $k
+        draw::port $k $net $layer $x1 $y1 $x2 $y2
         incr k
     }
 }
@@ -694,14 +635,14 @@ proc draw_lna_core {} {
     getcell lna_core_cas child 0 0 parent 0 ${cas_y}um
     identify cas
 
-    inmir::rect metal3 3.0 43.2 143.0 48.8
-    inmir::rect metal2 0 0 2.0 [expr {$cas_y + 31.78}]
+    draw::rect metal3 3.0 43.2 143.0 48.8
+    draw::rect metal2 0 0 2.0 [expr {$cas_y + 31.78}]
 
     # the mirror's filter node, Mb's drain and Mb's gate (tracks at y 26.75, 27.75 and
     # 30.75 um) keep the names that signoff's flat netlist gives them, so that the
     # benches probe v(xdut.xcore.xmir_f) in either extraction
     foreach {name y} {xmir_f 26.75 xmir_nb 27.75 xmir_nbg 30.75} {
-        inmir::rect metal1 60.0 [expr {$y - 0.25}] 60.5 [expr {$y + 0.25}]
+        draw::rect metal1 60.0 [expr {$y - 0.25}] 60.5 [expr {$y + 0.25}]
         label $name c metal1
     }
 
@@ -720,7 +661,7 @@ proc draw_lna_core {} {
         cg_lo metal2 144.0 [expr {$cas_y + 15.18}] 146.0 [expr {$cas_y + 16.98}] \
         enb metal2 70.0 0 70.6 1.0 \
         vss metal2 0 0 2.0 [expr {$cas_y + 31.78}]] {
-        inmir::rect $layer $x1 $y1 $x2 $y2
+        draw::rect $layer $x1 $y1 $x2 $y2
         label $net c $layer
         port make $k
         incr k
