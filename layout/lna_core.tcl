@@ -398,46 +398,38 @@ proc draw_lna_core_in {} {
 }
 
 namespace eval cas {
-    # generator geometry, w 2 l 0.3 topc 0 botc 1 guard 1, origin at its lower left
-    variable pitch 118
-    variable contact0 114
-    variable gate0 173
-
-    # row frame, relative to the device's origin
+    # row frame, relative to the generator's placement (w 2 l 0.3 topc 0 botc 1 guard 1)
     # cg_on, cg_hi, cg_lo, vss: the lines of cg_hi and cg_lo feed three
     # times the gate area of cg_on and are three times as wide
-    variable gate_line_h {120 360 360 88}
-    variable gate_space 60
+    variable gate_line_h {0.6 1.8 1.8 0.44}
+    variable gate_space 0.3
     # x and vdd run over the diffusion and only out's stripes leave it, so
     # that no x stripe runs beside an out stripe outside the device
-    variable sd_lines {x {165 345} vdd {375 555} out {760 960}}
+    variable sd_lines {x {0.825 1.725} vdd {1.875 2.775} out {3.8 4.8}}
 }
 
-proc cas::um {n} {
-    return [format %.3fum [expr {$n * 0.005}]]
+# via1 on a met1 stripe 0.32 wide crossing a met2 line, 0.09 inside the line
+proc cas::via1 {x line} {
+    lassign $line y1 y2
+    draw::via1 $x [expr {($y1 + $y2) / 2.0}] [expr {$y2 - $y1 - 0.18}]
 }
 
-proc cas::rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
+# via2 over a met2 line and a met3 strap, 0.15 inside the line and 0.1 inside the strap
+proc cas::via2 {strap line} {
+    lassign $strap x1 x2
+    lassign $line y1 y2
+    draw::via2 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {$x2 - $x1 - 0.2}] [expr {$y2 - $y1 - 0.3}]
 }
 
-# via1 on a met1 stripe of width 64 crossing a met2 line
-proc cas::via1 {xc y1 y2} {
-    rect via1 [expr {$xc - 26}] [expr {$y1 + 18}] [expr {$xc + 26}] [expr {$y2 - 18}]
-}
-
-# via2 over a met2 line and a met3 strap
-proc cas::via2 {x1 x2 y1 y2} {
-    rect via2 [expr {$x1 + 20}] [expr {$y1 + 30}] [expr {$x2 - 20}] [expr {$y2 - 30}]
-}
-
-# met2 line to a met4 strap 200 wide through a met3 pad
-proc cas::stack23 {x1 x2 y1 y2} {
-    set yc [expr {($y1 + $y2) / 2}]
-    rect metal3 $x1 [expr {$yc - 100}] $x2 [expr {$yc + 100}]
-    rect via2 [expr {$x1 + 30}] [expr {$y1 + 30}] [expr {$x2 - 30}] [expr {$y2 - 30}]
-    rect via3 [expr {$x1 + 30}] [expr {$yc - 70}] [expr {$x2 - 30}] [expr {$yc + 70}]
+# met2 line to a met4 strap 1 um wide through a met3 pad
+proc cas::stack23 {strap line} {
+    lassign $strap x1 x2
+    lassign $line y1 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    draw::rect metal3 $x1 [expr {$yc - 0.5}] $x2 [expr {$yc + 0.5}]
+    draw::via2 $xc $yc [expr {$x2 - $x1 - 0.3}] [expr {$y2 - $y1 - 0.3}]
+    draw::via3 $xc $yc [expr {$x2 - $x1 - 0.3}] 0.7
 }
 
 # unit of every pair of fingers in a row; row 1 is row 0 reversed, so that
@@ -457,9 +449,6 @@ proc cas::row_units {row pairs} {
 }
 
 proc cas::draw_row {row x0 y0 right} {
-    variable pitch
-    variable contact0
-    variable gate0
     variable gate_line_h
     variable gate_space
     variable sd_lines
@@ -467,30 +456,29 @@ proc cas::draw_row {row x0 y0 right} {
     # one dummy at each end, then 77 pairs of fingers around a drain
     set pairs 77
     set nf [expr {2 * $pairs + 2}]
-    set width [expr {228 + $nf * $pitch}]
-
-    box values [um $x0] [um $y0] [um $x0] [um $y0]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 cas_row$row \
-        w 2 l 0.3 nf $nf m 1 topc 0 botc 1 guard 1 \
-        viagl 100 viagr 100 viagt 0 viagb 0
+    set strips [draw::nfet cas_row$row $x0 $y0 2 0.3 $nf \
+        m 1 topc 0 botc 1 guard 1 \
+        viagl 100 viagr 100 viagt 0 viagb 0]
+    # the ring's sides as far past the last strip as before the first
+    set width [expr {[lindex $strips 0] + [lindex $strips end] - 2 * $x0}]
 
     # gate lines: cg_on, cg_hi, cg_lo, vss
     set gate_y {}
-    set top [expr {$y0 - 100}]
+    set top [expr {$y0 - 0.5}]
     foreach height $gate_line_h {
         lappend gate_y [list [expr {$top - $height}] $top]
         set top [expr {$top - $height - $gate_space}]
     }
     foreach line [lrange $gate_y 0 2] {
-        rect metal2 [expr {$x0 + 100}] [lindex $line 0] $right [lindex $line 1]
+        draw::rect metal2 [expr {$x0 + 0.5}] [lindex $line 0] $right [lindex $line 1]
     }
     set vss_line [lindex $gate_y 3]
-    rect metal2 0 [lindex $vss_line 0] [expr {$x0 + $width + 100}] [lindex $vss_line 1]
+    draw::rect metal2 0 [lindex $vss_line 0] [expr {$x0 + $width + 0.5}] [lindex $vss_line 1]
 
     # guard ring sides down to the vss line, the substrate ties
     foreach xr [list $x0 [expr {$x0 + $width}]] {
-        rect metal1 [expr {$xr - 32}] [lindex $vss_line 0] [expr {$xr + 32}] [expr {$y0 + 647}]
-        via1 $xr {*}$vss_line
+        draw::rect metal1 [expr {$xr - 0.16}] [lindex $vss_line 0] [expr {$xr + 0.16}] [expr {$y0 + 3.235}]
+        via1 $xr $vss_line
     }
 
     # source and drain lines: x, vdd, out
@@ -498,7 +486,7 @@ proc cas::draw_row {row x0 y0 right} {
     foreach {net offsets} $sd_lines {
         set line [lmap offset $offsets {expr {$y0 + $offset}}]
         dict set sd_y $net $line
-        rect metal2 [expr {$x0 + 60}] [lindex $line 0] [expr {$x0 + $width - 60}] [lindex $line 1]
+        draw::rect metal2 [expr {$x0 + 0.3}] [lindex $line 0] [expr {$x0 + $width - 0.3}] [lindex $line 1]
     }
 
     # fingers: gate stubs down, contact stripes up
@@ -509,10 +497,10 @@ proc cas::draw_row {row x0 y0 right} {
         } else {
             set unit [lindex $units [expr {($k - 1) / 2}]]
         }
-        set xc [expr {$x0 + $gate0 + $k * $pitch}]
+        set xc [expr {([lindex $strips $k] + [lindex $strips [expr {$k + 1}]]) / 2.0}]
         if {$unit eq "dummy"} {
             # gate tied to its source and drain (both x), so that lvs drops it
-            rect metal1 [expr {$xc - 40}] [expr {$y0 + 79}] [expr {$xc + 40}] [expr {$y0 + 200}]
+            draw::rect metal1 [expr {$xc - 0.2}] [expr {$y0 + 0.395}] [expr {$xc + 0.2}] [expr {$y0 + 1.0}]
             continue
         }
         switch -glob $unit {
@@ -520,8 +508,8 @@ proc cas::draw_row {row x0 y0 right} {
             B* {set line [lindex $gate_y 1]}
             C* {set line [lindex $gate_y 2]}
         }
-        rect metal1 [expr {$xc - 32}] [lindex $line 0] [expr {$xc + 32}] [expr {$y0 + 125}]
-        via1 $xc {*}$line
+        draw::rect metal1 [expr {$xc - 0.16}] [lindex $line 0] [expr {$xc + 0.16}] [expr {$y0 + 0.625}]
+        via1 $xc $line
     }
     for {set i 0} {$i <= $nf} {incr i} {
         if {$i % 2 == 1 || $i == 0 || $i == $nf} {
@@ -534,33 +522,33 @@ proc cas::draw_row {row x0 y0 right} {
                 set line [dict get $sd_y out]
             }
         }
-        set xc [expr {$x0 + $contact0 + $i * $pitch}]
-        rect metal1 [expr {$xc - 23}] [expr {$y0 + 157}] [expr {$xc + 23}] [lindex $line 1]
-        rect metal1 [expr {$xc - 32}] [lindex $line 0] [expr {$xc + 32}] [lindex $line 1]
-        via1 $xc {*}$line
+        set xc [lindex $strips $i]
+        draw::rect metal1 [expr {$xc - 0.115}] [expr {$y0 + 0.785}] [expr {$xc + 0.115}] [lindex $line 1]
+        draw::rect metal1 [expr {$xc - 0.16}] [lindex $line 0] [expr {$xc + 0.16}] [lindex $line 1]
+        via1 $xc $line
     }
 
     return [list $gate_y $sd_y $width]
 }
 
 proc draw_lna_core_cas {} {
-    set width 29200
-    set x0 5280
-    set band_left 600
-    set band_right 28600
-    set row_below [expr {100 + [tcl::mathop::+ {*}$cas::gate_line_h] + 3 * $cas::gate_space}]
+    set width 146.0
+    set x0 26.4
+    set band_left 3.0
+    set band_right 143.0
+    set row_below [expr {0.5 + [tcl::mathop::+ {*}$cas::gate_line_h] + 3 * $cas::gate_space}]
     set row_above [lindex [dict get $cas::sd_lines out] 1]
-    set y0 [expr {620 + $row_below}]
-    set y1 [expr {$y0 + $row_above + 100 + $row_below}]
+    set y0 [expr {3.1 + $row_below}]
+    set y1 [expr {$y0 + $row_above + 0.5 + $row_below}]
     set rows [list $y0 $y1]
-    set top [expr {$y1 + $row_above + 100}]
-    set vdd_band [list $top [expr {$top + 500}]]
-    set out_band [list [expr {$top + 600}] [expr {$top + 1200}]]
+    set top [expr {$y1 + $row_above + 0.5}]
+    set vdd_band [list $top [expr {$top + 2.5}]]
+    set out_band [list [expr {$top + 3.0}] [expr {$top + 6.0}]]
     set height [lindex $out_band 1]
 
     # vss strap and x strap
-    cas::rect metal2 0 0 400 $height
-    cas::rect metal3 $band_left 0 $band_right 600
+    draw::rect metal2 0 0 2.0 $height
+    draw::rect metal3 $band_left 0 $band_right 3.0
 
     set frames {}
     foreach row {0 1} y0 $rows {
@@ -569,57 +557,56 @@ proc draw_lna_core_cas {} {
     set row_width [lindex $frames 0 2]
 
     # top bands: vdd on met3, out on met4 above it
-    cas::rect metal3 $band_left [lindex $vdd_band 0] $width [lindex $vdd_band 1]
-    cas::rect metal4 $band_left [lindex $out_band 0] $band_right [lindex $out_band 1]
+    draw::rect metal3 $band_left [lindex $vdd_band 0] $width [lindex $vdd_band 1]
+    draw::rect metal4 $band_left [lindex $out_band 0] $band_right [lindex $out_band 1]
 
     # straps: x (met3) up from the bottom, vdd (met3) and out (met4) down from the top
     set x_top [lindex [dict get [lindex $frames 1 1] x] 1]
     set vdd_bottom [lindex [dict get [lindex $frames 0 1] vdd] 0]
     set out_bottom [lindex [dict get [lindex $frames 0 1] out] 0]
     for {set k 0} {$k < 8} {incr k} {
-        set xb [expr {$x0 + 400 + $k * 2300}]
-        set xs [list $xb [expr {$xb + 200}]]
-        set vs [list [expr {$xb + 700}] [expr {$xb + 900}]]
-        set os [list [expr {$xb + 1400}] [expr {$xb + 1600}]]
-        cas::rect metal3 [lindex $xs 0] 0 [lindex $xs 1] $x_top
-        cas::rect metal3 [lindex $vs 0] $vdd_bottom [lindex $vs 1] [lindex $vdd_band 1]
-        cas::rect metal4 [lindex $os 0] $out_bottom [lindex $os 1] [lindex $out_band 1]
+        set xb [expr {$x0 + 2.0 + $k * 11.5}]
+        set xs [list $xb [expr {$xb + 1.0}]]
+        set vs [list [expr {$xb + 3.5}] [expr {$xb + 4.5}]]
+        set os [list [expr {$xb + 7.0}] [expr {$xb + 8.0}]]
+        draw::rect metal3 [lindex $xs 0] 0 [lindex $xs 1] $x_top
+        draw::rect metal3 [lindex $vs 0] $vdd_bottom [lindex $vs 1] [lindex $vdd_band 1]
+        draw::rect metal4 [lindex $os 0] $out_bottom [lindex $os 1] [lindex $out_band 1]
         foreach frame $frames {
             set sd_y [lindex $frame 1]
-            cas::via2 {*}$xs {*}[dict get $sd_y x]
-            cas::via2 {*}$vs {*}[dict get $sd_y vdd]
-            cas::stack23 {*}$os {*}[dict get $sd_y out]
+            cas::via2 $xs [dict get $sd_y x]
+            cas::via2 $vs [dict get $sd_y vdd]
+            cas::stack23 $os [dict get $sd_y out]
         }
     }
 
     # cascode gate straps at the right, joining the two rows
-    set xg [expr {$x0 + $row_width + 400}]
+    set xg [expr {$x0 + $row_width + 2.0}]
     for {set n 0} {$n < 3} {incr n} {
-        set x1 [expr {$xg + $n * 160}]
-        set x2 [expr {$x1 + 80}]
+        set x1 [expr {$xg + $n * 0.8}]
+        set x2 [expr {$x1 + 0.4}]
         set lo [lindex $frames 0 0 $n]
         set hi [lindex $frames 1 0 $n]
-        cas::rect metal3 $x1 [lindex $lo 0] $x2 [lindex $hi 1]
+        draw::rect metal3 $x1 [lindex $lo 0] $x2 [lindex $hi 1]
         foreach line [list $lo $hi] {
-            cas::rect via2 [expr {$x1 + 12}] [expr {[lindex $line 0] + 16}] [expr {$x2 - 12}] [expr {[lindex $line 1] - 16}]
+            lassign $line y1 y2
+            draw::via2 [expr {$x1 + 0.2}] [expr {($y1 + $y2) / 2.0}] 0.28 [expr {$y2 - $y1 - 0.16}]
         }
     }
 
     # ports
     set gates [lindex $frames 1 0]
     set ports [list \
-        x metal3 [list $band_left 0 $band_right 600] \
+        x metal3 [list $band_left 0 $band_right 3.0] \
         out metal4 [list $band_left [lindex $out_band 0] $band_right [lindex $out_band 1]] \
         vdd metal3 [list $band_left [lindex $vdd_band 0] $width [lindex $vdd_band 1]] \
-        cg_on metal2 [list [expr {$width - 400}] [lindex $gates 0 0] $width [lindex $gates 0 1]] \
-        cg_hi metal2 [list [expr {$width - 400}] [lindex $gates 1 0] $width [lindex $gates 1 1]] \
-        cg_lo metal2 [list [expr {$width - 400}] [lindex $gates 2 0] $width [lindex $gates 2 1]] \
-        vss metal2 [list 0 0 400 $height]]
+        cg_on metal2 [list [expr {$width - 2.0}] [lindex $gates 0 0] $width [lindex $gates 0 1]] \
+        cg_hi metal2 [list [expr {$width - 2.0}] [lindex $gates 1 0] $width [lindex $gates 1 1]] \
+        cg_lo metal2 [list [expr {$width - 2.0}] [lindex $gates 2 0] $width [lindex $gates 2 1]] \
+        vss metal2 [list 0 0 2.0 $height]]
     set index 1
     foreach {name layer area} $ports {
-        box values {*}[lmap n $area {cas::um $n}]
-        label $name c $layer
-        port make $index
+        draw::port $index $name $layer {*}$area
         incr index
     }
 }
@@ -643,7 +630,7 @@ proc draw_lna_core {} {
     # benches probe v(xdut.xcore.xmir_f) in either extraction
     foreach {name y} {xmir_f 26.75 xmir_nb 27.75 xmir_nbg 30.75} {
         draw::rect metal1 60.0 [expr {$y - 0.25}] 60.5 [expr {$y + 0.25}]
-        label $name c metal1
+        draw::label $name metal1 60.0 [expr {$y - 0.25}] 60.5 [expr {$y + 0.25}]
     }
 
     # ports in lna_core's order, on metal of this cell over the blocks' own
@@ -662,8 +649,7 @@ proc draw_lna_core {} {
         enb metal2 70.0 0 70.6 1.0 \
         vss metal2 0 0 2.0 [expr {$cas_y + 31.78}]] {
         draw::rect $layer $x1 $y1 $x2 $y2
-        label $net c $layer
-        port make $k
+        draw::port $k $net $layer $x1 $y1 $x2 $y2
         incr k
     }
 }

@@ -70,9 +70,9 @@ proc draw::device {device name x y args} {
 }
 
 # an nfet of nf fingers w wide and l long; returns the x of its contact strips. the
-# generator puts the first strip 0.145 um in from the diffusion, 0.57 um from the centre
-# of a tap ring, and the strips a gate length plus 0.29 um apart, the length taken as at
-# least 0.19 um between fingers (the kit's 0.185 on the 5 nm grid)
+# generator puts the first strip 0.145 um right of the placement point (the diffusion's
+# edge), or 0.57 um inside a tap ring, and the strips a gate length plus 0.29 um apart,
+# the length taken as at least 0.19 um between fingers (the kit's 0.185 on the 5 nm grid)
 proc draw::nfet {name x y w l nf args} {
     device sky130_fd_pr__nfet_01v8 $name $x $y w $w l $l nf $nf {*}$args
     set guard [expr {[dict exists $args guard] ? [dict get $args guard] : 1}]
