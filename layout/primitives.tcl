@@ -1,9 +1,6 @@
-# drawing primitives in um, for magic scripts run with the sky130A rc file
-# magic rounds each coordinate to its 5 nm grid; coordinates are written to the nm.
-# magic::erase, magic::label and magic::port: magic refuses its commands called as ::erase
-
 namespace eval draw {}
 
+# magic rounds each coordinate to its 5 nm grid
 proc draw::um {value} {
     return [format %.3fum $value]
 }
@@ -13,6 +10,7 @@ proc draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# magic refuses its own commands called as ::erase, so these name magic::erase
 proc draw::erase {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     magic::erase $layer
