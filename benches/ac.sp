@@ -18,6 +18,12 @@ let vg = v(xdut.g)
 let vout_dc = v(rfout)
 let vds_m1_mv = 1000*(v(xdut.x) - v(xdut.s))
 print vg vs vx vout_dc vds_m1_mv
+* the reference switch's drop, the compliance that it leaves to the radio's source, and
+* the reference current from the bench's probe
+let switch_drop_mv = 1000*(v(ibias) - v(xdut.ibias_core))
+let compliance_v = v(vdd) - v(ibias)
+let i_ref_ua = 1e6*i(vref)
+print switch_drop_mv compliance_v i_ref_ua
 * M1's current from node voltages: in the high range it all reaches vdd through the tank's
 * series resistance (the C units are off, mixer_gm's gate and the snubber take no DC)
 let id_m1_ma = 1000*(v(vdd) - v(rfout))/@r.xdut.xlt.r1[resistance]

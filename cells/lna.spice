@@ -41,8 +41,26 @@ Rg gx g 1.29
 * metal3 and metal4 3.3 um tall taking the current along it (0.62/3), 91 source columns
 * of 4.5 um metal2 with their vias (0.04): 0.34 ohm
 Rw_s sw vss 0.34
-Xcore g s x rfout vdd ibias icas cg_on cg_hi cg_lo enb vss lna_core
+Xcore g s x rfout vdd ibias_core icas cg_on cg_hi cg_lo enb vss lna_core
 Xcb vdd vss en range icas cg_on cg_hi cg_lo enb lna_casbias
+* reference switch at the ibias pin: en low opens the path, so that the radio's source
+* goes to its rail and nothing flows; Sb, Sf and Sg in the core still pull the inner
+* nodes down. The node sits at 0.76 to 0.89 V, where either device alone is near its
+* threshold at 1.62 V and -40 C, so the switch is a transmission gate: in this kit's sf
+* corner the pfet is slow and the nfet fast, in fs the other way round. Drops at 100 uA,
+* 1.62 V, -40 C: the pfet alone 68 mV at ss, 166 mV at sf; with the nfet 68 and 75 mV
+* pfet: L = 0.18 um, because at 0.15 um 256 um of it leaked 11.7 uA off at ff, 1.98 V,
+* 85 C (0.35 uA at 0.18 um and 512 um). Its n-well sits on its own source, the pin: on
+* vdd, 0.7 to 1.2 V of back bias doubled its drop at ss_cold. 512 um in 2 um fingers, the
+* outer strips on the pin; about 1 pF on enb
+XSrefp ibias_core enb ibias ibias sky130_fd_pr__pfet_01v8 L=0.18 W=512 nf=256
++ ad={128*2*0.29} as={129*2*0.29} pd={128*2*(2+0.29)} ps={129*2*(2+0.29)}
+* nfet: 64 um in 2 um fingers, its gate on the en pin; it carries the current at sf
+XSrefn ibias en ibias_core vss sky130_fd_pr__nfet_01v8 L=0.15 W=64 nf=32
++ ad={16*2*0.29} as={17*2*0.29} pd={16*2*(2+0.29)} ps={17*2*(2+0.29)}
+* the pfet's own n-well to the substrate, estimated as two rows of 128 fingers with their
+* tap, 62 x 10 um: 0.10 pF at tt
+XDwell vss ibias sky130_fd_pr__model__parasitic__diode_pd2nw area=620 perim=144
 * drain tank to vdd, so that rfout follows the supply's ripple; Rp = Q w0 L = 154 ohm
 * for 1.0 nH sets the high-range gain near 25 dB (25.2 dB at tt, extracted core)
 XLt vdd rfout ind_q10 l=1.0n
@@ -59,6 +77,7 @@ Cw_g  g     vss 25f
 Cw_s  s     vss 15f
 Cw_o  rfout vss 30f
 Cw_n1 n1    vss 10f
+Cw_ib ibias_core vss 10f
 * estimated MIM bottom plates, 3 % of each capacitor (the kit's model has none)
 Cbp_dc rfin vss 300f
 Cbp_ex s    vss 0.4f

@@ -56,7 +56,7 @@ XMc icas f s vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 * dummy and LVS needs it; the one on its left is all on s and drops out
 XMcdummy icas vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad={2*0.33/2} as={2*0.31} pd={2+0.33} ps={2*(2+0.31)}
-* disable: Sb sinks I_REF (105 uA with the bench's 200 kOhm) at V(ibias) < 0.2 V
+* disable: Sb holds ibias at vss once the switch at lna's ibias pin has opened
 XSb ibias enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 * Sf carries only what R1 and Cf hold once ibias is low

@@ -22,14 +22,14 @@ DECIMALS = {"dB": 2, "dBm": 2, "dBc": 1, "mW": 2, "ns": 1, "mV": 2, "": 4}
 OTHER_FIGURES = [
     ("ac", "gain_lo_db", "Low-range voltage gain at 2.45 GHz", "dB", 2),
     ("ac", "vout_dc", "DC level of rfout", "V", 3),
-    ("ac", "vg", "DC level of M1's gate g, equal to that of ibias", "V", 3),
+    ("ac", "vg", "DC level of M1's gate g, equal to that of ibias behind the reference switch", "V", 3),
+    ("ac", "compliance_v", "Compliance left to the radio's reference source, vdd less V(ibias)", "V", 3),
     ("power", "i_lna_ma", "Current into the vdd pin, high range", "mA", 3),
     ("power", "i_ref_ua", "Current into ibias", "uA", 1),
     ("power", "i_mix_ma", "Supply current of the load (mixer_gm), not the LNA's", "mA", 3),
     ("ripple", "sideband_lo_dbc", "Low-range sideband under the supply ripple of the sideband_hi row", "dBc", 1),
     ("iip3", "iip3_level_dbm", "Level of each tone where the iip3_lo row is read", "dBm", 0),
     ("iip3", "im3_slope_db_per_db", "IM3 slope at that level, against the level 3 dB under it", "dB/dB", 3),
-    ("enable", "i_ref_off_ua", "Reference current sunk by lna_mirror's Sb with en low", "uA", 1),
 ]
 
 MODEL_FIGURES = [
