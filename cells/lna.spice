@@ -51,8 +51,8 @@ Xcb vdd vss en range icas cg_on cg_hi cg_lo enb lna_casbias
 * 1.62 V, -40 C: the pfet alone 68 mV at ss, 166 mV at sf; with the nfet 68 and 75 mV
 * pfet: L = 0.18 um, because at 0.15 um 256 um of it leaked 11.7 uA off at ff, 1.98 V,
 * 85 C (0.35 uA at 0.18 um and 512 um). Its n-well sits on its own source, the pin: on
-* vdd, 0.7 to 1.2 V of back bias doubled its drop at ss_cold. 512 um in 2 um fingers, the
-* outer strips on the pin; about 1 pF on enb
+* vdd, 0.7 to 1.2 V of back bias gave the gate 166 mV of drop at ss_cold against 68 mV.
+* 512 um in 2 um fingers, the outer strips on the pin; about 1 pF on enb
 XSrefp ibias_core enb ibias ibias sky130_fd_pr__pfet_01v8 L=0.18 W=512 nf=256
 + ad={128*2*0.29} as={129*2*0.29} pd={128*2*(2+0.29)} ps={129*2*(2+0.29)}
 * nfet: 64 um in 2 um fingers, its gate on the en pin; it carries the current at sf

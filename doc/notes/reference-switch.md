@@ -22,5 +22,6 @@ exactly where the pfet is slow and brings the drop at sf to 72.5 mV. The pfet is
 at L = 0.18 um, which holds its drop at ss_cold (66.9 mV) and cuts its off current to
 0.35 uA at ff, 1.98 V, 85 C, and 0.55 nA at tt in the enable bench. Its n-well stays on
 its own source, the pin, with the well's diode to the substrate (about 0.10 pF) as an
-estimate in lna.spice. Over the four corners and seven crossings the drop is 2.0 to
+estimate in lna.spice: with the well on vdd the same gate dropped 166 mV at ss_cold
+(operating point of the gate alone at the node's level). Over the four corners and seven crossings the drop is 2.0 to
 72.5 mV and the compliance left to the radio's source at least 0.677 V (ac bench).
