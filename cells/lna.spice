@@ -47,8 +47,9 @@ Xcb vdd vss en range icas cg_on cg_hi cg_lo enb lna_casbias
 * goes to its rail and nothing flows; Sb, Sf and Sg in the core still pull the inner
 * nodes down. The node sits at 0.76 to 0.89 V, where either device alone is near its
 * threshold at 1.62 V and -40 C, so the switch is a transmission gate: in this kit's sf
-* corner the pfet is slow and the nfet fast, in fs the other way round. Drops at 100 uA,
-* 1.62 V, -40 C: the pfet alone 68 mV at ss, 166 mV at sf; with the nfet 68 and 75 mV
+* corner the pfet is slow and the nfet fast, in fs the other way round. A 256 um pfet
+* alone dropped 165 mV at sf, 1.62 V, -40 C; this gate drops 67 mV at ss_cold and 75 mV
+* there (ac bench, doc/notes/reference-switch.md)
 * pfet: L = 0.18 um, because at 0.15 um 256 um of it leaked 11.7 uA off at ff, 1.98 V,
 * 85 C (0.35 uA at 0.18 um and 512 um). Its n-well sits on its own source, the pin: on
 * vdd, 0.7 to 1.2 V of back bias gave the gate 166 mV of drop at ss_cold against 68 mV.
