@@ -138,7 +138,7 @@ blocker: deps layout
 	$(PY) tools/post_blocker.py --dir $(BLOCKER_RUN) --on 200e-9 --off 600e-9 --md doc/records/blocker-extracted.md \
 	  --run "signoff sim signoff/lna.toml blocker --corner tt" --netlists "lna_core extracted with merged fingers, other blocks schematic"
 
-# Touchstone files of both ranges at tt (build/touchstone, not committed), read back
+# Touchstone files of both ranges at tt, 0.1 to 30 GHz (build/touchstone, not committed), read back
 # with scikit-rf
 touchstone: deps layout
 	$(SIGNOFF) sim $(CONFIG) sp_hi sp_lo --corner tt --samples 0 -j 2 --out build/touchstone/run
@@ -146,9 +146,9 @@ touchstone: deps layout
 	cp build/touchstone/run/spec/sp_lo/tt/sp.s2p build/touchstone/lna_lo.s2p
 	$(PY) -c 'import sys, numpy, skrf; \
 	  nets = [skrf.Network(f) for f in sys.argv[1:]]; \
-	  bad = [n.name for n in nets if n.nports != 2 or len(n.f) != 199 or not numpy.all(numpy.isfinite(n.s))]; \
+	  bad = [n.name for n in nets if n.nports != 2 or len(n.f) != 599 or not numpy.all(numpy.isfinite(n.s))]; \
 	  [print(f"{n.name}: {n.nports} ports, {len(n.f)} points, {n.f[0] / 1e9:g} to {n.f[-1] / 1e9:g} GHz") for n in nets]; \
-	  sys.exit(f"not a 2-port of 199 finite points: {bad}" if bad else 0)' \
+	  sys.exit(f"not a 2-port of 599 finite points: {bad}" if bad else 0)' \
 	  build/touchstone/lna_hi.s2p build/touchstone/lna_lo.s2p
 
 clean:

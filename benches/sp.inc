@@ -1,6 +1,7 @@
 * the deck sets rlevel, the range pin's level, before the include
 * S11 comes from a one-port .ac with rfout loaded by mixer_gm alone (S11 = 2*v(rfin)/1 V - 1),
-* because port 2's 50 ohm would hide the match; mu comes from a two-port .sp
+* because port 2's 50 ohm would hide the match; mu, K and |Delta| come from a two-port .sp
+* to 30 GHz in 50 MHz steps, which keep 2.45 GHz on the grid (post_sp reads mu to 10 GHz)
 .include dut.inc
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}
@@ -31,7 +32,7 @@ op
 let ip2_ua = 1e6*abs(i(vp2))
 let vout_dc_sp = v(rfout)
 print ip2_ua vout_dc_sp
-sp lin 199 0.1e9 10e9
+sp lin 599 0.1e9 30e9
 wrs2p sp.s2p
 .endc
 .end

@@ -359,6 +359,45 @@ def test_k_least_in_either_order(tmp_path, capsys, rising):
     assert figs["delta_max"] == pytest.approx(0.64, rel=1e-5)
 
 
+def test_k_to_30ghz_and_mu_to_10ghz(tmp_path, capsys):
+    # matched attenuator whose transmission a peaks at 0.9 at 20 GHz and is 0.5 up to 10 GHz:
+    # mu = 1 / a^2 = 4 over its band, K = (1 + a^4) / (2 a^2) = 1.0223 and |Delta| = a^2 = 0.81
+    # at 20 GHz; read over one band for both, they would give 1.2346 or 2.125
+    f = mc.F_SP
+    a = 0.5 + 0.4 * np.exp(-(((f - 20e9) / 2e9) ** 2))
+    s = np.zeros((len(f), 2, 2), complex)
+    s[:, 0, 1] = s[:, 1, 0] = a
+    mc.write_s2p(str(tmp_path / "sp.s2p"), f, s, "attenuator with a transmission peak at 20 GHz")
+    figs = ok(post_sp, ["--dir", str(tmp_path), "--only", "twoport"], capsys)
+    assert figs["mu_min"] == pytest.approx(4.0, rel=1e-4)
+    assert figs["k_min"] == pytest.approx((1 + 0.9 ** 4) / (2 * 0.9 ** 2), rel=1e-5)
+    assert figs["k_fmin_ghz"] == pytest.approx(20.0, abs=1e-9)
+    assert figs["delta_max"] == pytest.approx(0.81, rel=1e-5)
+    assert figs["delta_fmax_ghz"] == pytest.approx(20.0, abs=1e-9)
+
+
+def test_delta_above_one_with_k_above_one(tmp_path, capsys):
+    # matched two-port with S21 = S12 = 1.1 at the 25 GHz point alone (0.5 elsewhere):
+    # K = (1 + a^4) / (2 a^2) = 1.0182 passes alone while |Delta| = a^2 = 1.21; both are
+    # printed, so the |Delta| row fails on it
+    f = mc.F_SP
+    a = np.where(np.abs(f - 25e9) < 1e6, 1.1, 0.5)
+    s = np.zeros((len(f), 2, 2), complex)
+    s[:, 0, 1] = s[:, 1, 0] = a
+    mc.write_s2p(str(tmp_path / "sp.s2p"), f, s, "matched two-port with |S21 S12| = 1.21 at 25 GHz")
+    figs = ok(post_sp, ["--dir", str(tmp_path), "--only", "twoport"], capsys)
+    assert figs["delta_max"] == pytest.approx(1.21, rel=1e-5)
+    assert figs["delta_fmax_ghz"] == pytest.approx(25.0, abs=1e-9)
+    assert figs["k_min"] == pytest.approx((1 + 1.1 ** 4) / (2 * 1.1 ** 2), rel=1e-5)
+    assert figs["k_min"] > 1
+
+
+def test_k_refuses_sweep_to_10ghz(tmp_path, capsys):
+    f = mc.F_SP[mc.F_SP <= 10e9]
+    mc.write_s2p(str(tmp_path / "sp.s2p"), f, mc.pad_s(f), "pad to 10 GHz only")
+    refused(post_sp, ["--dir", str(tmp_path), "--only", "twoport"], capsys, "does not cover")
+
+
 def test_mu_unilateral_unstable_is_printed(capsys):
     # |S22| = 1.25: mu = 0.8 is a figure (the row fails on it), not a crash
     figs = ok(post_sp, ["--dir", CASES, "--s2p", "unilateral_unstable.s2p", "--only", "twoport"], capsys)
@@ -372,7 +411,7 @@ def test_mu_refuses_short_sweep(tmp_path, capsys):
 
 
 def test_mu_refuses_no_2p45_point(tmp_path, capsys):
-    f = np.linspace(0.1e9, 10e9, 100)  # 0.1 GHz steps from 0.1: 2.45 GHz is not a point
+    f = np.linspace(0.1e9, 30e9, 300)  # 0.1 GHz steps from 0.1: 2.45 GHz is not a point
     mc.write_s2p(str(tmp_path / "sp.s2p"), f, mc.pad_s(f), "pad without 2.45 GHz")
     refused(post_sp, ["--dir", str(tmp_path), "--only", "twoport"], capsys, "2.45 GHz")
 

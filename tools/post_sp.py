@@ -15,7 +15,7 @@ def _skrf():
     return skrf
 
 
-def twoport(path, fmin=0.1e9, fmax=10e9, f21=2.45e9):
+def twoport(path, fmin=0.1e9, fmax=10e9, fmax_k=30e9, f21=2.45e9):
     skrf = _skrf()
     if not os.path.isfile(path):
         raise rm.MeasError(f"missing file {path}")
@@ -32,11 +32,12 @@ def twoport(path, fmin=0.1e9, fmax=10e9, f21=2.45e9):
     if not np.all(np.isfinite(s)):
         raise rm.MeasError(f"{path}: non-finite S-parameters")
     tol = 1e-6
-    if f[0] > fmin * (1 + tol) or f[-1] < fmax * (1 - tol):
+    ftop = max(fmax, fmax_k)
+    if f[0] > fmin * (1 + tol) or f[-1] < ftop * (1 - tol):
         raise rm.MeasError(f"{path}: sweep {f[0]:.4g} to {f[-1]:.4g} Hz does not cover "
-                           f"{fmin:.4g} to {fmax:.4g} Hz")
+                           f"{fmin:.4g} to {ftop:.4g} Hz")
 
-    # least mu
+    # least mu, over its own band
     band = (f >= fmin * (1 - tol)) & (f <= fmax * (1 + tol))
     mu = rm.mu_factor(s[band])
     i = int(np.argmin(mu))
@@ -45,7 +46,7 @@ def twoport(path, fmin=0.1e9, fmax=10e9, f21=2.45e9):
     k = np.flatnonzero(np.abs(f - f21) <= 1e-6 * f21)
     if len(k) != 1:
         raise rm.MeasError(f"{path}: no sweep point at {f21 / 1e9:g} GHz for s21_db "
-                           "(use a linear sweep with it on the grid, e.g. lin 991 0.1e9 10e9)")
+                           "(use a linear sweep with it on the grid, e.g. lin 599 0.1e9 30e9)")
     with np.errstate(divide="ignore"):
         s21_db = network.s_db[k[0], 1, 0]
 
@@ -57,15 +58,18 @@ def twoport(path, fmin=0.1e9, fmax=10e9, f21=2.45e9):
     with np.errstate(divide="ignore"):
         s11_2port_db = max(float(np.max(network.s_db[rx, 0, 0])), S11_FLOOR_DB)
 
-    # rollett's K and |Delta|; a unilateral two-port has no finite K
-    k, dmag = rm.rollett_k(s[band])
+    # rollett's K and |Delta| over the wider band; a unilateral two-port has no finite K
+    wide = (f >= fmin * (1 - tol)) & (f <= fmax_k * (1 + tol))
+    k, dmag = rm.rollett_k(s[wide])
+    d = int(np.argmax(dmag))
     figures = [("mu_min", mu[i]), ("mu_fmin_ghz", f[band][i] / 1e9), ("s21_db", s21_db),
-               ("s11_2port_db", s11_2port_db), ("delta_max", float(np.max(dmag)))]
+               ("s11_2port_db", s11_2port_db), ("delta_max", float(dmag[d])),
+               ("delta_fmax_ghz", f[wide][d] / 1e9)]
     if np.all(np.isinf(k)):
         figures.append(("unilateral", 1.0))
     else:
         j = int(np.argmin(k))
-        figures += [("k_min", k[j]), ("k_fmin_ghz", f[band][j] / 1e9)]
+        figures += [("k_min", k[j]), ("k_fmin_ghz", f[wide][j] / 1e9)]
     return figures
 
 
@@ -96,13 +100,15 @@ def measure(argv=None):
     parser.add_argument("--s11", default="s11.txt")
     parser.add_argument("--only", choices=["twoport", "oneport"], help="read one file only")
     parser.add_argument("--emf", type=float, default=1.0, help="AC EMF of the one-port source, V")
+    parser.add_argument("--mu-to", type=float, default=10e9, help="top of the band where mu is read, Hz")
+    parser.add_argument("--k-to", type=float, default=30e9, help="top of the band where K and |Delta| are read, Hz")
     args = parser.parse_args(argv)
     folder = rm.run_dir(args.dir)
     figures = []
     if args.only in (None, "oneport"):
         figures += oneport(rm.data_path(folder, args.s11), emf=args.emf)
     if args.only in (None, "twoport"):
-        figures += twoport(rm.data_path(folder, args.s2p))
+        figures += twoport(rm.data_path(folder, args.s2p), fmax=args.mu_to, fmax_k=args.k_to)
     return figures
 
 

@@ -148,7 +148,7 @@ def gate_bumps(t, level, bumps, rise=2e-9, hold=20e-9, fall=5e-9):
 
 # ---------------------------------------------------------------- two-ports
 
-F_SP = np.round(np.linspace(0.1e9, 10e9, 199), 3)  # 0.05 GHz steps: 2.45 GHz is a point
+F_SP = np.round(np.linspace(0.1e9, 30e9, 599), 3)  # 0.05 GHz steps: 2.45 GHz is a point
 
 
 def pad_s(f, loss_db=6.0):

@@ -7,7 +7,7 @@ V2 p2 0 dc 0 ac 0 portnum 2 z0 50
 R1 p1 p2 50
 R2 p2 0 200
 .csparam Rbase=50
-.sp lin 199 0.1e9 10e9
+.sp lin 599 0.1e9 30e9
 .control
 set num_threads=1
 run
