@@ -1,6 +1,6 @@
-# TULVAG: build, benches and tests. `make typical` runs the main job (every bench
-# at the typical corner, results table in build/typical.md); `make test` passes the
-# tests (pytest, then the whole sign-off run).
+# TULVAG: build, benches and tests. `make typical` runs the main job (every bench that
+# a row reads, at the typical corner, results table in build/typical.md); `make test`
+# passes the tests (pytest, then the whole sign-off run).
 # Python packages live in a virtual environment of the project (build/venv, from
 # requirements.txt), which every target that runs Python, and signoff's post scripts
 # through PATH, uses; it sees the system's packages where their versions already match
@@ -59,11 +59,20 @@ layout-png: build/layout/lna_core.gds
 $(BENCHES:%=bench-%): bench-%: deps layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0
 
-# the main job: every bench at the typical corner, then the results table
+# the main job: every bench that a row of the configuration reads, at the typical corner,
+# side by side on the machine's cores (one thread a run, each bench printed as it ends);
+# then every row with its value, and a row without one fails the target
+JOBS ?= $(shell nproc)
 typical: deps layout
-	$(MAKE) -k $(BENCHES:%=bench-%)
-	$(PY) tools/results_table.py build/signoff > build/typical.md
-	cat build/typical.md
+	rm -rf build/typical build/typical.md build/typical.status
+	benches=$$($(PY) tools/results_table.py benches $(CONFIG)) || exit 1; \
+	  start=$$(date +%s); \
+	  { $(SIGNOFF) sim $(CONFIG) $$benches --corner tt --samples 0 -j $(JOBS) --out build/typical 2>&1; \
+	    echo $$? > build/typical.status; } | tee build/typical.log; \
+	  echo "typical: $$(( $$(date +%s) - start )) s of wall time at -j $(JOBS)"
+	$(PY) tools/results_table.py table $(CONFIG) build/typical/spec/values.csv build/typical.log > build/typical.md; \
+	  status=$$?; cat build/typical.md; test $$status -eq 0
+	@status=$$(cat build/typical.status); test "$$status" -eq 0 || { echo "typical: signoff sim exited $$status"; exit 1; }
 
 # design-review variant runs at tt (R5 step sensitivity, R6 gate resistor); results
 # are recorded in doc/design_review.rst
