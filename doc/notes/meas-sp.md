@@ -14,9 +14,9 @@ wrs2p writes `# Hz S RI R 50` with 7 significant digits, and scikit-rf reads the
 (the tee reads mu = 5/3, as computed by hand).
 
 ## What the sp decks need
-- `.csparam Rbase=50`, `wrs2p sp.s2p` and `.sp lin 199 0.1e9 10e9`, or any linear sweep
-  that has 2.45 GHz as a point, because s21_db is read there and a sweep without it is
-  refused.
+- `.csparam Rbase=50`, `wrs2p sp.s2p` and `.sp lin 599 0.1e9 30e9`, or any linear sweep
+  to 30 GHz that has 2.45 GHz as a point, because s21_db is read there and a sweep without
+  it, or one that stops short of 30 GHz, is refused.
 - For the one-port S11, a 1 V AC EMF behind 50 ohm into rfin, rfout loaded by the mixer
   only, `.ac lin 81 2.40e9 2.48e9` and `wrdata s11.txt v(rfin)`. ngspice writes the name of
   the complex vector twice, real column first. S11 = 2 v(rfin) - 1, and an |S11| under
@@ -25,3 +25,7 @@ wrs2p writes `# Hz S RI R 50` with 7 significant digits, and scikit-rf reads the
 - mu = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|) is the least over 0.1 to
   10 GHz on the sweep's points only. A narrow dip between points is not seen, so the step
   must stay at 50 MHz or less.
+- Rollett's K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|) is the least, and
+  |Delta| = |S11 S22 - S12 S21| the greatest, over 0.1 to 30 GHz. A unilateral two-port
+  (S12 S21 = 0) has no finite K and prints `unilateral = 1` without k_min, so a K row fails
+  on it.
