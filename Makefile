@@ -12,9 +12,9 @@ PDK_ROOT ?= /opt/pdk
 MAGIC   ?= magic
 CONFIG  := signoff/lna.toml
 CORE    := signoff/lna_core.toml
-BENCHES := ac sp_hi sp_lo noise iip3 ripple ripple_bias power func toggle enable stress model
+BENCHES := ac sp_hi sp_lo noise iip3 iip3_hi ripple ripple_bias power func toggle enable stress model
 
-.PHONY: all deps tables size layout layout-png typical test pytest signoff headroom crossings variants plots datasheet corner-table compression model-sweep blocker touchstone clean $(BENCHES:%=bench-%)
+.PHONY: all deps tables size layout layout-png typical test pytest signoff headroom crossings stress-levels variants plots datasheet corner-table compression model-sweep blocker touchstone clean $(BENCHES:%=bench-%)
 
 all: typical
 
@@ -96,6 +96,15 @@ headroom: deps
 # the margin is least; outside CI, the table is recorded in doc/crossings.md
 crossings: deps layout
 	$(PY) tools/crossings.py
+
+# the largest input of each range for which every stress peak stays within its row, by
+# bisection at every locked corner and crossing, and the high range's peaks at -10 dBm at
+# the hot fast crossings; outside CI, two runs at a time, the record is
+# doc/records/stress-levels.md
+STRESS_JOBS ?= 2
+stress-levels: deps layout
+	mkdir -p doc/records
+	$(PY) tools/stress_levels.py -j $(STRESS_JOBS) --md doc/records/stress-levels.md
 
 # the datasheet's curves: a gain, S11 and NF sweep at tt, the step from the last whole
 # run, compression from doc/records; then the datasheet's tables from the same run

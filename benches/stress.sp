@@ -7,16 +7,22 @@ TULVAG stress bench: peak voltages across M1 and the cascode units at each range
 * range's gain is compressed under 0.1 dB there (0.11 dB at -20 dBm, make compression, tt)
 * peaks of |vds|, |vgs|, |vgd| from node voltages (the core is a flat extraction):
 * M1 gate g, drain x, source s; A gate cg_on, drain rfout; B1..B3 gate cg_hi, drain rfout;
-* C1..C3 gate cg_lo, drain vdd; every unit's source on x
+* C1..C3 gate cg_lo, drain vdd; every unit's source on x; and rfout's highest level
 * read over 150 to 250 ns: every peak is within 0.3 mV of its 500 to 600 ns value (tt,
 * ss_cold)
+* pin_hi and pin_lo are the available powers (dBm) of the two runs, EMF peak
+* sqrt(8*50*P); make stress-levels moves them to find each range's largest input
+.param pin_hi=-22
+.param pin_lo=-10
+.param high=1
+.param emf={sqrt(8*50*1e-3*pow(10,(high*pin_hi+(1-high)*pin_lo)/10))}
 .include dut.inc
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}
 Ren ens en 1k
-Vrange rgs 0 {vdd}
+Vrange rgs 0 {high*vdd}
 Rrange rgs range 1k
-Vs src 0 dc 0 sin(0 50.238m 2.45e9)
+Vs src 0 dc 0 sin(0 {emf} 2.45e9)
 Rs src rfin 50
 .save v(xdut.x) v(xdut.s) v(xdut.g) v(xdut.cg_on) v(xdut.cg_hi) v(xdut.cg_lo) v(rfout) v(vdd)
 .control
@@ -46,8 +52,9 @@ meas tran vgd_b_hi_v max vgd_b from=150n to=250n
 meas tran vds_c_hi_v max vds_c from=150n to=250n
 meas tran vgs_c_hi_v max vgs_c from=150n to=250n
 meas tran vgd_c_hi_v max vgd_c from=150n to=250n
-alter vrange dc=0
-alter @vs[sin] = [ 0 200m 2.45e9 ]
+meas tran rfout_max_hi_v max v(rfout) from=150n to=250n
+alterparam high=0
+reset
 tran 5p 250n 0 5p
 let vds_m1 = abs(v(xdut.x) - v(xdut.s))
 let vgs_m1 = abs(v(xdut.g) - v(xdut.s))
@@ -73,5 +80,6 @@ meas tran vgd_b_lo_v max vgd_b from=150n to=250n
 meas tran vds_c_lo_v max vds_c from=150n to=250n
 meas tran vgs_c_lo_v max vgs_c from=150n to=250n
 meas tran vgd_c_lo_v max vgd_c from=150n to=250n
+meas tran rfout_max_lo_v max v(rfout) from=150n to=250n
 .endc
 .end

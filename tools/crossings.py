@@ -26,8 +26,11 @@ CROSSINGS = {
     "fs_lv_cold_low": ("fs", 1.62, -40, "low",
                        "fast nfet, slow pfet: the weakest recharge with the fastest passives"),
     "tt_hv_hot": ("tt", 1.98, 85, None, "typical devices and passives, high supply and hot"),
+    "ff_hv_hot_low": ("ff", 1.98, 85, "low", "fast and hot at the high supply, fast passives: "
+                      "the largest swings across the devices"),
+    "ff_hv_hot_high": ("ff", 1.98, 85, "high", "fast and hot at the high supply, slow passives"),
 }
-SHORT = [("ac", False), ("headroom", True)]
+SHORT = [("ac", False), ("headroom", True), ("stress", False)]
 LONG = ["func", "toggle"]
 RANGE_CHANGE = ["ss_lv_cold_low", "ff_lv_hot_high", "fs_lv_cold_low"]  # func and toggle always run here
 
