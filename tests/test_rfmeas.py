@@ -207,8 +207,9 @@ def level_records(folder, slopes, linear=()):
 
 
 @pytest.mark.parametrize("slopes,level,pair", [
-    ([2.98, 2.94, 2.80], -30.0, -33.0),   # the pair above is 0.2 dB/dB under the cubic law
-    ([2.97, 3.14, 2.86], -33.0, -36.0),   # too steep and too shallow both refused
+    ([3.01, 2.98, 2.80], -30.0, -33.0),   # the pair above is 0.2 dB/dB under the cubic law
+    ([2.99, 3.05, 2.95], -33.0, -36.0),   # 0.05 too steep and too shallow both refused
+    ([2.98, 2.96, 2.93], -33.0, -36.0),   # the old band of 0.1 would read -27 dBm
     ([3.00, 3.00, 3.00], -27.0, -30.0),   # a cubic at every level: the highest pair
 ])
 def test_iip3_level_where_im3_rises_three(tmp_path, capsys, slopes, level, pair):
@@ -222,8 +223,9 @@ def test_iip3_level_where_im3_rises_three(tmp_path, capsys, slopes, level, pair)
         assert figs[f"im3_slope_m{-a:g}_m{-b:g}"] == pytest.approx(slopes[i], abs=0.02)
 
 
-def test_iip3_level_no_pair_qualifies(tmp_path, capsys):
-    argv, _ = level_records(str(tmp_path), [2.85, 2.80, 2.75])
+@pytest.mark.parametrize("slopes", [[2.85, 2.80, 2.75], [2.96, 3.04, 2.95]])
+def test_iip3_level_no_pair_qualifies(tmp_path, capsys, slopes):
+    argv, _ = level_records(str(tmp_path), slopes)
     refused(post_iip3, argv, capsys, "no pair of levels")
 
 

@@ -28,7 +28,9 @@ OTHER_FIGURES = [
     ("power", "i_mix_ma", "Supply current of the load (mixer_gm), not the LNA's", "mA", 3),
     ("ripple", "sideband_lo_dbc", "Low-range sideband under the supply ripple of the sideband_hi row", "dBc", 1),
     ("iip3", "iip3_level_dbm", "Level of each tone where the iip3_lo row is read", "dBm", 0),
-    ("iip3", "im3_slope_db_per_db", "IM3 slope at that level, against the level 3 dB under it", "dB/dB", 3),
+    ("iip3", "im3_slope_db_per_db", "IM3 slope at that level, against the level 4 dB under it", "dB/dB", 3),
+    ("iip3_hi", "iip3_level_dbm", "Level of each tone where the iip3_hi row is read", "dBm", 0),
+    ("iip3_hi", "im3_slope_db_per_db", "IM3 slope at that level, against the level 4 dB under it", "dB/dB", 3),
     ("enable", "i_ref_off_ua", "Reference current sunk by lna_mirror's Sb with en low", "uA", 1),
 ]
 

@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeas as rm  # noqa: E402
 
 CUBIC_SLOPE = 3.0        # dB/dB of IM3 for a cubic law
-SLOPE_TOL = 0.1          # a level pair qualifies within this of the cubic slope
+SLOPE_TOL = 0.03         # a level pair qualifies within this of the cubic slope
 PAIR_SPACING = (3.0, 5.0)  # dB between the two levels of a pair
 INPUT_TOL_DB = 0.2       # the records' input tones must step as their labels do
 
@@ -45,7 +45,7 @@ def _tag(pin):
 
 
 def choose_level(args):
-    """The row's IIP3 at the upper level of the highest pair whose IM3 rises 3.0 +- 0.1 dB/dB."""
+    """The row's IIP3 at the upper level of the highest pair whose IM3 rises 3.00 +- 0.03 dB/dB."""
     levels = sorted((_file_level(text, "--level") for text in args.level), key=lambda fl: fl[1])
     if len(levels) < 2:
         raise rm.MeasError("--level: need at least two levels for an IM3 slope")
@@ -82,7 +82,7 @@ def choose_level(args):
     if not chosen:
         found = ", ".join(f"{s:.3f} from {a:g} to {b:g} dBm" for (a, b), s in slopes.items()) or "none measurable"
         low = ", ".join(f"{p:g} dBm ({m:.1f} dB)" for p, m in refused.items())
-        raise rm.MeasError(f"no pair of levels where IM3 rises {CUBIC_SLOPE:g} +- {SLOPE_TOL:g} dB/dB: "
+        raise rm.MeasError(f"no pair of levels where IM3 rises {CUBIC_SLOPE:.2f} +- {SLOPE_TOL:g} dB/dB: "
                            f"slopes {found}" + (f"; within {args.margin_db:g} dB of the floor: {low}" if low else ""))
     a, b = max(chosen, key=lambda pair: pair[1])
     return (_level_figures(*read[b])
@@ -105,7 +105,7 @@ def measure(argv=None):
                         help="least height of the IM3 tone over the measurement floor")
     parser.add_argument("--level", action="append", default=[],
                         help="FILE:PIN, one record a level, two or more: iip3_dbm is read at the upper "
-                        "level of the highest adjacent pair where IM3 rises 3.0 +- 0.1 dB/dB")
+                        "level of the highest adjacent pair where IM3 rises 3.00 +- 0.03 dB/dB")
     args = parser.parse_args(argv)
     if args.level:
         if args.pin_dbm is not None:
