@@ -3,7 +3,9 @@ import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# a meas line adds where it was taken: "name = 1.2e+00 at= 2.3e-07", or from= and to=
+LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s+(?:at|from|to)=\s*{NUMBER})*\s*$")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
