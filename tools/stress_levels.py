@@ -145,7 +145,7 @@ def record(config, corners, results, case, failures, wall_s, jobs):
            "lowest at which one was over. The search assumes that the peaks rise with the input.",
            ""]
     out += ["| corner | process | vdd (V) | temp (C) | res, cap | range | largest input (dBm) | "
-            "least margin there | over at (dBm) | first over |",
+            "highest peak there | over at (dBm) | first over |",
             "|---|---|---|---|---|---|---|---|---|---|"]
     for name, (process, vdd, temp, rc) in corners.items():
         if name not in results:
@@ -156,10 +156,10 @@ def record(config, corners, results, case, failures, wall_s, jobs):
         for side in RANGES:
             st = state[side]
             p, f = st["pass"], st["fail"]
-            held = f"{p[0]:g}" if p else "none"
+            held = f"{p[0]:.2f}" if p else "none"
             margin = f"{p[1]} {p[2]:.3f} V" if p else ""
             if f:
-                over, first = f"{f[0]:g}", f"{f[1]} {f[2]:.3f} V"
+                over, first = f"{f[0]:.2f}", f"{f[1]} {f[2]:.3f} V"
             else:
                 over, first = f"none up to {START[side][1]:g}", ""
                 held = f">= {held}"
