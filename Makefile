@@ -61,14 +61,15 @@ $(BENCHES:%=bench-%): bench-%: deps layout
 
 # the main job: every bench that a row of the configuration reads, at the typical corner,
 # side by side on the machine's cores (one thread a run, each bench printed as it ends);
-# then every row with its value, and a row without one fails the target
+# then every row with its value, and a row without one fails the target. script gives
+# signoff a terminal, because through a pipe its lines would wait in a buffer to the end
 JOBS ?= $(shell nproc)
 typical: deps layout
 	rm -rf build/typical build/typical.md build/typical.status
 	benches=$$($(PY) tools/results_table.py benches $(CONFIG)) || exit 1; \
 	  start=$$(date +%s); \
-	  { $(SIGNOFF) sim $(CONFIG) $$benches --corner tt --samples 0 -j $(JOBS) --out build/typical 2>&1; \
-	    echo $$? > build/typical.status; } | tee build/typical.log; \
+	  script -qefc "$(SIGNOFF) sim $(CONFIG) $$benches --corner tt --samples 0 -j $(JOBS) --out build/typical" build/typical.log; \
+	  echo $$? > build/typical.status; \
 	  echo "typical: $$(( $$(date +%s) - start )) s of wall time at -j $(JOBS)"
 	$(PY) tools/results_table.py table $(CONFIG) build/typical/spec/values.csv build/typical.log > build/typical.md; \
 	  status=$$?; cat build/typical.md; test $$status -eq 0
