@@ -1,6 +1,6 @@
-# TULVAG: build, benches and tests. `make typical` runs the main job (every bench
-# at the typical corner, results table in build/typical.md); `make test` passes the
-# tests (pytest, then the whole sign-off run).
+# TULVAG: build, benches and tests. `make typical` runs the main job (every bench that
+# a row reads, at the typical corner, results table in build/typical.md); `make test`
+# passes the tests (pytest, then the whole sign-off run).
 # Python packages live in a virtual environment of the project (build/venv, from
 # requirements.txt), which every target that runs Python, and signoff's post scripts
 # through PATH, uses; it sees the system's packages where their versions already match
@@ -14,9 +14,9 @@ comma   := ,
 space   := $(empty) $(empty)
 CONFIG  := signoff/lna.toml
 CORE    := signoff/lna_core.toml
-BENCHES := ac sp_hi sp_lo noise iip3 ripple ripple_bias power func toggle enable stress model
+BENCHES := ac sp_hi sp_lo noise iip3 iip3_hi ripple ripple_bias power func toggle enable stress model
 
-.PHONY: all deps tables size layout layout-png typical test pytest signoff headroom crossings variants plots datasheet corner-table compression model-sweep blocker touchstone clean $(BENCHES:%=bench-%)
+.PHONY: all deps tables size layout layout-png typical test pytest signoff headroom crossings stress-levels variants plots datasheet corner-table compression model-sweep blocker touchstone clean $(BENCHES:%=bench-%)
 
 all: typical
 
@@ -67,11 +67,21 @@ layout-png: build/layout/lna_core.gds
 $(BENCHES:%=bench-%): bench-%: deps layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0
 
-# the main job: every bench at the typical corner, then the results table
+# the main job: every bench that a row of the configuration reads, at the typical corner,
+# side by side on the machine's cores (one thread a run, each bench printed as it ends);
+# then every row with its value, and a row without one fails the target. script gives
+# signoff a terminal, because through a pipe its lines would wait in a buffer to the end
+JOBS ?= $(shell nproc)
 typical: deps layout
-	$(MAKE) -k $(BENCHES:%=bench-%)
-	$(PY) tools/results_table.py build/signoff > build/typical.md
-	cat build/typical.md
+	rm -rf build/typical build/typical.md build/typical.status
+	benches=$$($(PY) tools/results_table.py benches $(CONFIG)) || exit 1; \
+	  start=$$(date +%s); \
+	  script -qefc "$(SIGNOFF) sim $(CONFIG) $$benches --corner tt --samples 0 -j $(JOBS) --out build/typical" build/typical.log; \
+	  echo $$? > build/typical.status; \
+	  echo "typical: $$(( $$(date +%s) - start )) s of wall time at -j $(JOBS)"
+	$(PY) tools/results_table.py table $(CONFIG) build/typical/spec/values.csv build/typical.log > build/typical.md; \
+	  status=$$?; cat build/typical.md; test $$status -eq 0
+	@status=$$(cat build/typical.status); test "$$status" -eq 0 || { echo "typical: signoff sim exited $$status"; exit 1; }
 
 # design-review variant runs (R5 step sensitivity and R6 gate resistor at tt, X7 M1's body
 # network at tt and ss_hot); results are recorded in doc/design_review.rst
@@ -95,6 +105,15 @@ headroom: deps
 # the margin is least; outside CI, the table is recorded in doc/crossings.md
 crossings: deps layout
 	$(PY) tools/crossings.py
+
+# the largest input of each range for which every stress peak stays within its row, by
+# bisection at every locked corner and crossing, and the high range's peaks at -10 dBm at
+# the hot fast crossings; outside CI, two runs at a time, the record is
+# doc/records/stress-levels.md
+STRESS_JOBS ?= 2
+stress-levels: deps layout
+	mkdir -p doc/records
+	$(PY) tools/stress_levels.py -j $(STRESS_JOBS) --md doc/records/stress-levels.md
 
 # the datasheet's curves: a gain, S11 and NF sweep at tt, the step from the last whole
 # run, compression from doc/records; then the datasheet's tables from the same run
@@ -151,7 +170,7 @@ blocker: deps layout
 	    --netlists "lna_core extracted with merged fingers, other blocks schematic" || exit 1; \
 	done
 
-# Touchstone files of both ranges at tt (build/touchstone, not committed), read back
+# Touchstone files of both ranges at tt, 0.1 to 30 GHz (build/touchstone, not committed), read back
 # with scikit-rf
 touchstone: deps layout
 	$(SIGNOFF) sim $(CONFIG) sp_hi sp_lo --corner tt --samples 0 -j 2 --out build/touchstone/run
@@ -159,9 +178,9 @@ touchstone: deps layout
 	cp build/touchstone/run/spec/sp_lo/tt/sp.s2p build/touchstone/lna_lo.s2p
 	$(PY) -c 'import sys, numpy, skrf; \
 	  nets = [skrf.Network(f) for f in sys.argv[1:]]; \
-	  bad = [n.name for n in nets if n.nports != 2 or len(n.f) != 199 or not numpy.all(numpy.isfinite(n.s))]; \
+	  bad = [n.name for n in nets if n.nports != 2 or len(n.f) != 599 or not numpy.all(numpy.isfinite(n.s))]; \
 	  [print(f"{n.name}: {n.nports} ports, {len(n.f)} points, {n.f[0] / 1e9:g} to {n.f[-1] / 1e9:g} GHz") for n in nets]; \
-	  sys.exit(f"not a 2-port of 199 finite points: {bad}" if bad else 0)' \
+	  sys.exit(f"not a 2-port of 599 finite points: {bad}" if bad else 0)' \
 	  build/touchstone/lna_hi.s2p build/touchstone/lna_lo.s2p
 
 clean:
