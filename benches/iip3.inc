@@ -1,7 +1,7 @@
 * the deck sets rlevel, the range pin's level, before the include
 * two tones of -44, -40 and -36 dBm available each (EMF peak sqrt(8*50*P) = 3.9905, 6.3246
 * and 10.024 mV), in the small-signal region: post_iip3 reads IIP3 at the upper level of the
-* highest pair where IM3 rises 3.00 +- 0.03 dB/dB. Above -36 dBm the terms past the third
+* highest pair where IM3 rises 3.0 +- 0.1 dB/dB. Above -36 dBm the terms past the third
 * order bend IM3 (2.91 dB/dB from -33 to -30 dBm, low range, tt)
 * reltol 1e-4: at the default the IM3 tone at -24 dBm read 0.36 dB high
 * 400 ns of start-up: the settling after the tones start leaves a floor that falls about

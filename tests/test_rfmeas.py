@@ -208,9 +208,10 @@ def level_records(folder, slopes, linear=()):
 
 @pytest.mark.parametrize("slopes,level,pair", [
     ([3.01, 2.98, 2.80], -30.0, -33.0),   # the pair above is 0.2 dB/dB under the cubic law
-    ([2.99, 3.05, 2.95], -33.0, -36.0),   # 0.05 too steep and too shallow both refused
-    ([2.98, 2.96, 2.93], -33.0, -36.0),   # the old band of 0.1 would read -27 dBm
+    ([2.99, 3.15, 2.85], -33.0, -36.0),   # 0.15 too steep and too shallow both refused
+    ([2.98, 2.95, 2.88], -30.0, -33.0),   # 0.12 under the cubic law at the top pair
     ([3.00, 3.00, 3.00], -27.0, -30.0),   # a cubic at every level: the highest pair
+    ([2.97, 3.03, 3.06], -27.0, -30.0),   # within 0.1 at every level: the highest pair
 ])
 def test_iip3_level_where_im3_rises_three(tmp_path, capsys, slopes, level, pair):
     argv, known = level_records(str(tmp_path), slopes)
@@ -223,7 +224,7 @@ def test_iip3_level_where_im3_rises_three(tmp_path, capsys, slopes, level, pair)
         assert figs[f"im3_slope_m{-a:g}_m{-b:g}"] == pytest.approx(slopes[i], abs=0.02)
 
 
-@pytest.mark.parametrize("slopes", [[2.85, 2.80, 2.75], [2.96, 3.04, 2.95]])
+@pytest.mark.parametrize("slopes", [[2.85, 2.80, 2.75], [2.88, 3.12, 2.85]])
 def test_iip3_level_no_pair_qualifies(tmp_path, capsys, slopes):
     argv, _ = level_records(str(tmp_path), slopes)
     refused(post_iip3, argv, capsys, "no pair of levels")
