@@ -21,10 +21,15 @@ CROSSINGS = {
     "ff_lv_hot_low": ("ff", 1.62, 85, "low", "fast and hot at the low supply, fast passives"),
     "ss_lv_cold_low": ("ss", 1.62, -40, "low", "slow and cold with fast passives"),
     "ff_hv_cold_high": ("ff", 1.98, -40, "high", "fast and cold with slow passives"),
-    "sf_lv_cold_high": ("sf", 1.62, -40, "high",
+    # this kit's sf has the fast nfet and the slow pfet, fs the reverse (operating points of
+    # 2 um devices at -40 C); doc/notes/crossings-sf-fs.md
+    "fs_lv_cold_high": ("fs", 1.62, -40, "high",
                         "slow nfet, fast pfet: the highest vcas with the slowest passives"),
-    "fs_lv_cold_low": ("fs", 1.62, -40, "low",
+    "fs_lv_cold_low": ("fs", 1.62, -40, "low", "slow nfet, fast pfet, fast passives"),
+    "sf_lv_cold_low": ("sf", 1.62, -40, "low",
                        "fast nfet, slow pfet: the weakest recharge with the fastest passives"),
+    "sf_lv_cold_high": ("sf", 1.62, -40, "high",
+                        "fast nfet, slow pfet, slow passives: the reference switch's largest drop"),
     "tt_hv_hot": ("tt", 1.98, 85, None, "typical devices and passives, high supply and hot"),
     "ff_hv_hot_low": ("ff", 1.98, 85, "low", "fast and hot at the high supply, fast passives: "
                       "the largest swings across the devices"),
@@ -32,7 +37,7 @@ CROSSINGS = {
 }
 SHORT = [("ac", False), ("headroom", True), ("stress", False)]
 LONG = ["func", "toggle"]
-RANGE_CHANGE = ["ss_lv_cold_low", "ff_lv_hot_high", "fs_lv_cold_low"]  # func and toggle always run here
+RANGE_CHANGE = ["ss_lv_cold_low", "ff_lv_hot_high", "sf_lv_cold_low"]  # func and toggle always run here
 
 
 def toml_value(v):
