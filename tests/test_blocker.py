@@ -211,7 +211,10 @@ def test_blocker_probe_falling_shift_and_refusals(tmp_path, capsys):
     # a node that never comes back, and one that is not in the record
     rows[:, 4] = probe(rows[:, 0], tau=1e-6)
     mc.write_wrdata(str(path), ["time", "v(srcw)", "v(src)", "v(rfout)", PROBE], list(rows.T))
-    refused(post_blocker, ["--dir", str(tmp_path), "--probe", PROBE] + ARGS, capsys, "not back within half")
+    figs = ok(post_blocker, ["--dir", str(tmp_path), "--probe", PROBE] + ARGS, capsys)
+    assert "half_xdut_xcb_vcas_ns" not in figs
+    # the last 10 ns of the record, 50 to 60 ns after the blocker: 12 mV e^(-55 ns/1 us)
+    assert figs["end_xdut_xcb_vcas_mv"] == pytest.approx(12 * math.exp(-55e-9 / 1e-6), abs=0.01)
     refused(post_blocker, ["--dir", str(tmp_path), "--probe", "v(nowhere)"] + ARGS, capsys, "nowhere")
 
 
@@ -225,5 +228,5 @@ def test_blocker_probe_under_floor(tmp_path, capsys):
     figs = ok(post_blocker, ["--dir", str(tmp_path), "--probe", PROBE] + ARGS, capsys)
     assert figs["shift_xdut_xcb_vcas_mv"] == pytest.approx(0.05, abs=0.001)
     assert figs["half_xdut_xcb_vcas_ns"] == 0.0
-    refused(post_blocker, ["--dir", str(tmp_path), "--probe", PROBE, "--probe-floor", "20e-6"] + ARGS, capsys,
-            "not back within half")
+    figs = ok(post_blocker, ["--dir", str(tmp_path), "--probe", PROBE, "--probe-floor", "20e-6"] + ARGS, capsys)
+    assert "half_xdut_xcb_vcas_ns" not in figs

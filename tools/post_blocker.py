@@ -56,8 +56,9 @@ def measure(argv=None):
                         help="a second, narrower band: recovery_fine_ns, until the gain stays within it")
     parser.add_argument("--probe", action="append", default=[],
                         help="a node of the main run: its mean shift over the blocker's last window "
-                        "(shift_NODE_mv), and the time after the blocker until the shift of its "
-                        "mean over --probe-span falls under half of that (half_NODE_ns)")
+                        "(shift_NODE_mv) and over the record's last --probe-span (end_NODE_mv), and "
+                        "the time after the blocker until the shift of its moving mean falls under "
+                        "half of that (half_NODE_ns), where it does within the record")
     parser.add_argument("--probe-span", type=float, default=10e-9,
                         help="moving mean of a probed node, s")
     parser.add_argument("--probe-floor", type=float, default=0.1e-3,
@@ -171,25 +172,27 @@ def measure(argv=None):
 
 
 def probe_shift(t, v, node, undisturbed, blocked, tw, t_off, t_end, span, floor, path):
-    """A node's mean over the blocker's last window less its mean before the blocker, and the
-    time after the blocker until its moving mean comes back within half of that shift."""
+    """A node's mean over the blocker's last window less its mean before the blocker, the same
+    over the record's last span, and the time after the blocker until its moving mean comes
+    back within half of that shift; a node still out by the record's end has no such time."""
     tag = rm.sanitise(node)
     before = _mean(t, v, undisturbed, undisturbed + tw, path)
     shift = _mean(t, v, blocked, blocked + tw, path) - before
-    if abs(shift) < floor:
-        return [(f"shift_{tag}_mv", shift * 1e3), (f"half_{tag}_ns", 0.0)]
-    starts = np.arange(t_off, t_end - span, span / 100.0)
-    if len(starts) < 2:
+    if t_end - span <= t_off:
         raise rm.MeasError(f"{path}: no room for a {span:.3g} s mean of {node} after the blocker")
+    end = _mean(t, v, t_end - span, t_end, path) - before
+    figures = [(f"shift_{tag}_mv", shift * 1e3), (f"end_{tag}_mv", end * 1e3)]
+    if abs(shift) < floor:
+        return figures + [(f"half_{tag}_ns", 0.0)]
+    starts = np.arange(t_off, t_end - span, span / 100.0)
     area = np.concatenate(([0.0], np.cumsum((v[1:] + v[:-1]) * np.diff(t) / 2.0)))
     moved = (np.interp(starts + span, t, area) - np.interp(starts, t, area)) / span - before
     back = np.abs(moved) <= abs(shift) / 2.0
-    if not np.any(back) or not back[-1]:
-        raise rm.MeasError(f"{path}: {node} is not back within half of its {shift * 1e3:.3g} mV shift "
-                           "by the end of the record")
+    if not back[-1]:
+        return figures
     k = np.flatnonzero(~back)
     half = 0.0 if len(k) == 0 else starts[k[-1] + 1] + span / 2.0 - t_off
-    return [(f"shift_{tag}_mv", shift * 1e3), (f"half_{tag}_ns", half * 1e9)]
+    return figures + [(f"half_{tag}_ns", half * 1e9)]
 
 
 def _mean(t, v, a, b, path):
@@ -235,8 +238,11 @@ def write_record(path, args, figures):
     for node in args.probe:
         tag = rm.sanitise(node)
         lines.append(f"| {node}: mean shift in the blocker's last window | {f[f'shift_{tag}_mv']:+.2f} mV |")
-        lines.append(f"| {node}: back within half of that shift after the blocker | "
-                     f"{f[f'half_{tag}_ns']:.0f} ns |")
+        lines.append(f"| {node}: mean shift over the record's last {args.probe_span * 1e9:g} ns | "
+                     f"{f[f'end_{tag}_mv']:+.2f} mV |")
+        half = f.get(f"half_{tag}_ns")
+        lines.append(f"| {node}: back within half of its shift after the blocker | "
+                     + (f"{half:.0f} ns |" if half is not None else "not by the record's end |"))
     lines.append("")
     with open(path, "w", encoding="utf-8") as fh:
         fh.write("\n".join(lines))
