@@ -366,7 +366,7 @@ Figures from the sign-off run of the repaired circuit unless another run is name
      - M1's gate as drawn was about 2.9 ohm, not the 1.03 ohm simulated
      - NF unseen
      - a licon and an mcon at every finger end on both poly bars, the g trunk over the
-       lower bar with a via at every drain column, 21 metal4 bridges to the upper bar;
+       lower bar with a via at every drain column, 20 metal4 bridges to the upper bar;
        Rg worked out from the drawing beside it in lna.spice
        (doc/notes/input-gate-resistance-drawn.md)
      - Rg = 1.29 ohm as drawn (at most 1.8 ohm). The noise bench prints Rg's share of
@@ -408,8 +408,7 @@ Figures from the sign-off run of the repaired circuit unless another run is name
        extraction), 2.478 dB with the 50 ohm estimated from the drawing, 2.465 dB with
        the review's 700 ohm. 44 of the 50 ohm is substrate between the channel and ties
        held 1.4 um out by the gate bars that X2 needs.
-     - answered as asked; the 0.14 dB of body noise is left for the on-chip
-       amplifier's NF budget (ties inside the array)
+     - answered as asked; the body network is in every row since Y3
    * - X4
      - S11 misses the -15 dB goal at the crossing ff, 1.62 V, 85 C, res and cap low
      - target
@@ -426,7 +425,8 @@ Figures from the sign-off run of the repaired circuit unless another run is name
        both ranges, each at most 1.98 V; the blocker case as ``make blocker``
      - Every stress row is met at every corner; the largest is 1.73 V (drain-source of
        A and B, high range, ff_cold) and the off units' gate-drain reads at most
-       1.73 V (low range, ff_cold). Blocker at tt (doc/records/blocker-extracted.md): the
+       1.73 V (low range, ff_cold). Blocker at tt (that run's record, since replaced by
+       the records of Y8): the
        wanted tone loses 2.39 dB during a
        -10 dBm blocker and is back within 0.5 dB 1.6 ns after it, the resolution of the
        4.1 ns DFT; rfout swings 0.46 to 3.15 V (doc/notes/meas-blocker-recovery.md).
