@@ -36,8 +36,7 @@ B's gate-drain 1.80 V in the low range, all under the 1.98 V of the stress rows.
 The run below was made on 2026-12-25 by `make crossings` (tools/crossings.py -j 3), with
 lna_core from its own extraction with merged fingers and M1's body through the drawn
 48.55 ohm, the reference switch at the ibias pin, and lna_casbias, mixer_gm and the parts
-of lna.spice as schematic. The tree was 53e83c4 with the crossings' own change
-(doc/notes/crossings-sf-fs.md) uncommitted, and the sign-off run's circuit.
+of lna.spice as schematic. The tree was 53e83c4, with edits of the review table uncommitted.
 
 Crossings run of 2026-12-25 (lna_core extracted, the other blocks schematic; headroom always on the schematic), by tools/crossings.py on tree 53e83c4-dirty.
 
