@@ -2,9 +2,9 @@
 
 # Compression: model against transistors
 
-Model: signoff sim signoff/lna.toml model --corner tt, Verilog-A model fitted to the extracted core. Transistors: make compression, lna_core extracted with merged fingers, other blocks schematic. Written 2026-12-24. P1dB is the available input power at which the gain falls 1 dB below its value at -40 dBm.
+Model: signoff sim signoff/lna.toml model --corner tt, Verilog-A model fitted to the extracted core. Transistors: make compression, lna_core extracted with merged fingers, other blocks schematic. Written 2026-12-25. P1dB is the available input power at which the gain falls 1 dB below its value at -40 dBm.
 
 | range | model P1dB, dBm | transistors' P1dB, dBm | difference, dB | model monotonic to P1dB + 10 dB | within 1 dB |
 |---|---|---|---|---|---|
-| high | -9.18 | -9.87 | +0.69 | yes | yes |
-| low | -3.38 | -4.12 | +0.75 | yes | yes |
+| high | -8.66 | -9.41 | +0.75 | yes | yes |
+| low | -2.98 | -3.64 | +0.66 | yes | yes |
