@@ -15,8 +15,8 @@ The stress rows say nothing about how far above their two levels the ranges stay
 85 C added with fast and with slow passives (ff_hv_hot_low, ff_hv_hot_high). The stress
 bench takes its levels as parameters (pin_hi, pin_lo), and `make stress-levels` bisects
 each range's largest input within the stress rows at every locked corner and crossing
-(doc/records/stress-levels.md). In its run of 2026-12-25 (extracted core), the
-crossings' peaks at the rows' levels were 1.76 to 1.77 V for A's drain-source (high
+(doc/records/stress-levels.md). In its run of 2026-12-25 (extracted core), the peaks at
+ff, 1.98 V and 85 C at the rows' levels were 1.76 to 1.77 V for A's drain-source (high
 range) and 1.79 to 1.81 V for B's gate-drain (low range). The least largest input was
 -18.6 dBm in the high range and -7.2 dBm in the low range, both at tt, 1.98 V and 85 C,
 so every corner and crossing holds the rows' -22 and -10 dBm with 2.8 dB or more to spare.
