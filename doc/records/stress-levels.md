@@ -2,38 +2,42 @@
 
 # Largest input of each range within the stress rows
 
-Run of 2026-12-25 on tree a0c1076 by `make stress-levels` (tools/stress_levels.py -j 2, 40 min of wall time), the stress bench (benches/stress.sp) through `signoff sim` with its levels pin_hi and pin_lo set by `--at`, lna_core extracted, the other blocks schematic.
+Run of 2026-12-25 on tree b56a717-dirty by `make stress-levels` (tools/stress_levels.py -j 4, 35 min of wall time), the stress bench (benches/stress.sp) through `signoff sim` with its levels pin_hi and pin_lo set by `--at`, lna_core extracted, the other blocks schematic.
 
 Each range's level was bisected to 0.25 dB between the level of its stress rows (-22 dBm high, -10 dBm low) and a level above it (-10 and 5 dBm), or stepped down by 6 dB from the rows' level until every peak held. The largest input is the highest level at which every peak of that range (drain-source, gate-source and gate-drain of M1 and of units A, B and C) was at most its row's limit, 1.98 V; the next level up is the lowest at which one was over. The search assumes that the peaks rise with the input.
 
 | corner | process | vdd (V) | temp (C) | res, cap | range | largest input (dBm) | highest peak there | over at (dBm) | first over |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.8 | 27 | typical | high | -15.81 | vds_a_hi_v 1.978 V | -15.62 | vds_a_hi_v 1.992 V |
-| tt | tt | 1.8 | 27 | typical | low | -3.44 | vgd_b_lo_v 1.970 V | -3.20 | vgd_b_lo_v 1.982 V |
-| ss_hot | ss | 1.62 | 85 | high | high | >= -10.00 | vds_a_hi_v 1.868 V | none up to -10 |  |
-| ss_hot | ss | 1.62 | 85 | high | low | 3.12 | vgs_m1_lo_v 1.959 V | 3.36 | vgs_m1_lo_v 1.997 V |
-| ss_cold | ss | 1.62 | -40 | high | high | >= -10.00 | vds_a_hi_v 1.932 V | none up to -10 |  |
-| ss_cold | ss | 1.62 | -40 | high | low | 3.36 | vgs_m1_lo_v 1.978 V | 3.59 | vgs_m1_lo_v 2.017 V |
-| ff_cold | ff | 1.98 | -40 | low | high | -16.56 | vds_a_hi_v 1.974 V | -16.38 | vds_a_hi_v 1.985 V |
-| ff_cold | ff | 1.98 | -40 | low | low | -4.38 | vgd_b_lo_v 1.979 V | -4.14 | vgd_b_lo_v 1.992 V |
-| ff_lv_hot_high | ff | 1.62 | 85 | high | high | -10.19 | vds_a_hi_v 1.971 V | -10.00 | vds_a_hi_v 1.983 V |
-| ff_lv_hot_high | ff | 1.62 | 85 | high | low | 3.36 | vgs_m1_lo_v 1.934 V | 3.59 | vgs_m1_lo_v 1.981 V |
-| ff_lv_hot_low | ff | 1.62 | 85 | low | high | -11.31 | vds_a_hi_v 1.964 V | -11.12 | vds_a_hi_v 1.980 V |
-| ff_lv_hot_low | ff | 1.62 | 85 | low | low | 3.36 | vgs_m1_lo_v 1.941 V | 3.59 | vgs_m1_lo_v 1.988 V |
-| ss_lv_cold_low | ss | 1.62 | -40 | low | high | -11.31 | vds_a_hi_v 1.979 V | -11.12 | vds_a_hi_v 2.001 V |
-| ss_lv_cold_low | ss | 1.62 | -40 | low | low | 3.36 | vgs_m1_lo_v 1.978 V | 3.59 | vgs_m1_lo_v 2.016 V |
-| ff_hv_cold_high | ff | 1.98 | -40 | high | high | -16.56 | vds_a_hi_v 1.970 V | -16.38 | vds_a_hi_v 1.980 V |
-| ff_hv_cold_high | ff | 1.98 | -40 | high | low | -3.44 | vgd_b_lo_v 1.976 V | -3.20 | vgd_b_lo_v 1.987 V |
-| sf_lv_cold_high | sf | 1.62 | -40 | high | high | -10.94 | vds_a_hi_v 1.968 V | -10.75 | vds_a_hi_v 1.981 V |
-| sf_lv_cold_high | sf | 1.62 | -40 | high | low | 3.83 | vgs_m1_lo_v 1.976 V | 4.06 | vgs_m1_lo_v 2.022 V |
-| fs_lv_cold_low | fs | 1.62 | -40 | low | high | -11.69 | vds_a_hi_v 1.961 V | -11.50 | vds_a_hi_v 1.983 V |
-| fs_lv_cold_low | fs | 1.62 | -40 | low | low | 3.12 | vgs_m1_lo_v 1.946 V | 3.36 | vgs_m1_lo_v 1.982 V |
-| tt_hv_hot | tt | 1.98 | 85 | typical | high | -18.62 | vds_a_hi_v 1.970 V | -18.44 | vds_a_hi_v 1.980 V |
-| tt_hv_hot | tt | 1.98 | 85 | typical | low | -7.19 | vgd_b_lo_v 1.978 V | -6.95 | vgd_b_lo_v 1.987 V |
-| ff_hv_hot_low | ff | 1.98 | 85 | low | high | -16.38 | vds_a_hi_v 1.971 V | -16.19 | vds_a_hi_v 1.981 V |
-| ff_hv_hot_low | ff | 1.98 | 85 | low | low | -3.91 | vgd_b_lo_v 1.978 V | -3.67 | vgd_b_lo_v 1.985 V |
-| ff_hv_hot_high | ff | 1.98 | 85 | high | high | -16.19 | vds_a_hi_v 1.974 V | -16.00 | vds_a_hi_v 1.983 V |
-| ff_hv_hot_high | ff | 1.98 | 85 | high | low | -2.50 | vgd_b_lo_v 1.977 V | -2.27 | vgd_b_lo_v 1.983 V |
+| tt | tt | 1.8 | 27 | typical | high | -15.44 | vds_a_hi_v 1.971 V | -15.25 | vds_a_hi_v 1.985 V |
+| tt | tt | 1.8 | 27 | typical | low | -2.97 | vgd_b_lo_v 1.976 V | -2.73 | vgd_b_lo_v 1.987 V |
+| ss_hot | ss | 1.62 | 85 | high | high | >= -10.00 | vds_a_hi_v 1.837 V | none up to -10 |  |
+| ss_hot | ss | 1.62 | 85 | high | low | 3.36 | vgs_m1_lo_v 1.971 V | 3.59 | vgs_m1_lo_v 2.012 V |
+| ss_cold | ss | 1.62 | -40 | high | high | >= -10.00 | vds_a_hi_v 1.894 V | none up to -10 |  |
+| ss_cold | ss | 1.62 | -40 | high | low | 3.59 | vgs_m1_lo_v 1.979 V | 3.83 | vgs_m1_lo_v 2.015 V |
+| ff_cold | ff | 1.98 | -40 | low | high | -16.19 | vds_a_hi_v 1.972 V | -16.00 | vds_a_hi_v 1.984 V |
+| ff_cold | ff | 1.98 | -40 | low | low | -4.14 | vgd_b_lo_v 1.979 V | -3.91 | vgd_b_lo_v 1.991 V |
+| ff_lv_hot_high | ff | 1.62 | 85 | high | high | >= -10.00 | vds_a_hi_v 1.952 V | none up to -10 |  |
+| ff_lv_hot_high | ff | 1.62 | 85 | high | low | 3.59 | vgs_m1_lo_v 1.953 V | 3.83 | vgs_m1_lo_v 2.002 V |
+| ff_lv_hot_low | ff | 1.62 | 85 | low | high | -10.94 | vds_a_hi_v 1.971 V | -10.75 | vds_a_hi_v 1.988 V |
+| ff_lv_hot_low | ff | 1.62 | 85 | low | low | 3.59 | vgs_m1_lo_v 1.964 V | 3.83 | vgs_m1_lo_v 2.014 V |
+| ss_lv_cold_low | ss | 1.62 | -40 | low | high | -11.12 | vds_a_hi_v 1.964 V | -10.94 | vds_a_hi_v 1.986 V |
+| ss_lv_cold_low | ss | 1.62 | -40 | low | low | 3.36 | vgs_m1_lo_v 1.949 V | 3.59 | vgs_m1_lo_v 1.983 V |
+| ff_hv_cold_high | ff | 1.98 | -40 | high | high | -16.00 | vds_a_hi_v 1.971 V | -15.81 | vds_a_hi_v 1.981 V |
+| ff_hv_cold_high | ff | 1.98 | -40 | high | low | -3.20 | vgd_b_lo_v 1.972 V | -2.97 | vgd_b_lo_v 1.983 V |
+| fs_lv_cold_high | fs | 1.62 | -40 | high | high | >= -10.00 | vds_a_hi_v 1.906 V | none up to -10 |  |
+| fs_lv_cold_high | fs | 1.62 | -40 | high | low | 3.36 | vgs_m1_lo_v 1.946 V | 3.59 | vgs_m1_lo_v 1.981 V |
+| fs_lv_cold_low | fs | 1.62 | -40 | low | high | -11.31 | vds_a_hi_v 1.968 V | -11.12 | vds_a_hi_v 1.990 V |
+| fs_lv_cold_low | fs | 1.62 | -40 | low | low | 3.36 | vgs_m1_lo_v 1.951 V | 3.59 | vgs_m1_lo_v 1.986 V |
+| sf_lv_cold_low | sf | 1.62 | -40 | low | high | -11.50 | vds_a_hi_v 1.975 V | -11.31 | vds_a_hi_v 1.995 V |
+| sf_lv_cold_low | sf | 1.62 | -40 | low | low | 3.83 | vgs_m1_lo_v 1.946 V | 4.06 | vgs_m1_lo_v 1.991 V |
+| sf_lv_cold_high | sf | 1.62 | -40 | high | high | -10.38 | vds_a_hi_v 1.970 V | -10.19 | vds_a_hi_v 1.984 V |
+| sf_lv_cold_high | sf | 1.62 | -40 | high | low | 3.83 | vgs_m1_lo_v 1.938 V | 4.06 | vgs_m1_lo_v 1.984 V |
+| tt_hv_hot | tt | 1.98 | 85 | typical | high | -18.06 | vds_a_hi_v 1.975 V | -17.88 | vds_a_hi_v 1.985 V |
+| tt_hv_hot | tt | 1.98 | 85 | typical | low | -6.95 | vgd_b_lo_v 1.975 V | -6.72 | vgd_b_lo_v 1.984 V |
+| ff_hv_hot_low | ff | 1.98 | 85 | low | high | -16.00 | vds_a_hi_v 1.971 V | -15.81 | vds_a_hi_v 1.980 V |
+| ff_hv_hot_low | ff | 1.98 | 85 | low | low | -3.67 | vgd_b_lo_v 1.976 V | -3.44 | vgd_b_lo_v 1.983 V |
+| ff_hv_hot_high | ff | 1.98 | 85 | high | high | -15.62 | vds_a_hi_v 1.977 V | -15.44 | vds_a_hi_v 1.986 V |
+| ff_hv_hot_high | ff | 1.98 | 85 | high | low | -2.03 | vgd_b_lo_v 1.978 V | -1.80 | vgd_b_lo_v 1.984 V |
 
 ## High range at -10 dBm, fast and hot at the high supply
 
@@ -41,16 +45,16 @@ The case that the gain control must leave: the high range held at -10 dBm, at th
 
 | figure | ff_hv_hot_low (V) | ff_hv_hot_high (V) |
 |---|---|---|
-| vds_m1_hi_v | 0.572 | 0.599 |
-| vgs_m1_hi_v | 0.962 | 0.958 |
-| vgd_m1_hi_v | 0.744 | 0.730 |
-| vds_a_hi_v | 2.445 | 2.356 |
-| vgs_a_hi_v | 1.055 | 1.065 |
-| vgd_a_hi_v | 1.679 | 1.614 |
-| vds_b_hi_v | 2.445 | 2.356 |
-| vgs_b_hi_v | 1.056 | 1.056 |
-| vgd_b_hi_v | 1.674 | 1.615 |
-| vds_c_hi_v | 1.738 | 1.740 |
-| vgs_c_hi_v | 0.158 | 0.201 |
-| vgd_c_hi_v | 1.580 | 1.576 |
-| rfout_max_hi_v | 2.993 | 2.933 |
+| vds_m1_hi_v | 0.555 | 0.598 |
+| vgs_m1_hi_v | 0.957 | 0.953 |
+| vgd_m1_hi_v | 0.737 | 0.722 |
+| vds_a_hi_v | 2.417 | 2.319 |
+| vgs_a_hi_v | 1.047 | 1.056 |
+| vgd_a_hi_v | 1.649 | 1.581 |
+| vds_b_hi_v | 2.417 | 2.319 |
+| vgs_b_hi_v | 1.048 | 1.047 |
+| vgd_b_hi_v | 1.644 | 1.582 |
+| vds_c_hi_v | 1.735 | 1.737 |
+| vgs_c_hi_v | 0.153 | 0.198 |
+| vgd_c_hi_v | 1.582 | 1.578 |
+| rfout_max_hi_v | 2.957 | 2.893 |
