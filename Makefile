@@ -68,20 +68,28 @@ $(BENCHES:%=bench-%): bench-%: deps layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0
 
 # the main job: every bench that a row of the configuration reads, at the typical corner,
-# side by side on the machine's cores (one thread a run, each bench printed as it ends);
-# then every row with its value, and a row without one fails the target. script gives
-# signoff a terminal, because through a pipe its lines would wait in a buffer to the end
+# side by side on the machine's cores, one signoff sim and one ngspice thread a bench, each
+# in its own run folder and printed as it ends (-O); then every row with its value, and a
+# row without one fails the target
 JOBS ?= $(shell nproc)
 typical: deps layout
-	rm -rf build/typical build/typical.md build/typical.status
+	rm -rf build/typical build/typical.md
 	benches=$$($(PY) tools/results_table.py benches $(CONFIG)) || exit 1; \
 	  start=$$(date +%s); \
-	  script -qefc "$(SIGNOFF) sim $(CONFIG) $$benches --corner tt --samples 0 -j $(JOBS) --out build/typical" build/typical.log; \
-	  echo $$? > build/typical.status; \
-	  echo "typical: $$(( $$(date +%s) - start )) s of wall time at -j $(JOBS)"
-	$(PY) tools/results_table.py table $(CONFIG) build/typical/spec/values.csv build/typical.log > build/typical.md; \
-	  status=$$?; cat build/typical.md; test $$status -eq 0
-	@status=$$(cat build/typical.status); test "$$status" -eq 0 || { echo "typical: signoff sim exited $$status"; exit 1; }
+	  $(MAKE) --no-print-directory -k -O -j $(JOBS) $$(for b in $$benches; do echo build/typical/$$b.done; done); \
+	  status=$$?; \
+	  echo "typical: $$(( $$(date +%s) - start )) s of wall time at -j $(JOBS)"; \
+	  $(PY) tools/results_table.py table $(CONFIG) \
+	    $$(for b in $$benches; do echo build/typical/$$b/spec/values.csv build/typical/$$b.log; done) \
+	    > build/typical.md; \
+	  table=$$?; cat build/typical.md; \
+	  test $$table -eq 0 && test $$status -eq 0
+
+build/typical/%.done:
+	@mkdir -p build/typical
+	@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 --out build/typical/$* > build/typical/$*.log 2>&1; \
+	  status=$$?; grep -v '^Not a sign-off' build/typical/$*.log; \
+	  test $$status -eq 0 && touch $@
 
 # design-review variant runs (R5 step sensitivity and R6 gate resistor at tt, X7 M1's body
 # network at tt and ss_hot); results are recorded in doc/design_review.rst

@@ -164,3 +164,26 @@ def test_garbled_log_figure_fails(tmp_path, capsys):
 def test_garbled_configuration_fails(tmp_path, capsys):
     rc, _, err = run(project(tmp_path, config=CONFIG.replace("[[bench]]", "[[bench]", 1)), capsys)
     assert rc == 2 and "not TOML" in err
+
+
+def test_runs_of_one_bench_each_merge(tmp_path, capsys):
+    # the main job runs each bench apart: the ac run and the noise run together give every row
+    argv = project(tmp_path)
+    lines = VALUES.splitlines()
+    header = lines[0]
+    ac = [ln for ln in lines[1:] if not ln.startswith("nf_stretch")]
+    noise = [ln for ln in lines[1:] if ln.startswith("nf_stretch")]
+    assert ac and noise
+    (tmp_path / "ac.csv").write_text("\n".join([header] + ac) + "\n")
+    (tmp_path / "noise.csv").write_text("\n".join([header] + noise) + "\n")
+    log = tmp_path / "sim.log"
+    rc, out, err = run(argv[:2] + [str(tmp_path / "ac.csv"), str(log), str(tmp_path / "noise.csv"), str(log)]
+                       + argv[4:], capsys)
+    assert rc == 0, err
+    assert row_cells(out, "nf_stretch")[2] == "2.3412"
+    # the same row from two runs, and a values.csv without its log, fail
+    rc, _, err = run(argv[:2] + [str(tmp_path / "ac.csv"), str(log), str(tmp_path / "values.csv"), str(log)]
+                     + argv[4:], capsys)
+    assert rc != 0 and "in another run too" in err
+    rc, _, err = run(argv[:2] + [str(tmp_path / "ac.csv"), str(log), str(tmp_path / "noise.csv")] + argv[4:], capsys)
+    assert rc != 0 and "a values.csv and a log for each run" in err

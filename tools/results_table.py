@@ -125,7 +125,10 @@ def table(rows, values, figures, verdicts, corner):
             # signoff sim --samples 0 leaves a row with samples out; its bench still prints
             # the figure without mismatch
             shown = f"{figures[row['figure']]:.5g} (nominal)"
-            netlist = next(iter(words)) if len(words) == 1 else "unknown"
+            bench = row["figure"].split(".")[0]
+            same = {values[(r["name"], corner)][2] for r in rows
+                    if r["figure"].split(".")[0] == bench and (r["name"], corner) in values}
+            netlist = next(iter(same)) if len(same) == 1 else next(iter(words)) if len(words) == 1 else "unknown"
             status = f"not judged: the row holds {row['samples']} mismatch samples"
         else:
             missing.append(name)
@@ -136,7 +139,7 @@ def table(rows, values, figures, verdicts, corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="The main job's table: every row of a configuration at one corner, from signoff sim's values.csv and log.")
+    parser = argparse.ArgumentParser(description="The main job's table: every row of a configuration at one corner, from the values.csv and log of one or more signoff sim runs.")
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--root", default=".", help="the project's root, where the configuration's paths start")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -144,8 +147,8 @@ def main(argv=None):
     b.add_argument("config")
     t = sub.add_parser("table", parents=[common], help="print the table; exit 1 when a row has no value")
     t.add_argument("config")
-    t.add_argument("values", help="values.csv of signoff sim")
-    t.add_argument("log", help="signoff sim's printed output")
+    t.add_argument("runs", nargs="+", metavar="VALUES LOG",
+                   help="values.csv of a signoff sim and its printed output, one pair a run")
     t.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
     try:
@@ -154,8 +157,18 @@ def main(argv=None):
         if args.command == "benches":
             print(" ".join(wanted))
             return 0
-        values = read_values(args.values)
-        figures, verdicts = read_log(args.log, args.corner)
+        if len(args.runs) % 2:
+            raise TableError(f"{len(args.runs)} files: a values.csv and a log for each run")
+        values, figures, verdicts = {}, {}, {}
+        for path_values, path_log in zip(args.runs[::2], args.runs[1::2]):
+            run_values = read_values(path_values)
+            both = sorted(set(run_values) & set(values))
+            if both:
+                raise TableError(f"{path_values}: row {both[0][0]} at {both[0][1]} in another run too")
+            values.update(run_values)
+            run_figures, run_verdicts = read_log(path_log, args.corner)
+            figures.update(run_figures)
+            verdicts.update(run_verdicts)
         lines, missing = table(rows, values, figures, verdicts, args.corner)
     except (TableError, OSError) as exc:
         print(f"results_table: {exc}", file=sys.stderr)

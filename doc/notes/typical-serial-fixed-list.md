@@ -10,9 +10,13 @@ own, so the benches and rows added since (stress, enable, model) never reached t
 and it said nothing about rows without a value.
 
 **Fix.** The benches come from the configuration: every bench that a row of
-signoff/lna.toml or its include reads (`tools/results_table.py benches`). One `signoff
-sim` runs them at tt side by side with `-j $(nproc)` (one thread a run), printing each
-bench as it ends. The table lists every row of the configuration with its value, limit,
-unit, signoff's netlist word and verdict. A row with mismatch samples, which `--samples 0`
-leaves out of values.csv, shows its bench's printed figure marked nominal, and a row
-without a value fails the target by name. A garbled values.csv or log fails it too.
+signoff/lna.toml or its include reads (`tools/results_table.py benches`). make runs one
+`signoff sim` a bench at tt, each in its own run folder, side by side on the machine's
+cores (`-j $(nproc)`, one ngspice thread a run), and prints each bench's lines as it ends
+(`-O`). A first cut ran all of them in one `signoff sim -j`, which printed the benches only
+in the order they were asked for, so a short bench behind iip3 waited for it. The table
+lists every row of the configuration with its value, limit, unit, signoff's netlist word
+and verdict, from the runs' values.csv files and logs together. A row with mismatch
+samples, which `--samples 0` leaves out of values.csv, shows its bench's printed figure
+marked nominal, and a row without a value fails the target by name. A garbled values.csv
+or log fails it too, and so does a row that two runs both give.
