@@ -22,7 +22,7 @@ the bias mirror.
                         Ls                                                            to vdd
                          │
                         vss
- ibias ─► lna_mirror (Mb with Rhold and Chold, Rf to g, R1 and Cf to Mc) ─► icas ─► lna_casbias ─► cg_on cg_hi cg_lo enb
+ ibias ─► switch (en) ─► lna_mirror (Mb with Rhold and Chold, Rf to g, R1 and Cf to Mc) ─► icas ─► lna_casbias ─► cg_on cg_hi cg_lo enb
                                                   en, range ─► lna_casbias
 ```
 
@@ -43,17 +43,21 @@ gives the output loss at 10 GHz for stability.
 | rfout | output | RF, DC at vdd through Ltank | Signal output into the mixer's transconductor, which must couple it through its own capacitor. |
 | vdd | supply | 1.62 to 1.98 V | Supply of the amplifier, shared with digital logic. |
 | vss | supply | 0 V | Ground. |
-| ibias | input | 100 uA into the pin, DC level near 0.8 V (table below) | Reference current from the radio's bias generator, a source referred to vdd. |
-| en | input | 1.8 V CMOS level, no clock | 1 enables the amplifier. 0 turns off M1, the mirror and every cascode gate. |
+| ibias | input | 100 uA into the pin, DC level 0.8 to 1.2 V under vdd (table below) | Reference current from the radio's bias generator, a source referred to vdd. en low opens the path, so the pin then takes no current. |
+| en | input | 1.8 V CMOS level, no clock | 1 enables the amplifier. 0 opens the reference path at ibias and turns off M1, the mirror and every cascode gate. |
 | range | input | 1.8 V CMOS level, no clock | 1 selects the high range, 0 the low range. |
 
 `lna` also contains, outside the drawn core, the parts that the characteristics below
 assume. Lg (7.1 nH), Ls (0.4 nH) and Ltank (1.0 nH) are lumped models with a Q of 10 at
 2.45 GHz (`ind_q10` in `cells/lumped.spice`). Cdc, Cex (12.5 fF), Ctank and the snubber's
 0.1 pF are the kit's MIM capacitors, and the snubber's 100 ohm is the kit's poly
-resistor. M1's gate resistance (1.29 ohm, worked out from the drawn gate in
-`cells/lna.spice`), the source strap's metal (0.34 ohm) and the wires from the core's
-ports are estimates, since the extraction gives capacitance only. An inductor with a lower Q than 10 raises the noise figure and lowers the gain.
+resistor. The reference switch at the ibias pin is a transmission gate of the kit's
+devices (a 512 um pfet on enb in its own n-well, a 64 um nfet on en), simulated as
+schematic with its well's diode and wire estimated. M1's gate resistance (1.38 ohm,
+solved from the GDS by `make layout`), M1's body resistance to vss (48.55 ohm, solved the
+same way and carried in the merged extraction), the source strap's metal (0.34 ohm) and
+the wires from the core's ports are estimates, since the extraction gives capacitance
+only. An inductor with a lower Q than 10 raises the noise figure and lowers the gain.
 
 ## Operating conditions
 
@@ -61,7 +65,7 @@ ports are estimates, since the extraction gives capacitance only. An inductor wi
 |---|---|
 | supply vdd | 1.62 to 1.98 V, 1.80 V typical |
 | temperature | -40 to 85 C |
-| reference current into ibias | 100 uA from a source of 200 kohm in parallel with 1 pF, referred to vdd |
+| reference current into ibias | 100 uA from a pfet mirror referred to vdd, 207 kohm and 1 pF at its output; it needs the compliance in the table below |
 | source | 50 ohm |
 | load on rfout | the mixer's RF transconductor (`mixer_gm`) on the same vdd |
 | en and range drive | 1.8 V CMOS through 1 kohm, 100 ps edges |
@@ -90,21 +94,21 @@ From `signoff run signoff/lna.toml` (verdict PASS), records in `build/signoff/ln
 
 | row | what | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|
-| gain_hi | High-range voltage gain at 2.45 GHz, input port to loaded output | ≥ 12 dB | 24.96 | 20.44 | 21.91 | 23.14 | met |
-| step | Gain step between ranges at 2.45 GHz, untrimmed, with mismatch | 10 to 14 dB | 12.08 to 12.22 | 11.87 to 12.00 | 11.90 to 12.07 | 12.15 to 12.30 | met |
-| s11_hi | High-range S11, worst over 2.40 to 2.48 GHz | ≤ -8 dB | -14.83 | -15.62 | -17.27 | -15.04 | met |
-| s11_lo | Low-range S11, worst over 2.40 to 2.48 GHz | ≤ -8 dB | -15.76 | -15.32 | -17.02 | -16.43 | met |
-| nf_hi | High-range noise figure at 2.45 GHz, from .noise | ≤ 5 dB | 2.34 | 2.99 | 1.78 | 1.70 | met |
-| iip3_lo | Low-range input IIP3, tones at 2.43 and 2.47 GHz | ≥ -12 dBm | 0.37 | -0.95 | -1.11 | -0.66 | met |
-| sideband_hi | High-range sideband at 16 MHz from a 2.448 GHz carrier, 20 mV peak supply ripple at 16 MHz | ≤ -45 dBc | -61.5 | -64.4 | -63.3 | -60.5 | met |
-| power_tt | Supply power, high range, bias included | ≤ 12 mW | 8.98 | n/a | n/a | n/a | met |
-| mu_hi | High-range mu-factor, least from 0.1 to 10 GHz | ≥ 1 | 1.0017 | 1.0018 | 1.0017 | 1.0014 | met |
+| gain_hi | High-range voltage gain at 2.45 GHz, input port to loaded output | ≥ 12 dB | 24.58 | 20.05 | 21.49 | 22.73 | met |
+| step | Gain step between ranges at 2.45 GHz, untrimmed, with mismatch | 10 to 14 dB | 11.99 to 12.21 | 11.79 to 11.98 | 11.80 to 12.04 | 12.02 to 12.30 | met |
+| s11_hi | High-range S11, worst over 2.40 to 2.48 GHz | ≤ -8 dB | -14.18 | -14.78 | -16.08 | -14.46 | met |
+| s11_lo | Low-range S11, worst over 2.40 to 2.48 GHz | ≤ -8 dB | -15.02 | -14.58 | -15.96 | -15.89 | met |
+| nf_hi | High-range noise figure at 2.45 GHz, from .noise | ≤ 5 dB | 2.53 | 3.22 | 1.95 | 1.85 | met |
+| iip3_lo | Low-range input IIP3, tones at 2.43 and 2.47 GHz | ≥ -12 dBm | 0.37 | -0.86 | -0.87 | -0.34 | met |
+| sideband_hi | High-range sideband at 16 MHz from a 2.448 GHz carrier, 20 mV peak supply ripple at 16 MHz | ≤ -45 dBc | -61.3 | -64.2 | -63.3 | -60.3 | met |
+| power_tt | Supply power, high range, bias included | ≤ 12 mW | 8.47 | n/a | n/a | n/a | met |
+| mu_hi | High-range mu-factor, least from 0.1 to 10 GHz | ≥ 1 | 1.0018 | 1.0019 | 1.0018 | 1.0015 | met |
 | mu_lo | Low-range mu-factor, least from 0.1 to 10 GHz | ≥ 1 | 1.0024 | 1.0023 | 1.0023 | 1.0023 | met |
-| function_tt | Whole circuit, transient: high-range gain after enable start-up and a high-low-high range round trip | ≥ 12 dB | 24.92 | n/a | n/a | n/a | met |
-| function | Whole circuit, transient: high-range gain after enable start-up and a high-low-high range round trip | ≥ 12 dB | 24.92 | 20.20 | 21.69 | 23.27 | met |
-| function_step_tt | Whole circuit, transient: gain step between the settled high and low windows | 10 to 14 dB | 12.12 | n/a | n/a | n/a | met |
-| function_step | Whole circuit, transient: gain step between the settled high and low windows | 10 to 14 dB | 12.12 | 11.89 | 11.95 | 12.21 | met |
-| model_gain | Verilog-A model against transistors: high-range gain, magnitude of the difference | ≤ 1 dB | 0.003 | 0.011 | 0.007 | 0.012 | met |
+| function_tt | Whole circuit, transient: high-range gain after enable start-up and a high-low-high range round trip | ≥ 12 dB | 24.53 | n/a | n/a | n/a | met |
+| function | Whole circuit, transient: high-range gain after enable start-up and a high-low-high range round trip | ≥ 12 dB | 24.53 | 19.81 | 21.26 | 22.85 | met |
+| function_step_tt | Whole circuit, transient: gain step between the settled high and low windows | 10 to 14 dB | 12.14 | n/a | n/a | n/a | met |
+| function_step | Whole circuit, transient: gain step between the settled high and low windows | 10 to 14 dB | 12.14 | 11.89 | 11.95 | 12.21 | met |
+| model_gain | Verilog-A model against transistors: high-range gain, magnitude of the difference | ≤ 1 dB | 0.009 | 0.020 | 0.016 | 0.006 | met |
 <!-- end rows -->
 
 ### Stretch rows
@@ -114,10 +118,21 @@ Same run (`signoff run signoff/lna.toml`, lna_core extracted, other blocks schem
 
 | row | what | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|
-| nf_hi_tt_stretch | High-range noise figure at typical (stretch) | ≤ 4 dB | 2.34 | n/a | n/a | n/a | met (stretch) |
-| s11_hi_stretch | High-range S11 at every corner (stretch) | ≤ -10 dB | -14.83 | -15.62 | -17.27 | -15.04 | met (stretch) |
-| s11_lo_stretch | Low-range S11 at every corner (stretch) | ≤ -10 dB | -15.76 | -15.32 | -17.02 | -16.43 | met (stretch) |
+| nf_hi_tt_stretch | High-range noise figure at typical (stretch) | ≤ 4 dB | 2.53 | n/a | n/a | n/a | met (stretch) |
+| s11_hi_stretch | High-range S11 at every corner (stretch) | ≤ -10 dB | -14.18 | -14.78 | -16.08 | -14.46 | met (stretch) |
+| s11_lo_stretch | Low-range S11 at every corner (stretch) | ≤ -10 dB | -15.02 | -14.58 | -15.96 | -15.89 | met (stretch) |
 <!-- end stretch -->
+
+### Stability and the high range's linearity
+
+The specification's mu rows hold over 0.1 to 10 GHz. mu is least at the sweep's end,
+where it equals 1/|S22| of the nearly lossless output, so it reads the output's loss more
+than a loop's gain. The rows k_hi, k_lo, delta_hi and delta_lo below hold Rollett's
+K >= 1 and |Delta| < 1 over 0.1 to 30 GHz in both ranges: the least K is 5.91 in the high
+range and 39.2 in the low range (both at ff_cold), and |Delta| reaches 0.9995 at 30 GHz,
+where both ports reflect almost wholly. The high range's IIP3 is held by the row iip3_hi,
+2 dB under the -22 dBm at which a gain control leaves that range. Both IIP3 rows are read
+at -36 dBm or lower, where IM3 rises 3.0 +- 0.1 dB/dB.
 
 ### Range change and bias ripple
 
@@ -137,39 +152,47 @@ Same run (`signoff run signoff/lna.toml`, lna_core extracted, other blocks schem
 
 | row | what | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|---|
-| sideband_bias_hi | High-range sideband at 16 MHz from a 2.448 GHz carrier, 20 mV peak 16 MHz on the bias source alone | ≤ -45 dBc | -73.6 | -74.4 | -74.2 | -70.9 | met |
-| settle_hilo | Gain within 0.1 dB of its settled low-range value after a high-to-low edge | ≤ 100 ns | 45.3 | 63.0 | 70.1 | 33.8 | met |
-| settle_lohi | Gain within 0.1 dB of its settled high-range value after a low-to-high edge | ≤ 100 ns | 44.2 | 59.9 | 70.3 | 32.8 | met |
-| cg_on_excursion | Largest excursion of unit A's gate either way from its settled level after either range edge | -20 to 20 mV | 4.67 | 8.25 | 8.46 | -4.49 | met |
-| cg_on_excursion_toggle | Largest excursion of unit A's gate either way from its settled level over 20 range edges at 50 ns | -20 to 20 mV | -6.99 | 9.89 | 7.94 | -7.68 | met |
-| toggle_gain | Low-range gain 100 to 150 ns after 20 range edges at 50 ns, against its settled value | -0.1 to 0.1 dB | -0.005 | -0.007 | -0.008 | -0.003 | met |
-| model_p1db_lo | Verilog-A model, low range: input P1dB from its single-tone sweep at 2.45 GHz | ≥ -8 dBm | -3.38 | -6.62 | -2.30 | -1.19 | met |
-| stress_vds_m1_hi | High range at -22 dBm, 2.45 GHz: peak drain-source voltage of M1 | ≤ 1.98 V | 0.537 | 0.499 | 0.594 | 0.554 | met |
-| stress_vgs_m1_hi | High range at -22 dBm, 2.45 GHz: peak gate-source voltage of M1 | ≤ 1.98 V | 0.860 | 0.873 | 0.924 | 0.851 | met |
-| stress_vgd_m1_hi | High range at -22 dBm, 2.45 GHz: peak gate-drain voltage of M1 | ≤ 1.98 V | 0.431 | 0.472 | 0.428 | 0.394 | met |
-| stress_vds_a_hi | High range at -22 dBm, 2.45 GHz: peak drain-source voltage of unit A | ≤ 1.98 V | 1.639 | 1.360 | 1.312 | 1.734 | met |
-| stress_vgs_a_hi | High range at -22 dBm, 2.45 GHz: peak gate-source voltage of unit A | ≤ 1.98 V | 0.971 | 0.972 | 1.029 | 0.966 | met |
-| stress_vgd_a_hi | High range at -22 dBm, 2.45 GHz: peak gate-drain voltage of unit A | ≤ 1.98 V | 0.769 | 0.467 | 0.360 | 0.846 | met |
-| stress_vds_b_hi | High range at -22 dBm, 2.45 GHz: peak drain-source voltage of units B1..B3 | ≤ 1.98 V | 1.639 | 1.360 | 1.312 | 1.734 | met |
-| stress_vgs_b_hi | High range at -22 dBm, 2.45 GHz: peak gate-source voltage of units B1..B3 | ≤ 1.98 V | 0.969 | 0.969 | 1.027 | 0.967 | met |
-| stress_vgd_b_hi | High range at -22 dBm, 2.45 GHz: peak gate-drain voltage of units B1..B3 | ≤ 1.98 V | 0.769 | 0.468 | 0.360 | 0.845 | met |
-| stress_vds_c_hi | High range at -22 dBm, 2.45 GHz: peak drain-source voltage of units C1..C3 | ≤ 1.98 V | 1.364 | 1.217 | 1.118 | 1.513 | met |
-| stress_vgs_c_hi | High range at -22 dBm, 2.45 GHz: peak gate-source voltage of units C1..C3 | ≤ 1.98 V | 0.065 | 0.082 | 0.053 | 0.070 | met |
-| stress_vgd_c_hi | High range at -22 dBm, 2.45 GHz: peak gate-drain voltage of units C1..C3 | ≤ 1.98 V | 1.327 | 1.199 | 1.065 | 1.443 | met |
-| stress_vds_m1_lo | Low range at -10 dBm, 2.45 GHz: peak drain-source voltage of M1 | ≤ 1.98 V | 0.634 | 0.595 | 0.697 | 0.652 | met |
-| stress_vgs_m1_lo | Low range at -10 dBm, 2.45 GHz: peak gate-source voltage of M1 | ≤ 1.98 V | 1.005 | 1.024 | 1.063 | 0.989 | met |
-| stress_vgd_m1_lo | Low range at -10 dBm, 2.45 GHz: peak gate-drain voltage of M1 | ≤ 1.98 V | 0.719 | 0.764 | 0.716 | 0.678 | met |
-| stress_vds_a_lo | Low range at -10 dBm, 2.45 GHz: peak drain-source voltage of unit A | ≤ 1.98 V | 1.539 | 1.338 | 1.265 | 1.685 | met |
-| stress_vgs_a_lo | Low range at -10 dBm, 2.45 GHz: peak gate-source voltage of unit A | ≤ 1.98 V | 1.104 | 1.108 | 1.160 | 1.096 | met |
-| stress_vgd_a_lo | Low range at -10 dBm, 2.45 GHz: peak gate-drain voltage of unit A | ≤ 1.98 V | 0.736 | 0.443 | 0.330 | 0.833 | met |
-| stress_vds_b_lo | Low range at -10 dBm, 2.45 GHz: peak drain-source voltage of units B1..B3 | ≤ 1.98 V | 1.539 | 1.338 | 1.265 | 1.685 | met |
-| stress_vgs_b_lo | Low range at -10 dBm, 2.45 GHz: peak gate-source voltage of units B1..B3 | ≤ 1.98 V | 0.149 | 0.173 | 0.171 | 0.180 | met |
-| stress_vgd_b_lo | Low range at -10 dBm, 2.45 GHz: peak gate-drain voltage of units B1..B3 | ≤ 1.98 V | 1.664 | 1.392 | 1.303 | 1.727 | met |
-| stress_vds_c_lo | Low range at -10 dBm, 2.45 GHz: peak drain-source voltage of units C1..C3 | ≤ 1.98 V | 1.488 | 1.348 | 1.239 | 1.628 | met |
-| stress_vgs_c_lo | Low range at -10 dBm, 2.45 GHz: peak gate-source voltage of units C1..C3 | ≤ 1.98 V | 1.104 | 1.106 | 1.160 | 1.095 | met |
-| stress_vgd_c_lo | Low range at -10 dBm, 2.45 GHz: peak gate-drain voltage of units C1..C3 | ≤ 1.98 V | 0.391 | 0.249 | 0.085 | 0.539 | met |
-| enable_settle | High-range gain within 0.1 dB of its settled value (2.7 us after en) from en rising | ≤ 2000 ns | 1338.6 | 1674.8 | 1589.6 | 1033.3 | met |
-| disabled_current | Current of the LNA's vdd pin with en low, the mixer and the bias reference apart | ≤ 1000 nA | 5.105 | 9.778 | 0.798 | 4.854 | met |
+| sideband_bias_hi | High-range sideband at 16 MHz from a 2.448 GHz carrier, 20 mV peak 16 MHz on the bias source alone | ≤ -45 dBc | -73.1 | -73.9 | -73.3 | -70.5 | met |
+| k_hi | High-range Rollett K, least from 0.1 to 30 GHz | ≥ 1 | 9.4278 | 13.8452 | 11.4358 | 5.9079 | met |
+| delta_hi | High-range |Delta| = |S11 S22 - S12 S21|, greatest from 0.1 to 30 GHz | ≤ 1 | 0.9993 | 0.9995 | 0.9995 | 0.9992 | met |
+| k_lo | Low-range Rollett K, least from 0.1 to 30 GHz | ≥ 1 | 55.8750 | 77.2955 | 67.5075 | 39.1657 | met |
+| delta_lo | Low-range |Delta| = |S11 S22 - S12 S21|, greatest from 0.1 to 30 GHz | ≤ 1 | 0.9993 | 0.9994 | 0.9994 | 0.9991 | met |
+| iip3_hi | High-range input IIP3, tones at 2.43 and 2.47 GHz | ≥ -24 dBm | -2.15 | -1.37 | -1.58 | -1.43 | met |
+| settle_hilo | Gain within 0.1 dB of its settled low-range value after a high-to-low edge | ≤ 100 ns | 45.2 | 63.1 | 69.8 | 33.8 | met |
+| settle_lohi | Gain within 0.1 dB of its settled high-range value after a low-to-high edge | ≤ 100 ns | 44.1 | 60.3 | 70.3 | 32.8 | met |
+| cg_on_excursion | Largest excursion of unit A's gate either way from its settled level after either range edge | -20 to 20 mV | 4.38 | 7.95 | 8.30 | -4.77 | met |
+| cg_on_excursion_toggle | Largest excursion of unit A's gate either way from its settled level over 20 range edges at 50 ns | -20 to 20 mV | -7.77 | 9.23 | 7.74 | -8.15 | met |
+| toggle_gain | Low-range gain 100 to 150 ns after 20 range edges at 50 ns, against its settled value | -0.1 to 0.1 dB | -0.005 | -0.006 | -0.006 | -0.002 | met |
+| model_p1db_lo | Verilog-A model, low range: input P1dB from its single-tone sweep at 2.45 GHz | ≥ -8 dBm | -2.98 | -6.11 | -1.43 | -0.79 | met |
+| stress_vds_m1_hi | High range at -22 dBm, 2.45 GHz: peak drain-source voltage of M1 | ≤ 1.98 V | 0.536 | 0.498 | 0.594 | 0.554 | met |
+| stress_vgs_m1_hi | High range at -22 dBm, 2.45 GHz: peak gate-source voltage of M1 | ≤ 1.98 V | 0.856 | 0.868 | 0.919 | 0.847 | met |
+| stress_vgd_m1_hi | High range at -22 dBm, 2.45 GHz: peak gate-drain voltage of M1 | ≤ 1.98 V | 0.424 | 0.466 | 0.421 | 0.388 | met |
+| stress_vds_a_hi | High range at -22 dBm, 2.45 GHz: peak drain-source voltage of unit A | ≤ 1.98 V | 1.622 | 1.349 | 1.297 | 1.721 | met |
+| stress_vgs_a_hi | High range at -22 dBm, 2.45 GHz: peak gate-source voltage of unit A | ≤ 1.98 V | 0.964 | 0.965 | 1.023 | 0.960 | met |
+| stress_vgd_a_hi | High range at -22 dBm, 2.45 GHz: peak gate-drain voltage of unit A | ≤ 1.98 V | 0.757 | 0.462 | 0.349 | 0.837 | met |
+| stress_vds_b_hi | High range at -22 dBm, 2.45 GHz: peak drain-source voltage of units B1..B3 | ≤ 1.98 V | 1.622 | 1.349 | 1.297 | 1.721 | met |
+| stress_vgs_b_hi | High range at -22 dBm, 2.45 GHz: peak gate-source voltage of units B1..B3 | ≤ 1.98 V | 0.962 | 0.962 | 1.021 | 0.961 | met |
+| stress_vgd_b_hi | High range at -22 dBm, 2.45 GHz: peak gate-drain voltage of units B1..B3 | ≤ 1.98 V | 0.756 | 0.463 | 0.350 | 0.836 | met |
+| stress_vds_c_hi | High range at -22 dBm, 2.45 GHz: peak drain-source voltage of units C1..C3 | ≤ 1.98 V | 1.362 | 1.216 | 1.116 | 1.512 | met |
+| stress_vgs_c_hi | High range at -22 dBm, 2.45 GHz: peak gate-source voltage of units C1..C3 | ≤ 1.98 V | 0.066 | 0.083 | 0.050 | 0.067 | met |
+| stress_vgd_c_hi | High range at -22 dBm, 2.45 GHz: peak gate-drain voltage of units C1..C3 | ≤ 1.98 V | 1.329 | 1.202 | 1.067 | 1.445 | met |
+| stress_vds_m1_lo | Low range at -10 dBm, 2.45 GHz: peak drain-source voltage of M1 | ≤ 1.98 V | 0.620 | 0.588 | 0.680 | 0.630 | met |
+| stress_vgs_m1_lo | Low range at -10 dBm, 2.45 GHz: peak gate-source voltage of M1 | ≤ 1.98 V | 1.001 | 1.020 | 1.060 | 0.985 | met |
+| stress_vgd_m1_lo | Low range at -10 dBm, 2.45 GHz: peak gate-drain voltage of M1 | ≤ 1.98 V | 0.712 | 0.758 | 0.708 | 0.671 | met |
+| stress_vds_a_lo | Low range at -10 dBm, 2.45 GHz: peak drain-source voltage of unit A | ≤ 1.98 V | 1.528 | 1.334 | 1.257 | 1.679 | met |
+| stress_vgs_a_lo | Low range at -10 dBm, 2.45 GHz: peak gate-source voltage of unit A | ≤ 1.98 V | 1.096 | 1.099 | 1.153 | 1.088 | met |
+| stress_vgd_a_lo | Low range at -10 dBm, 2.45 GHz: peak gate-drain voltage of unit A | ≤ 1.98 V | 0.727 | 0.440 | 0.323 | 0.826 | met |
+| stress_vds_b_lo | Low range at -10 dBm, 2.45 GHz: peak drain-source voltage of units B1..B3 | ≤ 1.98 V | 1.528 | 1.334 | 1.257 | 1.679 | met |
+| stress_vgs_b_lo | Low range at -10 dBm, 2.45 GHz: peak gate-source voltage of units B1..B3 | ≤ 1.98 V | 0.145 | 0.171 | 0.166 | 0.176 | met |
+| stress_vgd_b_lo | Low range at -10 dBm, 2.45 GHz: peak gate-drain voltage of units B1..B3 | ≤ 1.98 V | 1.652 | 1.386 | 1.294 | 1.717 | met |
+| stress_vds_c_lo | Low range at -10 dBm, 2.45 GHz: peak drain-source voltage of units C1..C3 | ≤ 1.98 V | 1.486 | 1.345 | 1.235 | 1.627 | met |
+| stress_vgs_c_lo | Low range at -10 dBm, 2.45 GHz: peak gate-source voltage of units C1..C3 | ≤ 1.98 V | 1.095 | 1.097 | 1.152 | 1.088 | met |
+| stress_vgd_c_lo | Low range at -10 dBm, 2.45 GHz: peak gate-drain voltage of units C1..C3 | ≤ 1.98 V | 0.397 | 0.255 | 0.090 | 0.545 | met |
+| enable_settle | High-range gain within 0.1 dB of its settled value (2.7 us after en) from en rising | ≤ 2000 ns | 1341.4 | 1682.8 | 1595.1 | 1030.2 | met |
+| disabled_current | Current of the LNA's vdd pin with en low, the mixer and the bias reference apart | ≤ 1000 nA | 5.104 | 9.755 | 0.798 | 4.854 | met |
+| reference_off_current | Reference current into the ibias pin with en low, from the bench's pfet source | ≤ 1000 nA | 0.550 | 4.909 | 0.036 | 0.012 | met |
+| switch_drop | Drop across the reference switch at the ibias pin, en high | ≤ 150 mV | 4.70 | 6.89 | 66.68 | 2.04 | met |
+| startup_current_peak | Peak of M1's current, averaged over 20 ns, after en rises, over its settled value at 2.9 us | ≤ 1.05 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | met |
 <!-- end own -->
 
 ### Other figures
@@ -179,50 +202,74 @@ Same run (`signoff run signoff/lna.toml`, lna_core extracted, other blocks schem
 
 | figure | bench | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|---|
-| Low-range voltage gain at 2.45 GHz | ac.gain_lo_db | 12.83 | 8.52 | 9.95 | 10.93 | dB |
+| Low-range voltage gain at 2.45 GHz | ac.gain_lo_db | 12.43 | 8.13 | 9.52 | 10.51 | dB |
 | DC level of rfout | ac.vout_dc | 1.793 | 1.613 | 1.613 | 1.973 | V |
-| DC level of M1's gate g, equal to that of ibias | ac.vg | 0.817 | 0.828 | 0.882 | 0.808 | V |
-| Current into the vdd pin, high range | power.i_lna_ma | 4.884 | not run | not run | not run | mA |
-| Current into ibias | power.i_ref_ua | 104.9 | not run | not run | not run | uA |
-| Supply current of the load (mixer_gm), not the LNA's | power.i_mix_ma | 1.494 | not run | not run | not run | mA |
-| Low-range sideband under the supply ripple of the sideband_hi row | ripple.sideband_lo_dbc | -62.0 | -64.9 | -64.3 | -60.7 | dBc |
-| Level of each tone where the iip3_lo row is read | iip3.iip3_level_dbm | -30 | -30 | -33 | -33 | dBm |
-| IM3 slope at that level, against the level 3 dB under it | iip3.im3_slope_db_per_db | 2.913 | 2.986 | 3.008 | 2.957 | dB/dB |
-| Reference current sunk by lna_mirror's Sb with en low | enable.i_ref_off_ua | 108.8 | 107.8 | 107.9 | 109.8 | uA |
+| DC level of M1's gate g, equal to that of ibias behind the reference switch | ac.vg | 0.811 | 0.823 | 0.877 | 0.803 | V |
+| Compliance left to the radio's reference source, vdd less V(ibias) | ac.compliance_v | 0.984 | 0.790 | 0.677 | 1.175 | V |
+| Current into the vdd pin, high range | power.i_lna_ma | 4.605 | not run | not run | not run | mA |
+| Current into ibias | power.i_ref_ua | 99.8 | not run | not run | not run | uA |
+| Supply current of the load (mixer_gm), not the LNA's | power.i_mix_ma | 1.491 | not run | not run | not run | mA |
+| Low-range sideband under the supply ripple of the sideband_hi row | ripple.sideband_lo_dbc | -61.8 | -64.6 | -64.1 | -60.4 | dBc |
+| Level of each tone where the iip3_lo row is read | iip3.iip3_level_dbm | -36 | -36 | -36 | -36 | dBm |
+| IM3 slope at that level, against the level 4 dB under it | iip3.im3_slope_db_per_db | 3.005 | 3.007 | 3.005 | 3.032 | dB/dB |
+| Level of each tone where the iip3_hi row is read | iip3_hi.iip3_level_dbm | -36 | -36 | -36 | -36 | dBm |
+| IM3 slope at that level, against the level 4 dB under it | iip3_hi.im3_slope_db_per_db | 3.023 | 2.933 | 2.988 | 2.985 | dB/dB |
 <!-- end figures -->
 
-The DC level of ibias equals that of g, because Rf carries no DC current (0.811 V at tt
-in the sweep bench of `make plots`, lna_core extracted). The power row counts the LNA's supply current and
+The DC level of the core's reference node equals that of g, because Rf carries no DC
+current, and the ibias pin sits above it by the switch's drop (row switch_drop). The
+radio's source must leave its output in saturation at vdd less the compliance in the table
+above, 0.677 V at worst over the corners and 0.677 V over the crossings. The power row counts the LNA's supply current and
 the reference current at vdd. The mixer transconductor's current belongs to the next stage
 and is printed apart.
 
 ## Enable
 
-en low turns off M1, the mirror's outputs and every cascode gate, and the LNA's vdd pin
-then draws 0.8 to 9.8 nA (row disabled_current, at most 1 uA, from a transient of the
-enable bench). The reference current is not turned off: lna_mirror's Sb sinks it to ground
-while en is low, 107.8 to 109.8 uA from the bench's source, so the radio should turn its
-bias generator off together with en. After en rises, the high-range gain comes within
-0.1 dB of its settled value in 1.34 us at tt and 1.03 to 1.67 us over the corners (row
-enable_settle, at most 2 us; the settled value is taken 2.7 us after en).
+en low turns off M1, the mirror's outputs and every cascode gate, and opens the reference
+path at the ibias pin. The LNA's vdd pin then draws 0.80 to 9.75 nA (row disabled_current)
+and the ibias pin 0.012 to 4.9 nA from the bench's pfet source, whose output rises to its
+rail (row reference_off_current); both rows allow 1 uA and are read from a transient of the
+enable bench. The internal nodes of the reference path are pulled to ground while en is
+low. After en rises, the high-range gain comes within 0.1 dB of its settled value in
+1.34 us at tt and 1.03 to 1.68 us over the corners (row enable_settle, at most 2 us; the
+settled value is taken 2.7 us after en), and M1's current rises to its settled value
+without overshoot (row startup_current_peak, 1.000 at every corner).
 
 ## Strong inputs
 
-The largest input of each range is -22 dBm in the high range and -10 dBm in the low range,
-each at 2.45 GHz. -10 dBm is the Bluetooth Low Energy receiver's largest usable level;
--22 dBm is that level less the 12 dB step, the input at which a gain control should change
-to the low range, because rfout then swings no further in the high range (1.40 to 2.18 V at
-tt) than at the top of the low range (1.43 to 2.16 V). At these inputs the stress bench
+The stress rows hold each range at its largest stated input: -22 dBm in the high range
+and -10 dBm in the low range, each at 2.45 GHz. -10 dBm is the Bluetooth Low Energy
+receiver's largest usable level; -22 dBm is that level less the 12 dB step, the input at
+which a gain control should change to the low range. At these inputs the stress bench
 holds the peak drain-source, gate-source and gate-drain voltage of M1 and of each cascode
 unit at 1.98 V or less, the specification's highest supply (the 24 stress rows above); the
-largest is 1.73 V, from drain to source of the conducting units at ff_cold in the high
-range. Higher inputs are not characterised for device stress.
+largest at the locked corners is 1.72 V, from drain to source of the conducting units at
+ff_cold in the high range, and 1.865 V over the crossings (doc/crossings.md).
+
+`make stress-levels` finds, at every locked corner and crossing, the largest input of each
+range for which every stress peak stays at 1.98 V or less (doc/records/stress-levels.md).
+The least is -18.1 dBm in the high range and -7.0 dBm in the low range, both at tt, 1.98 V
+and 85 C, so the stated inputs hold everywhere with 3.0 dB or more to spare:
+
+| range | stated largest input | least largest input for 1.98 V | where |
+|---|---|---|---|
+| high | -22 dBm | -18.1 dBm | tt, 1.98 V, 85 C |
+| low | -10 dBm | -7.0 dBm | tt, 1.98 V, 85 C |
+
+The gain control must leave the high range before -18 dBm. Held in the high range at
+-10 dBm at ff, 1.98 V and 85 C, unit A carries 2.42 V from drain to source and rfout
+reaches 2.96 V.
 
 A -10 dBm blocker at 2.40 GHz in the high range compresses a -60 dBm wanted tone at
-2.45 GHz by 2.39 dB, and the wanted tone's gain is back within 0.5 dB within the 4.1 ns
-resolution of the measurement after the blocker stops; rfout swings from 0.46 to 3.15 V
-during the blocker, beyond the stress rows' bound, so a gain control should not leave the
-high range under such a blocker (`make blocker`, tt, doc/records/blocker-extracted.md).
+2.45 GHz by 1.88 dB at tt and 2.70 dB at ss_cold (`make blocker`,
+doc/records/blocker-extracted-tt.md and -ss_cold.md). After the blocker stops, the wanted
+tone's gain is back within 0.5 dB in 1.3 and 2.2 ns, at the 4.1 ns resolution of the
+measurement, and within 0.1 dB in 108.5 and 73.2 ns. The slower part follows vcas, which
+the blocker pumps 12 to 13 mV high and which returns through the diode stack alone (half
+of it in 44 to 46 ns), and M1's gate, pumped 2 to 2.6 mV, which returns through Rf and Cdc
+(0.21 us) (doc/notes/blocker-slow-recovery.md). rfout swings from 0.50 to 3.11 V during the
+blocker at tt, beyond the stress rows' bound, so a gain control should not leave the high
+range under such a blocker.
 
 ## Curves
 
@@ -231,17 +278,16 @@ high range under such a blocker (`make blocker`, tt, doc/records/blocker-extract
 Gain and S11 against frequency in both ranges, from `signoff sim signoff/lna.toml sweep
 --corner tt` (`make plots`), lna_core extracted, the other blocks schematic. S11 is the
 one-port reflection with rfout loaded by the mixer alone. The high-range gain peaks at
-25.0 dB near 2.43 GHz and stays within 0.6 dB of its peak across 2.40 to 2.48 GHz. S11 is
-below -10 dB from 2.16 to 2.75 GHz in both ranges.
+24.7 dB near 2.43 GHz and stays within 0.6 dB of its peak across 2.40 to 2.48 GHz. S11 is
+below -10 dB from 2.16 to 2.73 GHz in both ranges.
 
 ![noise figure at tt](plots/nf_tt.png)
 
 Noise figure against frequency in both ranges, from the same sweep run (`.noise` with the
-noise bench's settings). The high range reads 2.34 dB at 2.45 GHz, equal to the nf_hi
-row at tt, and 2.31 to 2.36 dB across the band. The low range reads 6.7 dB. The nf_hi row
-takes M1's body straight to vss, as the extraction does; with the 50 ohm of substrate and
-ties estimated from the drawing between M1's body and vss the high range reads 2.48 dB at
-tt (`make variants`, doc/notes/substrate-ties-body-noise.md). The signal at
+noise bench's settings). The high range reads 2.53 dB at 2.45 GHz, equal to the nf_hi
+row at tt, and 2.49 to 2.56 dB across the band, with M1's body reaching vss through the
+48.55 ohm of substrate and ties solved from the drawing, as in every row
+(doc/notes/body-network-against-taps.md). The low range reads 6.9 to 7.0 dB. The signal at
 rfout falls by 12 dB there, while the channel noise of cascode unit A and the loss of the
 tank fall much less, so these two become the largest contributions.
 
@@ -249,7 +295,7 @@ tank fall much less, so these two become the largest contributions.
 
 The gain step at 2.45 GHz at each corner with its mismatch samples, from the same
 `signoff run signoff/lna.toml` as the tables above, lna_core extracted, the other blocks
-schematic. Every sample lies between 11.87 and 12.31 dB, against the row's 10 to 14 dB.
+schematic. Every sample lies between 11.79 and 12.30 dB, against the row's 10 to 14 dB.
 
 ![compression in both ranges](plots/compression.png)
 
@@ -288,25 +334,25 @@ Model bench of the same run (`signoff run signoff/lna.toml`, lna_core extracted,
 
 | figure | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|
-| High-range gain, largest difference from the transistors at 2.40, 2.45, 2.48 GHz | 0.003 | 0.011 | 0.007 | 0.012 | dB |
-| Low-range gain, the same difference | 0.002 | 0.003 | 0.002 | 0.002 | dB |
-| Input P1dB of the model's sweep, high range | -9.18 | -7.01 | -6.99 | -5.56 | dBm |
-| Input P1dB of the model's sweep, low range | -3.38 | -6.62 | -2.30 | -1.19 | dBm |
+| High-range gain, largest difference from the transistors at 2.40, 2.45, 2.48 GHz | 0.009 | 0.020 | 0.016 | 0.006 | dB |
+| Low-range gain, the same difference | 0.005 | 0.011 | 0.008 | 0.003 | dB |
+| Input P1dB of the model's sweep, high range | -8.66 | -6.51 | -6.44 | -5.04 | dBm |
+| Input P1dB of the model's sweep, low range | -2.98 | -6.11 | -1.43 | -0.79 | dBm |
 | Model's output rising to P1dB + 10 dB, high range (1 yes, 0 no) | 1 | 1 | 1 | 1 |  |
 | The same, low range | 1 | 1 | 1 | 1 |  |
-| g1 of the input stage | 40.62 | 49.67 | 62.74 | 46.65 | mS |
-| isat, the stage's current saturation | 25.16 | 16.72 | 30.11 | 34.22 | mA |
+| g1 of the input stage | 38.27 | 45.82 | 57.34 | 44.19 | mS |
+| isat, the stage's current saturation | 23.73 | 16.09 | 30.26 | 33.06 | mA |
 | share, the low range's part of the signal current | 0.2516 | 0.2522 | 0.2516 | 0.2510 |  |
-| vhead, where the units leave saturation below rfout's DC level, high range | 1.150 | 0.975 | 0.936 | 1.342 | V |
-| vhead2, where M1 leaves it as well, high range | 1.540 | 1.306 | 1.403 | 1.781 | V |
-| gtri, M1's output conductance, the load between the two | 3.85 | 3.09 | 3.66 | 4.96 | mS |
+| vhead, where the units leave saturation below rfout's DC level, high range | 1.154 | 0.979 | 0.938 | 1.345 | V |
+| vhead2, where M1 leaves it as well, high range | 1.546 | 1.312 | 1.409 | 1.786 | V |
+| gtri, M1's output conductance, the load between the two | 3.68 | 2.97 | 3.50 | 4.71 | mS |
 
 Compression at tt from the records in doc/records: the model's sweep (generated by tools/model_bench.py (model bench, corner tt) from model/lna.va with parameters from block simulations; do not edit) against the transistors' (generated by tools/compression.py (make compression) from signoff sim signoff/lna.toml compress --corner tt, lna_core extracted with merged fingers, other blocks schematic; do not edit).
 
 | range | model P1dB, dBm | transistors' P1dB, dBm | difference, dB | model monotonic to P1dB + 10 dB |
 |---|---|---|---|---|
-| high | -9.18 | -9.87 | +0.69 | yes |
-| low | -3.38 | -4.12 | +0.75 | yes |
+| high | -8.66 | -9.41 | +0.75 | yes |
+| low | -2.98 | -3.64 | +0.66 | yes |
 <!-- end model -->
 
 ## Layout
