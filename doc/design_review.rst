@@ -4,12 +4,14 @@ Design review table
 Every finding of the design reviews of TULVAG is listed with its fix and the test or run
 that answers it. Unless another run is named, the figures of the first four reviews (R,
 S, T and L) come from the release run ``signoff run signoff/lna.toml`` of 2026-12-24 at
-commit 4547ede, and those of the last two (X and P) and of the rows marked as rerun come
-from the sign-off run of the repaired circuit, also of 2026-12-24 (SIGNOFF PASS on
-signoff/lna_core.toml and signoff/lna.toml). In both, lna_core comes from its layout with
-the fingers merged and the other blocks are schematic. doc/results-extracted.md (``make corner-table``) holds every figure of that
-run by bench and corner, and doc/crossings.md holds the crossings. Figures of the
-Verilog-A model are named as such.
+commit 4547ede, those of the next two (X and P) and of the rows marked as rerun from the
+sign-off run of the repaired circuit, also of 2026-12-24, and those of the last two (Y and
+Q) from the sign-off run of the second repairs, of 2026-12-25 in a clean clone of 38d7f00.
+Each run gave SIGNOFF PASS on signoff/lna_core.toml and signoff/lna.toml, with lna_core
+from its layout with the fingers merged and the other blocks schematic.
+doc/results-extracted.md (``make corner-table``) holds every figure of the last run by
+bench and corner, and doc/crossings.md holds the crossings. Figures of the Verilog-A model
+are named as such.
 
 Review of the plan
 ------------------
@@ -526,3 +528,189 @@ Review of the plan for drawing the whole amplifier
      - The new park level's capacitor CK is MIM for the same reason. The drawing is not
        built yet.
      - open: "The cascode-gate bias drawn"
+
+Review of the repaired core
+---------------------------
+
+Figures from the sign-off run of the second repairs, ``signoff run signoff/lna.toml`` and
+``signoff run signoff/lna_core.toml`` of ``.ci/run`` in a clean clone of 38d7f00, with lna_core extracted
+with merged fingers and M1's body through its drawn resistance, and the other blocks
+schematic, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 12 25 28 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+     - status
+   * - Y1
+     - ``make typical`` ran its 13 benches one after another (19 min 58 s on 8 cores) and
+       its table dropped 28 rows
+     - ecosystem
+     - one ``signoff sim`` over every bench that a row reads, side by side with
+       ``-j $(nproc)`` and one thread an ngspice run, each bench printed as it ends; the
+       table built from the configuration's rows, a mismatch row at its nominal value
+       marked so, and a row without a value fails the target
+       (doc/notes/typical-serial-fixed-list.md)
+     - ``make typical`` in a fresh clone of a762fd6 with an empty HOME on 8 cores: 4 min 10 s
+       in all, 233 s of it simulation, 16.5 core-minutes; build/typical.md holds all 59
+       rows of lna.toml and its locked limits, the step at its nominal value, marked so.
+       A first cut with one ``signoff sim -j 8`` printed the benches only in the order
+       asked for; one run a bench under ``make -j -O`` prints each as it ends.
+     - answered
+   * - Y2
+     - with en low Sb sank the whole reference, 107.8 to 109.8 uA
+     - reliability
+     - a transmission gate at the ibias pin ahead of Rlvl, Rhold, R1 and Rf (a 512 um
+       pfet at L = 0.18 um on enb in its own n-well, a 64 um nfet on en), in lna.spice
+       so that the drawn core is not redrawn and the switch sits at the pin with the
+       ESD of the next issue; the bench's reference is a pfet mirror from vdd (207 kohm,
+       1 pF) with a probe at the pin (doc/notes/reference-switch.md)
+     - Own row reference_off_current: 0.012 to 4.9 nA over the corners (limit 1 uA),
+       beside disabled_current, 0.80 to 9.75 nA. Own row switch_drop: 2.0 to 66.7 mV
+       over the corners (limit 150 mV), at most 74.5 mV at the crossings (sf, 1.62 V,
+       -40 C, slow passives); the compliance left to the radio's source is at least
+       0.677 V (ac, ss_cold and ss at -40 C with fast passives). enable_settle 1030 to
+       1683 ns (limit 2000 ns); own row startup_current_peak, M1's current over 20 ns
+       after en against its settled value, 1.000 at every corner (limit 1.05), so g, f
+       and nbg come back without overshoot. sideband_bias_hi -70.5 to -73.9 dBc.
+     - answered
+   * - Y3
+     - M1's body through the drawn ties cost NF and gain that no row saw
+     - NF
+     - the merged extraction carries M1's bulk on bm1 through the 48.55 ohm that
+       tools/drawn_resistance.py solves from the GDS; taps in the row were weighed and
+       not drawn: the 0.03 dB bound needs about 8 ohm, columns every four fingers, the
+       row 30 um longer and a fifth more junction on x and s
+       (doc/notes/body-network-against-taps.md; the old note corrected,
+       doc/notes/substrate-ties-body-noise.md)
+     - ``make variants`` at ss_hot: NF +0.158 dB and gain -0.185 dB at 48.55 ohm, +0.036 dB
+       and -0.029 dB at 10 ohm, +0.122 dB at 700 ohm. Every row now sees it: nf_hi
+       2.53 dB at tt and 3.22 dB at ss_hot (limit 5.0 dB; 2.34 and 2.99 dB before, of
+       which about 0.05 dB comes from M1's lower current with the exact 100 uA
+       reference of Y2), gain_hi 20.05 dB at worst.
+     - answered; the on-chip amplifier's NF budget (2.5 dB at tt, 3.2 dB at worst) is
+       already spent before the ESD diodes
+   * - Y4
+     - the mu rows read the output's loss (mu = 1/\|S22\| at the sweep's end)
+     - stability
+     - sp benches to 30 GHz; own rows k_hi, k_lo (K >= 1) and delta_hi, delta_lo
+       (\|Delta\| < 1) over 0.1 to 30 GHz; the mu rows stay over 0.1 to 10 GHz
+       (doc/notes/stability-mu-output-loss.md)
+     - Least K 5.91 (high range) and 39.2 (low range), both at ff_cold; greatest
+       \|Delta\| 0.99948 (ss_hot, at 30 GHz). mu_hi 1.0015 and mu_lo 1.0023 at worst.
+     - answered
+   * - Y5
+     - the stress margin was thin off the locked corners
+     - reliability
+     - ``make crossings`` runs the stress bench at every crossing, with ff, 1.98 V, 85 C
+       in both passives; ``make stress-levels`` bisects each range's largest input within
+       the stress rows at every corner and crossing (doc/notes/stress-hot-fast-crossing.md)
+     - ``make crossings``: the largest stress peak over the crossings is 1.865 V (B's
+       gate-drain, low range, tt, 1.98 V, 85 C); at ff, 1.98 V, 85 C A's drain-source
+       reads 1.75 V (high range) and B's gate-drain 1.80 V (low range), against 1.86 and
+       1.90 V before. ``make stress-levels`` (doc/records/stress-levels.md): the least
+       largest input is -18.1 dBm (high range) and -7.0 dBm (low range), both at tt,
+       1.98 V, 85 C, so the stated -22 and -10 dBm hold everywhere with 3.0 dB or more;
+       the high range at -10 dBm at ff, 1.98 V, 85 C puts 2.42 V across unit A and rfout
+       at 2.96 V. Both are in the datasheet.
+     - answered
+   * - Y6
+     - the IIP3 row was read where IM3 bends
+     - linearity
+     - levels -44, -40 and -36 dBm, the highest pair within 3.0 +- 0.1 dB/dB (a band of
+       0.03 failed at ff_cold on the transient's scatter); the high range's IIP3 as the
+       bench iip3_hi with an own row at -24 dBm, 2 dB under that range's largest input
+       (doc/notes/iip3-small-signal-region.md)
+     - Every corner reads both rows at -36 dBm. iip3_lo +0.37 dBm at tt and -0.87 dBm at
+       worst (ss_cold), slopes 3.005 to 3.032 dB/dB; iip3_hi -2.15 dBm at tt, the worst,
+       and -1.37 to -1.58 dBm elsewhere, slopes 2.933 to 3.023 dB/dB.
+     - answered
+   * - Y7
+     - nothing tied Rg to the drawing
+     - NF
+     - ``make layout`` solves Rg from the GDS (tools/drawn_resistance.py: 176 fingers, 174
+       contacts on each bar, 86 feeds, 20 bridges); tests/test_drawn_resistance.py fails
+       when lna.spice's Rg is more than 5 % off; the text now says 20 bridges
+       (doc/notes/input-gate-resistance-solved.md)
+     - Rg 1.377 ohm from the GDS, 1.38 in lna.spice. Copies of the GDS read 1.59 ohm
+       without the 86 upper contacts that X2 added and 1.69 ohm without the bridges, and
+       both fail the comparison (tests). The review read 1.81 and 1.57 ohm for these
+       cases; the solver feeds an uncontacted finger end along its poly bar from its
+       neighbours.
+     - answered
+   * - Y8
+     - the blocker's recovery was half stated
+     - documentation
+     - ``make blocker`` at tt and ss_cold records both recoveries and the shifts of vcas,
+       cg_on, g and x (doc/notes/blocker-slow-recovery.md); no sink on vcas, since a
+       faster return needs stack current beyond lna_casbias's budget and g's return
+       through Rf and Cdc (0.21 us) would remain
+     - Within 0.5 dB in 1.3 ns (tt) and 2.2 ns (ss_cold), within 0.1 dB in 108.5 ns and
+       73.2 ns; vcas pumped +11.8 and +12.9 mV, back within half in 44 and 46 ns; g
+       +2.6 and +1.9 mV, still 1.4 and 1.2 mV high 200 ns after the blocker
+       (doc/records/blocker-extracted-tt.md and -ss_cold.md).
+     - answered
+   * - Y9
+     - the match sits below the band at a crossing
+     - target
+     - the retune of "The on-chip amplifier drawn"
+     - not built
+     - open: "The on-chip amplifier drawn"
+
+CI time of this issue: ``.ci/run`` in a clean clone of 38d7f00 with an empty HOME and
+../shared beside it, on 8 cores, was green in 12 min 9 s of wall time and 72.6
+core-minutes (user 71.6, sys 1.0): pytest 257 passed and 1 listed xfail, SIGNOFF PASS on
+signoff/lna_core.toml and signoff/lna.toml with both faults of each caught. An earlier
+clean-clone run of b56a717, with another job on four cores beside it, took 19 min 31 s and
+80.8 core-minutes.
+
+Review of the plan for the second repairs and the modes
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 12 25 28 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+     - status
+   * - Q1
+     - an nfet gated from en cannot switch the reference
+     - function
+     - a transmission gate, its pfet on enb in its own n-well; a pfet alone dropped
+       165 mV at sf, 1.62 V, -40 C, and its n-well on vdd doubled the drop at ss_cold
+     - switch_drop at every corner (at most 66.7 mV) and at the crossings (at most
+       74.5 mV); enable, power and ac at every corner (Y2)
+     - answered
+   * - Q2
+     - half the current cannot hold 3.5 dB
+     - NF
+     - lp's current from an NF sweep at ss_hot
+     - not built
+     - open: the low-power mode
+   * - Q3
+     - lp would slow start-up past its row
+     - function
+     - icas unchanged in lp
+     - not built
+     - open: the low-power mode
+   * - Q4
+     - the new benches would break CI's time
+     - CI time
+     - each _lp row at the corner where it binds; the cascade bench outside CI
+     - not built; this issue's CI time is in the line above
+     - open: the low-power mode
+   * - Q5
+     - Friis gives the DSB figure, the anchor is SSB
+     - documentation
+     - SSB and DSB from the cascade bench
+     - not built
+     - open: the mixer under its LO
