@@ -29,6 +29,17 @@ class DrawingError(ValueError):
     pass
 
 
+
+def _ladders(w, xs, bar_of):
+    # a resistor between each pair of neighbouring taps along each bar
+    for (side, layer), points in xs.items():
+        bar = bar_of(side, layer)
+        points = sorted(points)
+        for a, b in zip(points, points[1:]):
+            r = bar.between(a, b)
+            if r is not None:
+                w.resistor(f"{side}_{layer}_{a:.3f}", f"{side}_{layer}_{b:.3f}", max(r, 1e-6))
+
 def kit_values(tech):
     # resist and contact lines of the default variant of the kit's extract style, in ohm
     sheets, cuts, inside, default = {}, {}, False, False
@@ -386,13 +397,7 @@ def gate_resistance(drawing, kit, net="g", detail=None):
     w.resistor("port", f"trunk_{entry[0]}_{xc:.3f}", run)
 
     # ladders along every bar
-    for (side, layer), points in xs.items():
-        bar = trunk[layer] if side == "trunk" else bars[(side, layer)]
-        points = sorted(points)
-        for a, b in zip(points, points[1:]):
-            r = bar.between(a, b)
-            if r is not None:
-                w.resistor(f"{side}_{layer}_{a:.3f}", f"{side}_{layer}_{b:.3f}", max(r, 1e-6))
+    _ladders(w, xs, lambda side, layer: trunk[layer] if side == "trunk" else bars[(side, layer)])
 
     if detail is not None:
         detail.update(counts)
@@ -499,13 +504,7 @@ def body_resistance(drawing, kit, gate_net="g", tie_net="vss", slice_um=1.0, det
         xs[("bottom", "met1")].add(x)
         span = (ties["top"][1] + ties["top"][3]) / 2 - (ties["bottom"][1] + ties["bottom"][3]) / 2
         w.resistor(f"top_met1_{x:.3f}", f"bottom_met1_{x:.3f}", kit["met1"] * span / (x2 - x1))
-    for (side, layer), points in xs.items():
-        bar = tie_layers[side][layer]
-        points = sorted(points)
-        for a, b in zip(points, points[1:]):
-            r = bar.between(a, b)
-            if r is not None:
-                w.resistor(f"{side}_{layer}_{a:.3f}", f"{side}_{layer}_{b:.3f}", max(r, 1e-6))
+    _ladders(w, xs, lambda side, layer: tie_layers[side][layer])
     if detail is not None:
         detail.update(row=(rx1, ry1, rx2, ry2), ties=ties,
                       contacts={side: sum(1 for x, _ in tie_layers[side]["licon"] if rx1 <= x < rx2) for side in ties})
