@@ -176,31 +176,28 @@ def probe_shift(t, v, node, undisturbed, blocked, tw, t_off, t_end, span, floor,
     over the record's last span, and the time after the blocker until its moving mean comes
     back within half of that shift; a node still out by the record's end has no such time."""
     tag = rm.sanitise(node)
-    before = _mean(t, v, undisturbed, undisturbed + tw, path)
-    shift = _mean(t, v, blocked, blocked + tw, path) - before
     if t_end - span <= t_off:
         raise rm.MeasError(f"{path}: no room for a {span:.3g} s mean of {node} after the blocker")
-    end = _mean(t, v, t_end - span, t_end, path) - before
+    area = np.concatenate(([0.0], np.cumsum((v[1:] + v[:-1]) * np.diff(t) / 2.0)))
+
+    def mean(a, b):
+        # the mean over [a, b] from the running trapezoid area; a and b may be arrays
+        return (np.interp(b, t, area) - np.interp(a, t, area)) / (b - a)
+
+    before = float(mean(undisturbed, undisturbed + tw))
+    shift = float(mean(blocked, blocked + tw)) - before
+    end = float(mean(t_end - span, t_end)) - before
     figures = [(f"shift_{tag}_mv", shift * 1e3), (f"end_{tag}_mv", end * 1e3)]
     if abs(shift) < floor:
         return figures + [(f"half_{tag}_ns", 0.0)]
     starts = np.arange(t_off, t_end - span, span / 100.0)
-    area = np.concatenate(([0.0], np.cumsum((v[1:] + v[:-1]) * np.diff(t) / 2.0)))
-    moved = (np.interp(starts + span, t, area) - np.interp(starts, t, area)) / span - before
+    moved = mean(starts, starts + span) - before
     back = np.abs(moved) <= abs(shift) / 2.0
     if not back[-1]:
         return figures
     k = np.flatnonzero(~back)
     half = 0.0 if len(k) == 0 else starts[k[-1] + 1] + span / 2.0 - t_off
     return figures + [(f"half_{tag}_ns", half * 1e9)]
-
-
-def _mean(t, v, a, b, path):
-    sel = (t >= a) & (t <= b)
-    if np.count_nonzero(sel) < 2:
-        raise rm.MeasError(f"{path}: fewer than two points between {a:.4g} and {b:.4g} s")
-    ts, vs = t[sel], v[sel]
-    return float(np.sum((vs[1:] + vs[:-1]) * np.diff(ts)) / 2.0 / (ts[-1] - ts[0]))
 
 
 def write_record(path, args, figures):

@@ -20,7 +20,7 @@ High range. The wanted tone at 2.45 GHz is -60.0 dBm available from the 50 ohm s
 | v(xdut.cg_on): mean shift in the blocker's last window | +12.85 mV |
 | v(xdut.cg_on): mean shift over the record's last 10 ns | +1.33 mV |
 | v(xdut.cg_on): back within half of its shift after the blocker | 46 ns |
-| v(xdut.g): mean shift in the blocker's last window | +1.87 mV |
+| v(xdut.g): mean shift in the blocker's last window | +1.86 mV |
 | v(xdut.g): mean shift over the record's last 10 ns | +1.15 mV |
 | v(xdut.g): back within half of its shift after the blocker | not by the record's end |
 | v(xdut.x): mean shift in the blocker's last window | -14.46 mV |

@@ -20,7 +20,7 @@ High range. The wanted tone at 2.45 GHz is -60.0 dBm available from the 50 ohm s
 | v(xdut.cg_on): mean shift in the blocker's last window | +11.80 mV |
 | v(xdut.cg_on): mean shift over the record's last 10 ns | +1.40 mV |
 | v(xdut.cg_on): back within half of its shift after the blocker | 44 ns |
-| v(xdut.g): mean shift in the blocker's last window | +2.59 mV |
+| v(xdut.g): mean shift in the blocker's last window | +2.58 mV |
 | v(xdut.g): mean shift over the record's last 10 ns | +1.39 mV |
 | v(xdut.g): back within half of its shift after the blocker | not by the record's end |
 | v(xdut.x): mean shift in the blocker's last window | -15.42 mV |
