@@ -667,8 +667,10 @@ CI time of this issue: ``.ci/run`` in a clean clone of 38d7f00 with an empty HOM
 core-minutes (user 71.6, sys 1.0): pytest 257 passed and 1 listed xfail, SIGNOFF PASS on
 signoff/lna_core.toml and signoff/lna.toml with both faults of each caught. An earlier
 clean-clone run of b56a717, with another job on four cores beside it, took 19 min 31 s and
-80.8 core-minutes. The last clean-clone run, of ae52a5f (a helper of tools/drawn_resistance.py
-folded, its figures unchanged), was green in 12 min 57 s and 77.2 core-minutes.
+80.8 core-minutes. Clean-clone runs of the two commits after it (a helper of
+tools/drawn_resistance.py folded, figures unchanged; post_blocker's means from one running
+area) were green: ae52a5f in 12 min 57 s and 77.2 core-minutes, d2debd7 in 13 min 28 s and
+79.1 core-minutes.
 
 Review of the plan for the second repairs and the modes
 -------------------------------------------------------
