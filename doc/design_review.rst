@@ -661,6 +661,12 @@ schematic, unless another run is named.
      - the retune of "The on-chip amplifier drawn"
      - not built
      - open: "The on-chip amplifier drawn"
+   * - minor
+     - datasheet gave corner standby currents as the part's, and ibias 0.8 to 1.2 V under vdd
+     - documentation
+     - fast hot leakage stated; pin range from compliance
+     - ac: 0.677 to 1.217 V
+     - answered
 
 CI time of this issue: ``.ci/run`` in a clean clone of 38d7f00 with an empty HOME and
 ../shared beside it, on 8 cores, was green in 12 min 9 s of wall time and 72.6
