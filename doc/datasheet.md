@@ -43,7 +43,7 @@ gives the output loss at 10 GHz for stability.
 | rfout | output | RF, DC at vdd through Ltank | Signal output into the mixer's transconductor, which must couple it through its own capacitor. |
 | vdd | supply | 1.62 to 1.98 V | Supply of the amplifier, shared with digital logic. |
 | vss | supply | 0 V | Ground. |
-| ibias | input | 100 uA into the pin, DC level 0.68 to 1.22 V under vdd (the compliance below, ac bench over the corners and crossings) | Reference current from the radio's bias generator, a source referred to vdd. en low opens the path, so the pin then takes only leakage. |
+| ibias | input | 100 uA into the pin, DC level 0.68 to 1.22 V under vdd (the compliance below: ac bench of `signoff run signoff/lna.toml` and `make crossings`, lna_core extracted, the rest schematic) | Reference current from the radio's bias generator, a source referred to vdd. en low opens the path, so the pin then takes only leakage. |
 | en | input | 1.8 V CMOS level, no clock | 1 enables the amplifier. 0 opens the reference path at ibias and turns off M1, the mirror and every cascode gate. |
 | range | input | 1.8 V CMOS level, no clock | 1 selects the high range, 0 the low range. |
 
@@ -233,8 +233,8 @@ and are read from a transient of the enable bench, which runs at those four corn
 None of them is fast and hot: a fast die at 85 C leaks far more into both pins, through
 the sub-threshold and junction leakage of the wide devices (M1, the cascode units and the
 reference switch's 512 um pfet). The enable bench has not been run there; an operating
-point of the reference switch's pfet alone, with the whole supply across it, gave 0.35 uA
-at ff, 1.98 V, 85 C (doc/notes/reference-switch.md). The internal nodes of the reference
+point of the reference switch's pfet alone on the schematic, with the whole supply across
+it, gave 0.35 uA at ff, 1.98 V, 85 C (doc/notes/reference-switch.md). The internal nodes of the reference
 path are pulled to ground while en is low. After en rises, the high-range gain comes
 within 0.1 dB of its settled value in 1.34 us at tt and 1.03 to 1.68 us over the corners
 (row enable_settle, at most 2 us; the settled value is taken 2.7 us after en), and M1's
